@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------
+# model.py     Data classes of an IBIS file
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# I-V tables in file order, as (keyword, Model attribute)
+IV_TABLES = (
+    ("Pulldown",    "pulldown"),
+    ("Pullup",      "pullup"),
+    ("GND Clamp",   "gnd_clamp"),
+    ("POWER Clamp", "power_clamp"),
+)
+
+MODEL_TYPES = ("3-state", "Input", "I/O_open_drain")
+
+MAX_IV_ROWS = 100
+
+
+@dataclass
+class IVTable:
+    voltage: np.ndarray     # V, increasing (Vcc - Vpad for [Pullup] and [POWER Clamp])
+    typ: np.ndarray         # A, positive into the pad
+    min: np.ndarray
+    max: np.ndarray
+
+    def __post_init__(self):
+        for name in ("voltage", "typ", "min", "max"):
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+
+
+@dataclass
+class Triple:
+    typ: float
+    min: float
+    max: float
+
+
+@dataclass
+class Model:
+    name: str
+    model_type: str
+    c_comp: Triple              # F
+    voltage_range: Triple       # V, Vcc of each column
+    temperature_range: Triple   # C
+    pulldown: IVTable | None
+    pullup: IVTable | None
+    gnd_clamp: IVTable | None
+    power_clamp: IVTable | None
+    corners: Triple | None = None   # corner name of each column
+    description: str = ""           # [Model Selector] text, model_type if empty
+
+
+@dataclass
+class IbisFile:
+    file_name: str
+    file_rev: str
+    source: str
+    notes: list[str]
+    component: str
+    manufacturer: str
+    selector: str
+    models: list[Model]

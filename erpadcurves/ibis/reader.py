@@ -1,0 +1,349 @@
+# ----------------------------------------------------------------------
+# reader.py    Strict reader for the project's IBIS files
+# ----------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .model import IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, IbisFile, IVTable, Model, Triple
+
+IBIS_VERSION = "5.0"
+MAX_LINE     = 120
+PIN          = "PAD"
+
+# Keyword ranks, which never decrease through a file
+RANKS = {
+    "IBIS Ver": 0, "Comment Char": 0, "File Name": 0, "File Rev": 0, "Source": 0, "Notes": 0,
+    "Component": 1,
+    "Manufacturer": 2,
+    "Package": 3,
+    "Pin": 4,
+    "Model Selector": 5,
+    "Model": 6, "Temperature Range": 6, "Voltage Range": 6, **{title: 6 for title, _ in IV_TABLES},
+    "End": 7,
+}
+MODEL_RANK = 6
+REQUIRED = ("IBIS Ver", "File Name", "File Rev", "Component", "Manufacturer",
+            "Package", "Pin", "Model Selector", "Model", "End")
+PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
+COMMENT_CHARS = "!\"#$%&'()*,:;<>?@\\^`{|}~"
+
+POWERS  = {"": 0, "T": 12, "G": 9, "M": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+LEADING = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+SUFFIX  = re.compile(r"([TGMkmunpf]?)(?:V|A|F|s|H|Ohm)?")
+KEYWORD = re.compile(r"\[([^\]]+)\]\s*(.*)")
+COMMENT_CHAR = re.compile(r"\[comment[ _]char\](.*)", re.IGNORECASE)
+CORNERS = re.compile(r"Corners of (\S+): typ (\S+), min (\S+), max (\S+)")
+
+
+class IbisError(Exception):
+    pass
+
+
+def normal(title):
+    return " ".join(title.lower().replace("_", " ").split())
+
+
+TITLES = {normal(title): title for title in RANKS}
+
+
+def parse_number(text):
+    if text.upper() == "NA":
+        raise ValueError("NA is not accepted, every column must hold a value")
+    match = LEADING.match(text)
+    rest = text[match.end():] if match else None
+    if rest is None or (rest and not rest.isalpha()):
+        raise ValueError(f"{text!r} is not a number")
+    suffix = SUFFIX.fullmatch(rest)
+    if not suffix:
+        raise ValueError(f"unknown unit suffix {rest!r} in {text!r}")
+
+    mantissa, power = match.group(), POWERS[suffix.group(1)]
+    if "e" in mantissa.lower():
+        return float(mantissa) * 10.0 ** power
+    return float(f"{mantissa}e{power}")
+
+
+@dataclass
+class Block:
+    title: str
+    line: int
+    args: str
+    rows: list = field(default_factory=list)
+
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+class Reader:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.last = 0
+
+    def fail(self, line, message):
+        raise IbisError(f"{self.path}:{line}: {message}")
+
+    def number(self, line, text):
+        try:
+            return parse_number(text)
+        except ValueError as error:
+            self.fail(line, str(error))
+
+    def numbers(self, line, words, what):
+        if len(words) != 3:
+            self.fail(line, f"{what} needs 3 columns (typ, min, max), found {len(words)}")
+        return Triple(*(self.number(line, text) for text in words))
+
+    def single(self, block):
+        if block.rows:
+            self.fail(block.rows[0][0], f"unexpected line in [{block.title}]")
+        if not block.args:
+            self.fail(block.line, f"[{block.title}] is empty")
+        return block.args
+
+    # ------------------------------------------------------------------
+    # Lines into keyword blocks
+    # ------------------------------------------------------------------
+
+    def blocks(self):
+        try:
+            lines = self.path.read_text(encoding="ascii").splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            self.fail(0, f"cannot read the file ({error})")
+        self.last = len(lines)
+
+        comment = "|"
+        found = []
+        for number, raw in enumerate(lines, 1):
+            if len(raw) > MAX_LINE:
+                self.fail(number, f"line is longer than {MAX_LINE} characters")
+
+            # The new comment character may be the old one, so this line
+            # is matched before comments are stripped.
+            change = COMMENT_CHAR.match(raw)
+            if change:
+                char = re.fullmatch(r"\s*(\S)_char(\s.*)?", change.group(1))
+                if not char or char.group(1) not in COMMENT_CHARS:
+                    self.fail(number, "[Comment Char] must be one of the allowed characters followed by _char")
+                comment = char.group(1)
+                found.append(Block("Comment Char", number, char.group(1)))
+                continue
+
+            text = raw.split(comment, 1)[0].strip()
+            if not text:
+                continue
+            keyword = KEYWORD.fullmatch(text)
+            if keyword:
+                title = TITLES.get(normal(keyword.group(1)))
+                if title is None:
+                    self.fail(number, f"unknown keyword [{keyword.group(1)}]")
+                found.append(Block(title, number, keyword.group(2).strip()))
+            elif not found:
+                self.fail(number, "text before [IBIS Ver]")
+            else:
+                found[-1].rows.append((number, text))
+        return found
+
+    # ------------------------------------------------------------------
+    # File
+    # ------------------------------------------------------------------
+
+    def read(self):
+        blocks = self.blocks()
+        header, models, rank = {}, [], 0
+        for block in blocks:
+            if "End" in header:
+                self.fail(block.line, f"[{block.title}] after [End]")
+            if RANKS[block.title] < rank:
+                self.fail(block.line, f"[{block.title}] is out of order")
+            rank = RANKS[block.title]
+
+            if block.title == "Model":
+                if block.args in [model["name"] for model in models]:
+                    self.fail(block.line, f"[Model] {block.args} is defined twice")
+                models.append(self.model_start(block))
+            elif rank == MODEL_RANK:
+                if not models:
+                    self.fail(block.line, f"[{block.title}] outside a [Model]")
+                self.model_part(models[-1], block)
+            elif block.title in header:
+                self.fail(block.line, f"[{block.title}] appears twice")
+            else:
+                header[block.title] = block
+
+        for title in REQUIRED:
+            if title not in header and not (title == "Model" and models):
+                self.fail(self.last, f"missing [{title}]")
+        if blocks[0].title != "IBIS Ver":
+            self.fail(header["IBIS Ver"].line, "[IBIS Ver] must be the first keyword")
+        if self.single(header["IBIS Ver"]) != IBIS_VERSION:
+            self.fail(header["IBIS Ver"].line, f"[IBIS Ver] must be {IBIS_VERSION}")
+        if header["End"].args or header["End"].rows:
+            self.fail(header["End"].line, "text after [End]")
+
+        file_name = self.single(header["File Name"])
+        if file_name != self.path.name or file_name != file_name.lower():
+            self.fail(header["File Name"].line,
+                      f"[File Name] {file_name} differs from the lower-case file name {self.path.name}")
+
+        self.package(header["Package"])
+        selector, descriptions = self.selector(header["Model Selector"])
+        pin_line, pin_model = self.pin(header["Pin"])
+        if pin_model != selector:
+            self.fail(pin_line, f"pin {PIN} uses {pin_model}, not the [Model Selector] {selector}")
+
+        notes, corners = self.notes(header.get("Notes"))
+        names = [model["name"] for model in models]
+        for name, (line, _) in {**descriptions, **corners}.items():
+            if name not in names:
+                self.fail(line, f"model {name} has no [Model]")
+
+        return IbisFile(
+            file_name=file_name,
+            file_rev=self.single(header["File Rev"]),
+            source=self.text(header.get("Source")),
+            notes=notes,
+            component=self.single(header["Component"]),
+            manufacturer=self.single(header["Manufacturer"]),
+            selector=selector,
+            models=[self.model(model, descriptions, corners) for model in models],
+        )
+
+    def text(self, block):
+        if block is None:
+            return ""
+        return "\n".join(([block.args] if block.args else []) + [text for _, text in block.rows])
+
+    def notes(self, block):
+        notes, corners = [], {}
+        if block is None:
+            return notes, corners
+        rows = ([(block.line, block.args)] if block.args else []) + block.rows
+        for line, text in rows:
+            match = CORNERS.fullmatch(text)
+            if not match:
+                notes.append(text)
+            elif match.group(1) in corners:
+                self.fail(line, f"corners of {match.group(1)} given twice")
+            else:
+                corners[match.group(1)] = (line, Triple(*match.group(2, 3, 4)))
+        return notes, corners
+
+    def package(self, block):
+        if block.args:
+            self.fail(block.line, "unexpected text after [Package]")
+        found = {}
+        for line, text in block.rows:
+            words = text.split()
+            if words[0] not in PACKAGE or words[0] in found:
+                self.fail(line, "unexpected line in [Package]")
+            values = self.numbers(line, words[1:], words[0])
+            if values != Triple(0.0, 0.0, 0.0):
+                self.fail(line, f"{words[0]} must be 0, the models are die only")
+            found[words[0]] = values
+        for name in PACKAGE:
+            if name not in found:
+                self.fail(block.line, f"[Package] has no {name}")
+
+    def pin(self, block):
+        if block.args.split() not in ([], ["signal_name", "model_name"]):
+            self.fail(block.line, "[Pin] columns must be signal_name model_name")
+        if len(block.rows) != 1:
+            self.fail(block.line, f"[Pin] must list exactly the pin {PIN}")
+        line, text = block.rows[0]
+        words = text.split()
+        if len(words) != 3 or words[:2] != [PIN, PIN]:
+            self.fail(line, f"pin line must be '{PIN} {PIN} model_name'")
+        return line, words[2]
+
+    def selector(self, block):
+        name = block.args
+        if len(name.split()) != 1:
+            self.fail(block.line, "[Model Selector] needs a one-word name")
+        if not block.rows:
+            self.fail(block.line, "[Model Selector] is empty")
+        descriptions = {}
+        for line, text in block.rows:
+            model, _, description = text.partition(" ")
+            if model in descriptions:
+                self.fail(line, f"model {model} is listed twice")
+            descriptions[model] = (line, description.strip())
+        return name, descriptions
+
+    # ------------------------------------------------------------------
+    # Models
+    # ------------------------------------------------------------------
+
+    def model_start(self, block):
+        name = block.args
+        if len(name.split()) != 1:
+            self.fail(block.line, "[Model] needs a one-word name")
+        model = {"name": name, "line": block.line}
+        for line, text in block.rows:
+            words = text.split()
+            key = words[0].lower()
+            if key not in ("model_type", "c_comp"):
+                self.fail(line, f"unknown subparameter {words[0]} in [Model] {name}")
+            if key in model:
+                self.fail(line, f"{words[0]} appears twice in [Model] {name}")
+            if key == "model_type":
+                types = {kind.lower(): kind for kind in MODEL_TYPES}
+                if len(words) != 2 or words[1].lower() not in types:
+                    self.fail(line, f"Model_type must be one of {', '.join(MODEL_TYPES)}")
+                model[key] = types[words[1].lower()]
+            else:
+                model[key] = self.numbers(line, words[1:], "C_comp")
+        return model
+
+    def model_part(self, model, block):
+        title = block.title
+        if title in model:
+            self.fail(block.line, f"[{title}] appears twice in [Model] {model['name']}")
+        if title in ("Temperature Range", "Voltage Range"):
+            model[title] = self.numbers(block.line, self.single(block).split(), f"[{title}]")
+        else:
+            model[title] = self.table(block)
+
+    def table(self, block):
+        if block.args:
+            self.fail(block.line, f"unexpected text after [{block.title}]")
+        if not block.rows:
+            self.fail(block.line, f"[{block.title}] is empty")
+        if len(block.rows) > MAX_IV_ROWS:
+            self.fail(block.rows[MAX_IV_ROWS][0], f"[{block.title}] has more than {MAX_IV_ROWS} rows")
+
+        rows = []
+        for line, text in block.rows:
+            words = text.split()
+            if len(words) != 4:
+                self.fail(line, f"[{block.title}] row needs 4 columns (voltage, typ, min, max), found {len(words)}")
+            row = [self.number(line, word) for word in words]
+            if rows and row[0] <= rows[-1][0]:
+                self.fail(line, f"[{block.title}] voltage {words[0]} does not increase")
+            rows.append(row)
+        return IVTable(*zip(*rows))
+
+    def model(self, model, descriptions, corners):
+        name = model["name"]
+        for key, label in (("model_type", "Model_type"), ("c_comp", "C_comp"),
+                           ("Temperature Range", "[Temperature Range]"), ("Voltage Range", "[Voltage Range]")):
+            if key not in model:
+                self.fail(model["line"], f"[Model] {name} has no {label}")
+        if name not in descriptions:
+            self.fail(model["line"], f"[Model] {name} is not listed in the [Model Selector]")
+        return Model(
+            name=name,
+            model_type=model["model_type"],
+            c_comp=model["c_comp"],
+            voltage_range=model["Voltage Range"],
+            temperature_range=model["Temperature Range"],
+            **{attribute: model.get(title) for title, attribute in IV_TABLES},
+            corners=corners[name][1] if name in corners else None,
+            description=descriptions[name][1],
+        )
+
+
+def read(path):
+    return Reader(path).read()

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------
+# writer.py    IBIS 5.0 writer for the pad models
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .model import IV_TABLES, MAX_IV_ROWS, MODEL_TYPES
+
+IBIS_VERSION = "5.0"
+MAX_LINE     = 120
+COMMENT      = "|"
+PIN          = "PAD"
+SIGNIFICANT  = 7
+COLUMN       = 14
+KEYWORD      = 20
+
+SUFFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
+
+CORNER_PREFIX = "Corners of "
+CORNER_NOTE   = CORNER_PREFIX + "{name}: typ {corners.typ}, min {corners.min}, max {corners.max}"
+
+
+# ----------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------
+
+def format_number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"cannot write {value}")
+    if value == 0:
+        return "0"
+
+    # Round once in scientific notation, then move the point to an
+    # engineering exponent, so that 999.99996m becomes 1 and not 1000m.
+    scientific = f"{value:.{SIGNIFICANT - 1}e}"
+    mantissa, exponent = scientific.split("e")
+    exponent = int(exponent)
+    group = 3 * (exponent // 3)
+    if group not in SUFFIXES:
+        return scientific
+    shift = exponent - group
+    digits = mantissa.lstrip("-").replace(".", "")
+    whole, fraction = digits[:shift + 1], digits[shift + 1:].rstrip("0")
+    sign = "-" if value < 0 else ""
+    return sign + whole + ("." + fraction if fraction else "") + SUFFIXES[group]
+
+
+def format_current(value):
+    return format_number(value)
+
+
+def columns(label, values, formatter=format_number, width=COLUMN):
+    return label.ljust(width) + "".join(formatter(value).rjust(COLUMN) for value in values)
+
+
+def heading(label, names=("typ", "min", "max")):
+    return f"{COMMENT} {label}".ljust(COLUMN) + "".join(name.rjust(COLUMN) for name in names)
+
+
+def spread(triple):
+    return [triple.typ, triple.min, triple.max]
+
+
+def keyword(name, value=""):
+    return f"[{name}]".ljust(KEYWORD - 1) + " " + value if value else f"[{name}]"
+
+
+# ----------------------------------------------------------------------
+# Text checks
+# ----------------------------------------------------------------------
+
+def word(text, what):
+    if not text or len(text.split()) != 1 or COMMENT in text:
+        raise ValueError(f"{what} {text!r} must be one word without {COMMENT}")
+    return text
+
+
+def text_line(text, what):
+    if not text or text != text.strip() or text.startswith("[") or COMMENT in text:
+        raise ValueError(f"{what} line {text!r} cannot be written")
+    return text
+
+
+# ----------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------
+
+def header(ibis):
+    lines = [
+        keyword("IBIS Ver", IBIS_VERSION),
+        keyword("File Name", ibis.file_name),
+        keyword("File Rev", word(ibis.file_rev, "[File Rev]")),
+    ]
+    if ibis.source:
+        source = [text_line(line, "[Source]") for line in ibis.source.splitlines()]
+        lines += [keyword("Source", source[0]), *source[1:]]
+
+    # Corner names go into [Notes] in a form the reader takes back out,
+    # so a free note may not start the same way.
+    notes = [text_line(line, "[Notes]") for line in ibis.notes]
+    if any(line.startswith(CORNER_PREFIX) for line in notes):
+        raise ValueError(f"a [Notes] line may not start with {CORNER_PREFIX!r}")
+    for model in ibis.models:
+        if model.corners is not None:
+            for name in spread(model.corners):
+                word(name, "corner")
+            notes.append(CORNER_NOTE.format(name=model.name, corners=model.corners))
+    if notes:
+        lines += [keyword("Notes"), *notes]
+    return lines + [""]
+
+
+def component(ibis):
+    lines = [
+        keyword("Component", word(ibis.component, "[Component]")),
+        keyword("Manufacturer", text_line(ibis.manufacturer, "[Manufacturer]")),
+        "",
+        keyword("Package"),
+        heading("variable"),
+        *[columns(name, [0, 0, 0]) for name in ("R_pkg", "L_pkg", "C_pkg")],
+        "",
+        keyword("Pin", f"{'signal_name':<{KEYWORD}}model_name"),
+        f"{PIN:<{KEYWORD}}{PIN:<{KEYWORD}}{word(ibis.selector, '[Model Selector]')}",
+        "",
+        keyword("Model Selector", ibis.selector),
+    ]
+    for model in ibis.models:
+        description = text_line(model.description or model.model_type, "description")
+        lines.append(f"{word(model.name, '[Model]'):<{KEYWORD - 1}} {description}")
+    return lines + [""]
+
+
+def table(name, title, data):
+    size = len(data.voltage)
+    values = (data.typ, data.min, data.max)
+    if not 0 < size <= MAX_IV_ROWS or any(len(column) != size for column in values):
+        raise ValueError(f"[{title}] of {name} has {size} rows, columns of {[len(c) for c in values]}")
+    if not all(np.all(np.isfinite(column)) for column in (data.voltage, *values)):
+        raise ValueError(f"[{title}] of {name} holds a value that is not finite")
+    if np.any(np.diff(data.voltage) <= 0):
+        raise ValueError(f"[{title}] of {name} has a voltage column that does not increase")
+
+    lines = [keyword(title), heading("Voltage", ["I(typ)", "I(min)", "I(max)"])]
+    for row in range(size):
+        currents = [column[row] for column in values]
+        lines.append(columns(format_number(data.voltage[row]), currents, format_current))
+    return lines + [""]
+
+
+def model_lines(model):
+    if model.model_type not in MODEL_TYPES:
+        raise ValueError(f"Model_type {model.model_type!r} of {model.name} is not one of {MODEL_TYPES}")
+    lines = [
+        keyword("Model", model.name),
+        f"{'Model_type':<{KEYWORD}}{model.model_type}",
+        heading("variable"),
+        columns("C_comp", spread(model.c_comp)),
+        "",
+        columns("[Temperature Range]", spread(model.temperature_range), width=KEYWORD),
+        columns("[Voltage Range]", spread(model.voltage_range), width=KEYWORD),
+        "",
+    ]
+    for title, attribute in IV_TABLES:
+        if getattr(model, attribute) is not None:
+            lines += table(model.name, title, getattr(model, attribute))
+    return lines
+
+
+# ----------------------------------------------------------------------
+# File
+# ----------------------------------------------------------------------
+
+def write(ibis, path):
+    path = Path(path)
+    name = ibis.file_name
+    if name != path.name or name != name.lower() or not name.endswith(".ibs"):
+        raise ValueError(f"[File Name] {name!r} must be the lower-case .ibs name of {path}")
+
+    lines = header(ibis) + component(ibis)
+    for model in ibis.models:
+        lines += model_lines(model)
+    lines.append(keyword("End"))
+
+    for number, line in enumerate(lines, 1):
+        if len(line) > MAX_LINE:
+            raise ValueError(f"line {number} of {name} is longer than {MAX_LINE} characters")
+    path.write_text("\n".join(lines) + "\n", encoding="ascii")
