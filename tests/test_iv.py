@@ -1,0 +1,338 @@
+# ----------------------------------------------------------------------
+# test_iv.py    Clamp split, reduction and column order tests
+# ----------------------------------------------------------------------
+
+import itertools
+
+import numpy as np
+import pytest
+
+from erpadcurves import iv
+from erpadcurves.iv import CornerIV, IVError, Reduction, Sweep
+
+SLOPE_N40C = 0.0216     # V, n kT/q of the clamp diodes at -40 C
+
+
+# ----------------------------------------------------------------------
+# Synthetic corners
+# ----------------------------------------------------------------------
+
+def ramp_grid(vcc):
+    top = round(vcc / 0.002)
+    ticks = np.concatenate([np.arange(-2100, 3601, 10), np.arange(-600, -99), np.arange(top + 100, top + 601)])
+    return np.unique(ticks) * 0.002
+
+
+def diode(forward, slope, saturation=1e-15, series=0.75):
+    # Series resistance keeps the clamp finite past the knee, as in the kit's
+    # ESD devices. The junction voltage is found by bisection.
+    low, high = np.minimum(forward, 0.0), np.maximum(forward, 0.0)
+    for _ in range(100):
+        junction = (low + high) / 2
+        excess = junction + series * saturation * np.expm1(np.minimum(junction / slope, 700)) - forward
+        low, high = np.where(excess < 0, junction, low), np.where(excess < 0, high, junction)
+    return saturation * np.expm1((low + high) / 2 / slope)
+
+
+def curves(vcc, v, slope, r_down, r_up, leak):
+    return {
+        "gnd": -diode(-v, slope) + leak,
+        "power": diode(v - vcc, slope),
+        "down": v / r_down,
+        "up": (v - vcc) / r_up,
+    }
+
+
+def sweeps_of(vcc, v, slope=SLOPE_N40C, r_down=25.0, r_up=30.0, leak=0.0, noise=0.0):
+    part = curves(vcc, v, slope, r_down, r_up, leak)
+    down = part["down"] + noise * np.random.default_rng(7).standard_normal(v.size)
+    clamps = part["gnd"] + part["power"]
+    crossover = 1e-4 * np.exp(-((v - 1.5) / 0.3) ** 2)
+    return {
+        "three_stated": Sweep(v, clamps, part["gnd"] + crossover, part["power"] - crossover),
+        "three_stated_inp_dis": Sweep(v, clamps, part["gnd"], part["power"]),
+        "enabled_low": Sweep(v, clamps + down, part["gnd"] + down + crossover, part["power"] - crossover),
+        "enabled_high": Sweep(v, clamps + part["up"], part["gnd"] + crossover, part["power"] + part["up"] - crossover),
+    }
+
+
+def corner(name, vcc, **options):
+    return iv.split_corner(name, vcc, -40.0, sweeps_of(vcc, ramp_grid(vcc), **options))
+
+
+def worst_between(column, reduction):
+    """Error ratio on the dense points between breakpoints, from the written table values."""
+    tables = iv.table_values(column, reduction)
+    inside = (column.v >= -column.vcc - 1e-9) & (column.v <= 2 * column.vcc + 1e-9)
+    between = inside & ~np.isin(np.round(column.v / 0.002), np.round(reduction.v_axis / 0.002))
+    v = column.v[between]
+    clamps = np.interp(v, reduction.v_axis, tables["gnd_clamp"]) + np.interp(column.vcc - v, reduction.vcc_axis, tables["power_clamp"])
+    sums = {
+        "enabled_low": (clamps + np.interp(v, reduction.v_axis, tables["pulldown"]), column.i_low),
+        "enabled_high": (clamps + np.interp(column.vcc - v, reduction.vcc_axis, tables["pullup"]), column.i_high),
+        "three_stated": (clamps, column.i_three),
+    }
+    ratios = [np.abs(total - sweep[between]) / np.maximum(0.02 * np.abs(sweep[between]), 100e-6) for total, sweep in sums.values()]
+    return max(ratio.max() for ratio in ratios), int(between.sum())
+
+
+# ----------------------------------------------------------------------
+# Error ratio
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("sweep, bound", [(0.1, 2e-3), (-0.1, 2e-3), (1e-3, 100e-6), (-2e-3, 100e-6)])
+def test_error_ratio_at_both_branches(sweep, bound):
+    inside, _ = iv.error_ratio([sweep + bound * (1 - 1e-6)], [sweep])
+    past, _ = iv.error_ratio([sweep + bound * (1 + 1e-6)], [sweep])
+    assert inside < 1 < past
+
+
+def test_error_ratio_worst_in_both_orders_and_first_of_ties():
+    assert iv.error_ratio([0.0, 5e-4], [0.0, 0.0]) == pytest.approx((5.0, 1))
+    assert iv.error_ratio([5e-4, 0.0], [0.0, 0.0]) == pytest.approx((5.0, 0))
+    assert iv.error_ratio([3e-4, 3e-4], [0.0, 0.0])[1] == 0
+
+
+@pytest.mark.parametrize("total, sweep", [([], []), ([np.nan], [0.0]), ([0.0], [np.inf]), ([0.0, 1.0], [0.0]), (["a"], [0.0])])
+def test_error_ratio_rejects_missing_or_garbled(total, sweep):
+    with pytest.raises(IVError):
+        iv.error_ratio(total, sweep)
+
+
+# ----------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------
+
+X_TABLE, Y_TABLE = [0.0, 1.0, 3.0], [2.0, -1.0, 5.0]
+
+
+def test_interpolate_off_grid_last_interval_and_ends():
+    assert iv.interpolate(X_TABLE, Y_TABLE, 0.5) == pytest.approx(0.5)
+    assert iv.interpolate(X_TABLE, Y_TABLE, 2.5) == pytest.approx(3.5)
+    assert np.allclose(iv.interpolate(X_TABLE, Y_TABLE, np.array([0.0, 3.0, 3.0 + 5e-10])), [2.0, 5.0, 5.0])
+    assert isinstance(iv.interpolate(X_TABLE, Y_TABLE, 1.0), float)
+
+
+@pytest.mark.parametrize("x", [-2e-9, 3.0 + 2e-9, [1.0, 3.1], np.nan, []])
+def test_interpolate_never_extrapolates(x):
+    with pytest.raises(IVError):
+        iv.interpolate(X_TABLE, Y_TABLE, x)
+
+
+@pytest.mark.parametrize("x_table, y_table", [([0.0, 0.0, 3.0], Y_TABLE), ([0.0, 2.0, 1.0], Y_TABLE), (X_TABLE, [2.0, -1.0]), (X_TABLE, [2.0, np.nan, 5.0]), ([0.0], [1.0])])
+def test_interpolate_rejects_bad_tables(x_table, y_table):
+    with pytest.raises(IVError):
+        iv.interpolate(x_table, y_table, 0.5)
+
+
+# ----------------------------------------------------------------------
+# Clamp split and full subtraction
+# ----------------------------------------------------------------------
+
+def test_split_sums_reproduce_every_sweep():
+    vcc, v = 3.3, ramp_grid(3.3)
+    sweeps = sweeps_of(vcc, v)
+    column = iv.split_corner("tt_n40C_3v30", vcc, -40.0, sweeps)
+
+    assert np.array_equal(column.gnd_clamp, sweeps["three_stated_inp_dis"].i_ground)
+    assert np.array_equal(column.power_clamp, sweeps["three_stated"].i_pad - column.gnd_clamp)
+    for state, pad in (("enabled_low", column.i_low), ("enabled_high", column.i_high), ("three_stated", column.i_three)):
+        total, sweep = iv.composite(column, state)
+        assert np.array_equal(sweep, sweeps[state].i_pad)
+        # to float rounding of the subtraction
+        assert np.max(np.abs(total - pad)) <= 1e-15 * np.max(np.abs(pad))
+    assert column.split_difference == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 7e-6), (7e-6, 3e-6)])
+def test_split_difference_is_the_largest(first, second):
+    v = ramp_grid(3.3)
+    sweeps = sweeps_of(3.3, v)
+    pad = sweeps["three_stated_inp_dis"].i_pad.copy()
+    pad[[100, 900]] += [first, -second]
+    sweeps["three_stated_inp_dis"] = Sweep(v, pad, sweeps["three_stated_inp_dis"].i_ground, sweeps["three_stated_inp_dis"].i_power)
+    assert iv.split_corner("tt", 3.3, 25.0, sweeps).split_difference == pytest.approx(max(first, second), rel=1e-6)
+
+
+def garbled(name):
+    v = ramp_grid(3.3)
+    sweeps = sweeps_of(3.3, v)
+    if name == "missing":
+        del sweeps["three_stated_inp_dis"]
+    elif name == "grid":
+        shifted = v.copy()
+        shifted[500] += 0.001
+        sweeps["enabled_low"] = Sweep(shifted, *[getattr(sweeps["enabled_low"], key) for key in ("i_pad", "i_ground", "i_power")])
+    elif name == "nan":
+        sweeps["enabled_high"].i_pad[40] = np.nan
+    elif name == "length":
+        sweeps["three_stated"].i_pad = sweeps["three_stated"].i_pad[:-1]
+    elif name == "short":
+        sweeps = {state: Sweep(*[getattr(sweep, key)[v < 6.0] for key in ("v", "i_pad", "i_ground", "i_power")]) for state, sweep in sweeps.items()}
+    return sweeps
+
+
+@pytest.mark.parametrize("name", ["missing", "grid", "nan", "length", "short"])
+def test_split_rejects_bad_sweeps(name):
+    with pytest.raises(IVError):
+        iv.split_corner("tt", 3.3, 25.0, garbled(name))
+
+
+def test_composite_rejects_unknown_state():
+    with pytest.raises(IVError):
+        iv.composite(corner("tt", 3.3), "three_stated_inp_dis")
+
+
+# ----------------------------------------------------------------------
+# Reduced table values
+# ----------------------------------------------------------------------
+
+def hand_column():
+    v = np.array([-1.0, 0.0, 1.0, 2.0])
+    tables = dict(gnd_clamp=np.array([-8.0, -2.0, 1.0, 3.0]), power_clamp=np.array([5.0, 1.0, -1.0, -6.0]),
+                  pulldown=np.array([-3.0, 0.0, 2.0, 7.0]), pullup=np.array([9.0, 4.0, 1.0, -2.0]))
+    clamps = tables["gnd_clamp"] + tables["power_clamp"]
+    return CornerIV("hand", 1.0, 25.0, v, i_three=clamps, i_low=clamps + tables["pulldown"],
+                    i_high=clamps + tables["pullup"], split_difference=0.0, **tables)
+
+
+def test_table_values_off_grid_in_both_axes_and_last_intervals():
+    column = hand_column()
+    reduction = Reduction(np.array([-1.0, 1.0, 2.0]), np.array([-1.0, 0.0, 2.0]), 0.0, ())
+    tables = iv.table_values(column, reduction)
+    assert np.array_equal(tables["pulldown"], [-3.0, 2.0, 7.0])
+    assert np.array_equal(tables["gnd_clamp"], [-8.0, 1.0, 3.0])
+    assert np.array_equal(tables["pullup"], [-2.0, 1.0, 9.0])
+    assert np.array_equal(tables["power_clamp"], [-6.0, -1.0, 5.0])
+
+    # V = -0.5 is in the first pad interval and the last Vcc-referenced one, V = 1.5 the reverse
+    sums = iv.reconstruct(column, reduction, np.array([-0.5, 1.5, -1.0, 2.0]))
+    assert np.allclose(sums["enabled_low"], [-4.0, 3.0, -6.0, 4.0])
+    assert np.allclose(sums["enabled_high"], [4.75, -2.0, 6.0, -5.0])
+    assert np.allclose(sums["three_stated"], [-2.25, -1.5, -3.0, -3.0])
+
+
+def test_table_values_reject_rows_outside_the_sweep():
+    with pytest.raises(IVError):
+        iv.table_values(hand_column(), Reduction(np.array([-1.5, 2.0]), np.array([-1.0, 2.0]), 0.0, ()))
+    with pytest.raises(IVError):
+        iv.table_values(hand_column(), Reduction(np.array([-1.0, 2.0]), np.array([-1.0, 2.5]), 0.0, ()))
+
+
+# ----------------------------------------------------------------------
+# Reduction
+# ----------------------------------------------------------------------
+
+def test_knee_reduction_holds_between_breakpoints():
+    column = corner("tt_n40C_3v30", 3.3)
+    reduction = iv.reduce([column])
+    assert reduction.r <= 0.5
+    assert len(reduction.v_axis) <= 100 and len(reduction.vcc_axis) <= 100
+    assert reduction.r == pytest.approx(iv.judge([column], reduction)[0])
+
+    worst, count = worst_between(column, reduction)
+    assert count > 1000 and worst <= 0.5
+
+    # A 20 mV table misses the same knee, which the dense judge must see.
+    coarse = np.round(np.arange(-3.3, 6.6 + 1e-9, 0.02), 6)
+    assert iv.judge([column], Reduction(coarse, coarse, 0.0, ()))[0] > 1.0
+
+    # Points 1 mV off the ramp grid, against the diode equations themselves
+    off = np.arange(-3.299, 6.6, 0.002)
+    part = curves(3.3, off, SLOPE_N40C, 25.0, 30.0, 0.0)
+    sums = iv.reconstruct(column, reduction, off)
+    clamps = part["gnd"] + part["power"]
+    for state, truth in (("enabled_low", clamps + part["down"]), ("enabled_high", clamps + part["up"]), ("three_stated", clamps)):
+        assert iv.error_ratio(sums[state], truth)[0] <= 1.0
+
+
+def test_three_supplies_share_one_pair_of_axes():
+    columns = [corner("ss_n40C_3v00", 3.0, slope=0.0259, r_down=40.0, r_up=50.0, leak=32e-9),
+               corner("tt_n40C_3v30", 3.3, r_down=30.0, r_up=36.0),
+               corner("ff_n40C_3v60", 3.6, slope=0.0194, r_down=22.0, r_up=27.0, leak=2.4e-9)]
+    reduction = iv.reduce(columns)
+    assert reduction.r <= 0.5
+    for axis in (reduction.v_axis, reduction.vcc_axis):
+        assert axis[0] == -3.6 and axis[-1] == 7.2 and len(axis) <= 100
+        assert np.all(np.diff(axis) > 0)
+        assert np.allclose(axis / 0.002, np.round(axis / 0.002), atol=1e-6)
+    for column in columns:
+        worst, count = worst_between(column, reduction)
+        assert count > 1000 and worst <= 0.5
+
+    swapped = iv.reduce(columns[::-1])
+    assert np.array_equal(swapped.v_axis, reduction.v_axis) and np.array_equal(swapped.vcc_axis, reduction.vcc_axis)
+    assert swapped.r == reduction.r
+
+
+def test_judge_names_the_worse_column_in_both_orders():
+    sharp, soft = corner("sharp", 3.3, slope=0.0194), corner("soft", 3.3, slope=0.0259)
+    coarse = np.round(np.arange(-3.3, 6.6 + 1e-9, 0.1), 6)
+    reduction = Reduction(coarse, coarse, 0.0, ())
+    forward, backward = iv.judge([sharp, soft], reduction), iv.judge([soft, sharp], reduction)
+    assert forward == backward and forward[1][0] == "sharp"
+    assert forward[0] > iv.judge([soft], reduction)[0]
+
+
+def test_noisy_curve_returns_best_set_past_target():
+    column = corner("tt", 3.3, noise=2e-3)
+    reduction = iv.reduce([column])
+    assert reduction.r > 0.5
+    assert len(reduction.v_axis) <= 100 and len(reduction.vcc_axis) <= 100
+    assert reduction.r == pytest.approx(iv.judge([column], reduction)[0])
+    assert reduction.worst[0] == "tt"
+
+
+def test_reduction_rejects_garbled_columns():
+    column = corner("tt", 3.3)
+    with pytest.raises(IVError):
+        iv.reduce([])
+    with pytest.raises(IVError):
+        iv.reduce([column], max_rows=1)
+    broken = corner("tt", 3.3)
+    broken.pulldown[10] = np.nan
+    with pytest.raises(IVError):
+        iv.reduce([broken])
+    off_grid = corner("tt", 3.3)
+    off_grid.v = off_grid.v + 0.0005
+    with pytest.raises(IVError):
+        iv.reduce([off_grid])
+
+    # The 3.0 V sweep stops at 6.0 V, short of the 7.2 V rows the 3.6 V column needs.
+    v = ramp_grid(3.0)
+    short = iv.split_corner("ss", 3.0, 25.0, {state: Sweep(*[getattr(sweep, key)[v <= 6.0] for key in ("v", "i_pad", "i_ground", "i_power")])
+                                            for state, sweep in sweeps_of(3.0, v).items()})
+    with pytest.raises(IVError):
+        iv.reduce([short, corner("ff", 3.6)])
+
+
+# ----------------------------------------------------------------------
+# Column order
+# ----------------------------------------------------------------------
+
+def test_strength_at_half_supply():
+    assert iv.strength(corner("tt", 3.3)) == pytest.approx(1.65 / 25.0 + 1.65 / 30.0, rel=1e-6)
+
+
+def test_order_by_drive_strength_in_every_order():
+    # ss leaks more through its clamps than ff, against their drive order.
+    columns = [corner("tt_025C_3v30", 3.3, r_down=30.0, r_up=36.0),
+               corner("ss_125C_3v00", 3.0, r_down=40.0, r_up=50.0, leak=32e-9),
+               corner("ff_n40C_3v60", 3.6, r_down=22.0, r_up=27.0, leak=2.4e-9)]
+    for order in itertools.permutations(columns):
+        typ, low, high = iv.order_columns(order, "tt_025C_3v30")
+        assert (typ.corner, low.corner, high.corner) == ("tt_025C_3v30", "ss_125C_3v00", "ff_n40C_3v60")
+
+
+@pytest.mark.parametrize("case", ["tie", "typical tie", "absent", "two", "duplicate"])
+def test_order_rejects_ties_and_bad_sets(case):
+    typ, low, high = corner("tt", 3.3, r_down=30.0), corner("ss", 3.3, r_down=40.0), corner("ff", 3.3, r_down=22.0)
+    columns = {
+        "tie": [typ, low, corner("ff", 3.3, r_down=40.0)],
+        "typical tie": [typ, low, corner("ff", 3.3, r_down=30.0)],
+        "absent": [corner("nokit", 3.3), low, high],
+        "two": [typ, high],
+        "duplicate": [typ, corner("tt", 3.3, r_down=35.0), high],
+    }[case]
+    with pytest.raises(IVError):
+        iv.order_columns(columns, "tt")
