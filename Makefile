@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign off the GPIO pad models
+# ----------------------------------------------------------------------
+
+PYTHON ?= python3
+JOBS   ?= $(shell nproc)
+
+VENV    = build/venv
+RUN     = $(VENV)/bin/python
+NETLIST = build/netlist/sky130_fd_io__top_gpiov2.spice
+SWEEPS  = build/runs/strong/sweeps.done
+MODELS  = build/ibis/gpiov2.ibs
+
+SWEEP_INPUTS = $(wildcard erpadcurves/sweep.py erpadcurves/ngspice.py erpadcurves/decks/*.sp \
+                          config/*.toml signoff/gpiov2.limits.toml)
+SOURCES      = $(wildcard erpadcurves/*.py erpadcurves/*/*.py)
+
+.PHONY: venv netlist sweeps models check signoff clean
+.DELETE_ON_ERROR:
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --no-cache-dir -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------
+
+netlist: $(NETLIST)
+sweeps:  $(SWEEPS)
+models:  $(MODELS)
+
+$(NETLIST): erpadcurves/netlist.py | $(VENV)/installed
+	$(RUN) -m erpadcurves netlist
+
+# The sweep writes one folder per corner, so a stamp marks the whole set
+$(SWEEPS): $(NETLIST) $(SWEEP_INPUTS)
+	$(RUN) -m erpadcurves sweep --jobs $(JOBS)
+	touch $@
+
+$(MODELS): $(SWEEPS) $(SOURCES)
+	$(RUN) -m erpadcurves models
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+check: $(MODELS)
+	$(RUN) -m pytest -q -rs
+
+# The benches call python3, which must be the one that holds the project's packages
+signoff: $(MODELS)
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/gpiov2.toml
+
+clean:
+	rm -rf build
