@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------
+# ngspice.py    Run folders, batch runs and raw files
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+"""
+
+# Lines that void a run. The kit's resistor models raise "unrecognized
+# parameter (tref)" warnings under hsa, which are harmless and not listed.
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such vector|no such command|unable to open|could not find a valid modelname|"
+    r"undefined parameter|too (few|many) parameters|singular matrix|gmin stepping failed|"
+    r"source stepping failed|measure.*failed",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def library_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / LIBRARY
+    if not path.is_file():
+        raise SpiceError(f"model library {path} not found")
+    return path
+
+
+def library_files(section):
+    """Model files that a section of the combined library pulls in, for run reports."""
+    path = library_path()
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(section)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SpiceError(f"section {section} not found in {path}")
+    files = []
+    for line in match[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if len(words) >= 2 and words[0].lower() in (".include", ".lib"):
+            files.append(" ".join(words[1:]))
+    return files
+
+
+def version():
+    done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-\S+", done.stdout)
+    return match[0] if match else "unknown"
+
+
+# ----------------------------------------------------------------------
+# Batch run
+# ----------------------------------------------------------------------
+
+def prepare_folder(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(deck, folder, expect=()):
+    """Run one deck in its folder, single-threaded. Raises SpiceError naming the deck and log."""
+    folder = Path(folder)
+    deck = Path(deck)
+    log = folder / (deck.stem + ".log")
+    for name in expect:
+        (folder / name).unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=environment)
+    text = log.read_text(errors="replace")
+    where = f"deck {deck}, log {log}"
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode}: {where}")
+    if fatal := FATAL.search(text):
+        raise SpiceError(f"ngspice reported '{fatal[0].strip()}': {where}")
+    missing = [name for name in expect if not (folder / name).is_file()]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {', '.join(missing)}: {where}")
+    return text
+
+
+def temperatures(log_text):
+    return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log_text)})
+
+
+# ----------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------
+
+def read_raw(path):
+    """{vector name: array} of the first plot in a binary ngspice raw file, real data only."""
+    path = Path(path)
+    data = path.read_bytes()
+    names, count, points, offset = [], None, None, None
+    position = 0
+    while position < len(data):
+        end = data.index(b"\n", position)
+        line = data[position:end].decode("ascii", errors="replace")
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "flags" and "complex" in value:
+            raise SpiceError(f"{path}: complex data is not read")
+        elif key == "no. variables":
+            count = int(value)
+        elif key == "no. points":
+            points = int(value)
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = data.index(b"\n", position)
+                words = data[position:end].decode().split()
+                position = end + 1
+                names.append(words[1].lower())
+        elif key == "values":
+            raise SpiceError(f"{path}: ASCII raw files are not read, set filetype=binary")
+        elif key == "binary":
+            offset = position
+            break
+    if offset is None or count is None or points is None or len(names) != count:
+        raise SpiceError(f"{path}: not an ngspice raw file")
+
+    size = count * points
+    if len(data) - offset < 8 * size:
+        raise SpiceError(f"{path}: {(len(data) - offset) // 8} of {size} values present")
+    values = np.frombuffer(data, dtype="<f8", count=size, offset=offset).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: non-finite values")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
