@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 PYTHON ?= python3
-JOBS   ?= $(shell nproc)
+JOBS   ?= 0         # parallel corners, 0 for all at once
 
 VENV    = build/venv
 RUN     = $(VENV)/bin/python

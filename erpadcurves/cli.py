@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,7 +34,9 @@ def command_sweep(arguments):
               f"{minutes:.1f} min", flush=True)
         return report
 
-    with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+    # All corners start at once by default: nine one-thread sessions on eight
+    # cores end sooner than a second wave for the ninth.
+    with ThreadPoolExecutor(arguments.jobs or len(chosen)) as pool:
         futures = [pool.submit(one, corner) for corner in chosen]
     failed = [str(future.exception()) for future in futures if future.exception()]
     if failed:
@@ -61,7 +62,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist").set_defaults(run=command_netlist)
     sweeping = commands.add_parser("sweep")
-    sweeping.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    sweeping.add_argument("--jobs", type=int, default=0, help="parallel corners, all of them by default")
     sweeping.add_argument("--corner", action="append")
     sweeping.set_defaults(run=command_sweep)
     commands.add_parser("models").set_defaults(run=command_models)

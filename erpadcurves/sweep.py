@@ -26,8 +26,8 @@ START_MV = -4200
 STOP_MV = 7200
 FINE_MV = 2
 COARSE_MV = 20
-KNEE_LOW_MV = (-1200, -100)
-KNEE_HIGH_MV = (100, 1200)          # above VDDIO
+KNEE_LOW_MV = (-1000, -250)
+KNEE_HIGH_MV = (350, 1150)          # above VDDIO
 
 # The driver current lags a moving pad by about 40 ns, which was 1.1 % at
 # 4 V/us, so the pad moves at 0.4 V/us and the lag stays near 0.1 %.

@@ -5,6 +5,7 @@
 
 .include "$header"
 .include "$netlist"
+.options noinit
 
 * ----------------------------------------------------------------------
 * Supplies and pins

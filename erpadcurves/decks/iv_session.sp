@@ -7,6 +7,7 @@
 .include "$dut"
 .temp $temperature
 .param vccd=$vccd vddio=$vddio
+.options noinit
 
 * ----------------------------------------------------------------------
 * Supplies and pins

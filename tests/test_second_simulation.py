@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# test_second_simulation.py    Written figures against separate ngspice runs
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from erpadcurves import ibis, iv, netlist, ngspice, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "ibis" / "gpiov2.ibs"
+NETLIST = ROOT / "build" / "netlist" / f"{netlist.TOP}.spice"
+CORNER = "tt_025C_3v30"
+PULLDOWN_AT_V = 1.65
+AC_BIASES = 7
+
+
+@pytest.fixture(scope="module")
+def written():
+    if not BUILT.is_file() or not NETLIST.is_file():
+        pytest.fail(f"{BUILT} or {NETLIST} is missing: build the models first (make models)")
+    model = ibis.read(BUILT).models[0]
+    if model.corners.typ != CORNER:
+        pytest.fail(f"the typ column of {BUILT} is {model.corners.typ}, not {CORNER}")
+    return model
+
+
+def deck(folder, corner, body):
+    config = sweep.pad_config()
+    dut = sweep.copy_dut(NETLIST, folder)
+    lines = [
+        f"* second simulation at {corner.name}",
+        f'.lib "{ngspice.library_path()}" {corner.process}',
+        f'.include "{dut.name}"',
+        f".temp {corner.temperature:g}",
+        ".options noinit",
+        sweep.sources(config, "strong", corner),
+        "Vpad pad 0 dc 0",
+        sweep.instance(sweep.subckt_ports(dut)),
+        ".control",
+        *body,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path = Path(folder) / "second.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def printed(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.strip()] = float(value.split()[0])
+    return values
+
+
+# ----------------------------------------------------------------------
+# [Pulldown] against two operating points
+# ----------------------------------------------------------------------
+
+def test_pulldown_matches_operating_points(written, tmp_path):
+    corner = sweep.corner(CORNER)
+    folder = ngspice.prepare_folder(tmp_path)
+    body = [f"alter vpad dc={PULLDOWN_AT_V}"]
+    for state in ("enabled_low", "three_stated"):
+        body += [f"alter voe_n dc={corner.vccd if state == 'three_stated' else 0}", "alter vout dc=0", "op",
+                 f"print i(vpad) > {state}.txt", "destroy all"]
+    ngspice.run(deck(folder, corner, body), folder, expect=["enabled_low.txt", "three_stated.txt"])
+
+    low = -printed(folder / "enabled_low.txt")["i(vpad)"]
+    three = -printed(folder / "three_stated.txt")["i(vpad)"]
+    expected = low - three
+    table = iv.interpolate(written.pulldown.voltage, written.pulldown.typ, PULLDOWN_AT_V)
+
+    assert expected > 10e-3
+    assert table == pytest.approx(expected, rel=0.02)
+
+
+# ----------------------------------------------------------------------
+# C_comp against AC admittance
+# ----------------------------------------------------------------------
+
+def test_ccomp_matches_ac_admittance(written, tmp_path):
+    corner = sweep.corner(CORNER)
+    folder = ngspice.prepare_folder(tmp_path)
+    biases = np.linspace(0, corner.vddio, AC_BIASES)
+    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0", "alter @vpad[acmag] = 1"]
+    for index, bias in enumerate(biases):
+        body += [f"alter vpad dc={bias:.4f}", "ac lin 1 1meg 1meg",
+                 f"let capacitance = -imag(i(vpad)) / (2 * pi * 1e6)",
+                 f"print capacitance > ac{index}.txt", "destroy all"]
+    ngspice.run(deck(folder, corner, body), folder, expect=[f"ac{index}.txt" for index in range(AC_BIASES)])
+
+    capacitance = np.array([printed(folder / f"ac{index}.txt")["capacitance"] for index in range(AC_BIASES)])
+    average = np.trapezoid(capacitance, biases) / corner.vddio
+
+    assert np.all(capacitance > 0)
+    assert written.c_comp.typ == pytest.approx(average, rel=0.05)

@@ -20,7 +20,7 @@ The Makefile also has the targets below.
 | `signoff` | runs `signoff run signoff/gpiov2.toml` |
 | `clean` | removes build/ |
 
-The corner sessions run in parallel, one ngspice process each, with as many workers as `nproc` reports. JOBS sets another count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv.
+The corner sessions run in parallel, one single-threaded ngspice process each, and all nine start at once. JOBS sets a smaller count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv.
 
 ## 2. Machine requirements
 
