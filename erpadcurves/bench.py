@@ -14,7 +14,7 @@ import numpy as np
 from . import iv, models, ngspice, sweep
 
 OFFSET_MV = 7
-BENCH_RATE_V_PER_S = 0.3e6
+BENCH_RATE_V_PER_S = 0.015e6
 DC_POINTS = 5
 STATES = ("enabled_low", "enabled_high")
 
@@ -95,7 +95,10 @@ def read_print(path):
     values = dict(re.findall(r"(?im)^\s*(v\(pad\)|i\(vpad\))\s*=\s*(\S+)", text))
     if len(values) != 2:
         raise BenchError(f"{path}: no operating point printed")
-    return float(values["v(pad)"]), -float(values["i(vpad)"])
+    volts, current = float(values["v(pad)"]), -float(values["i(vpad)"])
+    if not (np.isfinite(volts) and np.isfinite(current)):
+        raise BenchError(f"{path}: the operating point is not finite")
+    return volts, current
 
 
 # ----------------------------------------------------------------------

@@ -63,7 +63,7 @@ def file_notes(columns, reports):
     notes = [
         "Die only, no package. Currents are positive into the pad.",
         "Every value comes from ngspice runs of the kit netlist by erpadcurves.",
-        "[Pulldown] and [Pullup] are the enabled sweeps less both clamps, over the whole range.",
+        "The pull-down and pull-up tables are the enabled sweeps less both clamps, over the whole range.",
     ]
     for column in columns:
         report = reports[column.corner]
@@ -144,6 +144,13 @@ def readback_ratio(path, model_name, column):
 # Build
 # ----------------------------------------------------------------------
 
+def largest(displacement, prefix):
+    values = [abs(value) for state, held in displacement.items() if state.startswith(prefix) for value in held.values()]
+    if not values:
+        raise iv.IVError(f"no pause of a {prefix} sweep was recorded")
+    return max(values)
+
+
 def build(build_folder="build", configuration="strong"):
     build_folder = Path(build_folder)
     config = sweep.pad_config()
@@ -174,7 +181,8 @@ def build(build_folder="build", configuration="strong"):
         report = reports[name]
         summary["corners"][name] = {
             "split_difference_a": column.split_difference,
-            "largest_displacement_a": report["largest_displacement_a"],
+            "three_stated_displacement_a": largest(report["displacement_a"], "three_stated"),
+            "enabled_displacement_a": largest(report["displacement_a"], "enabled"),
             "c_comp_f": report["c_comp_f"],
             "library": report["library"],
             "temperature_c": report["temperature_c"],

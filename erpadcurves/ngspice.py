@@ -106,10 +106,8 @@ def temperatures(log_text):
 # Raw files
 # ----------------------------------------------------------------------
 
-def read_raw(path):
-    """{vector name: array} of the first plot in a binary ngspice raw file, real data only."""
-    path = Path(path)
-    data = path.read_bytes()
+def header(data):
+    """(names, variable count, point count, offset of the values) of a binary raw file."""
     names, count, points, offset = [], None, None, None
     position = 0
     while position < len(data):
@@ -119,7 +117,7 @@ def read_raw(path):
         key, _, value = line.partition(":")
         key = key.strip().lower()
         if key == "flags" and "complex" in value:
-            raise SpiceError(f"{path}: complex data is not read")
+            raise ValueError("complex data is not read")
         elif key == "no. variables":
             count = int(value)
         elif key == "no. points":
@@ -131,10 +129,21 @@ def read_raw(path):
                 position = end + 1
                 names.append(words[1].lower())
         elif key == "values":
-            raise SpiceError(f"{path}: ASCII raw files are not read, set filetype=binary")
+            raise ValueError("ASCII raw files are not read, set filetype=binary")
         elif key == "binary":
             offset = position
             break
+    return names, count, points, offset
+
+
+def read_raw(path):
+    """{vector name: array} of the first plot in a binary ngspice raw file, real data only."""
+    path = Path(path)
+    data = path.read_bytes()
+    try:
+        names, count, points, offset = header(data)
+    except (ValueError, IndexError, UnicodeDecodeError) as error:
+        raise SpiceError(f"{path}: not an ngspice raw file ({error})") from None
     if offset is None or count is None or points is None or len(names) != count:
         raise SpiceError(f"{path}: not an ngspice raw file")
 

@@ -23,11 +23,12 @@ def write(summary, path):
 
     lines += ["", "## Corners", "", "Per corner figures of the sweeps, against their limits "
               f"({SPLIT_LIMIT_A * 1e6:g} uA split difference, {DISPLACEMENT_LIMIT_A * 1e6:g} uA displacement).", ""]
-    lines += ["| Corner | Split difference (uA) | Three-stated displacement (uA) | C_comp (pF) | Models |",
-              "|---|---|---|---|---|"]
+    lines += ["| Corner | Split difference (uA) | Displacement, three-stated (uA) | Displacement, enabled (uA) | "
+              "C_comp (pF) | Models |", "|---|---|---|---|---|---|"]
     for name, corner in sorted(summary["corners"].items()):
         lines.append(f"| {name} | {corner['split_difference_a'] * 1e6:.2f} | "
-                     f"{corner['three_stated_displacement_a'] * 1e6:.2f} | {corner['c_comp_f'] * 1e12:.4f} | "
+                     f"{corner['three_stated_displacement_a'] * 1e6:.2f} | "
+                     f"{corner['enabled_displacement_a'] * 1e6:.2f} | {corner['c_comp_f'] * 1e12:.4f} | "
                      f"{Path(corner['library'].split()[0]).name} {corner['library'].split()[-1]}, "
                      f"{corner['temperature_c']:g} C |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

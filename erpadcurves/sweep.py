@@ -26,12 +26,15 @@ START_MV = -4200
 STOP_MV = 7200
 FINE_MV = 2
 COARSE_MV = 20
-KNEE_LOW_MV = (-1000, -250)
-KNEE_HIGH_MV = (350, 1150)          # above VDDIO
+KNEE_LOW_MV = (-1200, -200)
+KNEE_HIGH_MV = (200, 1200)          # above VDDIO
 
-# The driver current lags a moving pad by about 40 ns, which was 1.1 % at
-# 4 V/us, so the pad moves at 0.4 V/us and the lag stays near 0.1 %.
-RATE_V_PER_S = 0.4e6
+# The pad current on arrival at a pause exceeds the settled one in
+# proportion to the ramp rate: 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
+# 8 uA at 0.05 V/us (enabled low, 1.65 V, tt 25 C). At 0.02 V/us it stays
+# under 10 uA up to the 3 A of the clamps, and the run is no longer,
+# because each stretch's largest step grows with the ramp's period.
+RATE_V_PER_S = 0.02e6
 HOLD_S = 200e-9
 CCOMP_RAMP_S = 10e-9
 
@@ -123,8 +126,8 @@ def legs(vddio, holds=(), rate=RATE_V_PER_S, hold=HOLD_S, descending=False, offs
         step = zone[2] / 1000 / rate
         times, volts, now = [0.0, hold], [points[0] / 1000] * 2, hold
         for index in range(1, len(points)):
-            now += step
             point = int(points[index])
+            now += abs(point - int(points[index - 1])) / 1000 / rate
             if point in holds or index == len(points) - 1:
                 times.append(now)
                 volts.append(point / 1000)
@@ -267,10 +270,10 @@ def on_lattice(raws, grid, ramp):
     pad = joined["v(pad)"]
     direction = np.sign(ramp[-1].volts[-1] - ramp[0].volts[0])
     along = direction * pad
+    if np.any(np.diff(along) < -1e-9):
+        raise ngspice.SpiceError("the pad voltage turns back along the ramp")
     keep = np.concatenate([[True], np.diff(along) > 1e-9])
     kept = along[keep]
-    if np.any(np.diff(kept) <= 0):
-        raise ngspice.SpiceError("the pad voltage turns back along the ramp")
     wanted = direction * grid / 1000
     if wanted.min() < kept[0] - 1e-9 or wanted.max() > kept[-1] + 1e-9:
         raise ngspice.SpiceError("the ramp does not span the lattice")

@@ -303,8 +303,6 @@ def test_read_print_garbled(tmp_path):
         bench.read_print(tmp_path / "absent.txt")
 
 
-@pytest.mark.xfail(strict=True, reason="read_print returns a printed nan as a value, and judge then drops "
-                                       "that point through its voltage mask instead of failing")
 def test_read_print_nan(tmp_path):
     path = tmp_path / "dc.txt"
     path.write_text("v(pad) = nan\ni(vpad) = -2.31250e-02\n")

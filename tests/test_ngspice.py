@@ -209,9 +209,6 @@ def test_raw_not_a_raw_file(tmp_path, text):
         ngspice.read_raw(tmp_path / "a.raw")
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="read_raw lets a ValueError out of its header parse when the last line has no "
-                          "newline or a count is not a number, instead of raising SpiceError")
 @pytest.mark.parametrize("text", [raw_header(["time", "v(pad)"], 3)[:60],
                                   b"Circuit: * divider\nNo. of Data Rows : 66",
                                   raw_header(["time", "v(pad)"], 3).replace(b"Points: 3", b"Points: three")

@@ -37,7 +37,7 @@ def deck(folder, corner, body):
         f".temp {corner.temperature:g}",
         ".options noinit",
         sweep.sources(config, "strong", corner),
-        "Vpad pad 0 dc 0",
+        "Vpad pad 0 dc 0 ac 1",
         sweep.instance(sweep.subckt_ports(dut)),
         ".control",
         *body,
@@ -89,10 +89,10 @@ def test_ccomp_matches_ac_admittance(written, tmp_path):
     corner = sweep.corner(CORNER)
     folder = ngspice.prepare_folder(tmp_path)
     biases = np.linspace(0, corner.vddio, AC_BIASES)
-    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0", "alter @vpad[acmag] = 1"]
+    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0"]
     for index, bias in enumerate(biases):
         body += [f"alter vpad dc={bias:.4f}", "ac lin 1 1meg 1meg",
-                 f"let capacitance = -imag(i(vpad)) / (2 * pi * 1e6)",
+                 "let capacitance = -imag(i(vpad)) / (2 * pi * 1e6)",
                  f"print capacitance > ac{index}.txt", "destroy all"]
     ngspice.run(deck(folder, corner, body), folder, expect=[f"ac{index}.txt" for index in range(AC_BIASES)])
 

@@ -64,9 +64,6 @@ def test_zones_alternate(vddio):
     assert zones[1][1] < 0 and vcc < zones[3][0]
 
 
-@pytest.mark.xfail(strict=True, reason="sweep.KNEE_LOW_MV and KNEE_HIGH_MV step 2 mV only from -1.0 V to -0.25 V "
-                                       "and from VDDIO + 0.35 V to VDDIO + 1.15 V, short of the architecture's "
-                                       "-1.2 V to -0.2 V and VDDIO + 0.2 V to VDDIO + 1.2 V")
 @pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])
 def test_fine_zones_cover_architecture_knees(vddio):
     zones = sweep.zones_mv(vddio)
@@ -191,9 +188,6 @@ def test_ramp_rate_on_whole_steps(descending):
     check_rate(ramp, sweep.RATE_V_PER_S, descending)
 
 
-@pytest.mark.xfail(strict=True, reason="legs() gives the short closing step of a zone (7190 mV to 7200 mV at "
-                                       "VDDIO 3.3 V) a whole lattice step of time, so the top leg runs at "
-                                       "0.397 V/us between 5.93 V and 7.2 V instead of RATE_V_PER_S")
 @pytest.mark.parametrize("descending", [False, True])
 def test_ramp_rate(descending):
     check_rate(sweep.legs(VDDIO, HOLDS, descending=descending), sweep.RATE_V_PER_S, descending)
@@ -279,9 +273,6 @@ def test_on_lattice_turning_back():
         sweep.on_lattice(raws, GRID, RAMP)
 
 
-@pytest.mark.xfail(strict=True, reason="on_lattice drops every sample that does not rise over the one before it "
-                                       "and only then looks for a turn back, so a pad that steps back by one "
-                                       "sample and resumes is passed")
 def test_on_lattice_single_step_back():
     raws = raws_of(RAMP)
     order = np.arange(len(raws[2]["time"]))
