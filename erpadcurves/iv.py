@@ -15,6 +15,9 @@ SHARES = {
     "three_stated": (("gnd_clamp",),            ("power_clamp",),          "i_three"),
 }
 
+# tables of each axis, each also held to the bound on its own
+TABLES = (("pulldown", "gnd_clamp"), ("pullup", "power_clamp"))
+
 RELATIVE = 0.02      # error ratio, share of the swept current
 FLOOR    = 100e-6    # A, error ratio floor
 EDGE     = 1e-9      # V, allowed overreach of a table end
@@ -191,14 +194,23 @@ def reconstruct(column, reduction, v):
 
 
 def judge(columns, reduction):
+    """Worst r over the composites and over each table on its own."""
     worst_r, worst = -1.0, None
     for column in columns:
         inside = judged(column)
-        sums = reconstruct(column, reduction, column.v[inside])
+        v = column.v[inside]
+        sums = reconstruct(column, reduction, v)
+        tables = table_values(column, reduction)
         for state in SHARES:
             r, index = error_ratio(sums[state], composite(column, state)[1][inside])
             if r > worst_r:
-                worst_r, worst = r, (column.corner, state, float(column.v[inside][index]))
+                worst_r, worst = r, (column.corner, state, float(v[index]))
+        for axis, names in zip((reduction.v_axis, reduction.vcc_axis), TABLES):
+            where = v if axis is reduction.v_axis else column.vcc - v
+            for name in names:
+                r, index = error_ratio(interpolate(axis, tables[name], where), getattr(column, name)[inside])
+                if r > worst_r:
+                    worst_r, worst = r, (column.corner, name, float(v[index]))
     return worst_r, worst
 
 
@@ -218,6 +230,8 @@ class Axis:
     curve: np.ndarray
     y: np.ndarray
     order: np.ndarray        # sorted position to point index
+    own: np.ndarray          # by point index: a table of this axis alone, not a share of a composite
+    tolerance: np.ndarray    # by point index: the bound at r = 1
 
 
 def build_axis(columns, referenced, span):
@@ -229,18 +243,31 @@ def build_axis(columns, referenced, span):
     values = np.round(candidates * QUANTUM, 6)
     values[[0, -1]] = span
 
-    table, x, curve, y = [], [], [], []
+    table, x, curve, y, own, tolerance = [], [], [], [], [], []
+
+    def add(column, grid, inside, dense, scale, alone):
+        curve.append(np.full(inside.sum(), len(table)))
+        table.append(interpolate(column.v, dense, column.vcc - values if referenced else values))
+        x.append(grid[inside])
+        y.append(dense[inside])
+        own.append(np.full(inside.sum(), alone))
+        tolerance.append(np.maximum(RELATIVE * np.abs(scale[inside]), FLOOR))
+
+    # Composites first, then this axis's own tables, so that the composite
+    # points line up between the two axes.
     for column, grid in zip(columns, found):
         inside = judged(column)
         for state in SHARES:
             dense = sum(getattr(column, name) for name in SHARES[state][referenced])
-            curve.append(np.full(inside.sum(), len(table)))
-            table.append(interpolate(column.v, dense, column.vcc - values if referenced else values))
-            x.append(grid[inside])
-            y.append(dense[inside])
+            add(column, grid, inside, dense, composite(column, state)[1], False)
+    for column, grid in zip(columns, found):
+        inside = judged(column)
+        for name in TABLES[referenced]:
+            add(column, grid, inside, getattr(column, name), getattr(column, name), True)
     x, curve, y = np.hstack(x), np.hstack(curve), np.hstack(y)
     order = np.argsort(x, kind="stable")
-    return Axis(candidates, values, np.array(table), x[order], curve[order], y[order], order)
+    return Axis(candidates, values, np.array(table), x[order], curve[order], y[order], order,
+                np.hstack(own), np.hstack(tolerance))
 
 
 def segment_fits(axis, start, end, low, high):
@@ -283,19 +310,23 @@ def axis_error(axis, rows):
     return unsorted
 
 
-def fit_both(axes, budget):
-    def bounds(other):
+def fit_both(axes, scale):
+    """A table of one axis alone keeps its whole budget. A composite's budget is shared."""
+    def bounds(axis, other):
+        budget = axis.tolerance * scale
+        other = np.where(axis.own, 0.0, other)
         return np.maximum(-budget, -budget - other), np.minimum(budget, budget - other)
 
     def size(pair):
         return max(len(pair[0]), len(pair[1])), len(pair[0]) + len(pair[1])
 
-    rows_v = fit_axis(axes[0], -budget / 2, budget / 2)
-    best = (rows_v, fit_axis(axes[1], *bounds(axis_error(axes[0], rows_v))))
+    first = axes[0].tolerance * scale * np.where(axes[0].own, 1.0, 0.5)
+    rows_v = fit_axis(axes[0], -first, first)
+    best = (rows_v, fit_axis(axes[1], *bounds(axes[1], axis_error(axes[0], rows_v))))
     rows_u = best[1]
     for _ in range(ROUNDS):
-        rows_v = fit_axis(axes[0], *bounds(axis_error(axes[1], rows_u)))
-        rows_u = fit_axis(axes[1], *bounds(axis_error(axes[0], rows_v)))
+        rows_v = fit_axis(axes[0], *bounds(axes[0], axis_error(axes[1], rows_u)))
+        rows_u = fit_axis(axes[1], *bounds(axes[1], axis_error(axes[0], rows_v)))
         best = min(best, (rows_v, rows_u), key=size)
     return best
 
@@ -313,11 +344,9 @@ def reduce(columns, target=0.5, max_rows=100):
     for column in columns:
         table_values(column, Reduction(span, span, 0.0, ()))
     axes = [build_axis(columns, referenced, span) for referenced in (False, True)]
-    tolerance = np.hstack([np.maximum(RELATIVE * np.abs(composite(column, state)[1][judged(column)]), FLOOR)
-                           for column in columns for state in SHARES]) * target * (1 - 1e-9)
 
     def attempt(scale):
-        rows = fit_both(axes, tolerance * scale)
+        rows = fit_both(axes, scale * target * (1 - 1e-9))
         reduction = Reduction(axes[0].values[rows[0]], axes[1].values[rows[1]], 0.0, ())
         reduction.r, reduction.worst = judge(columns, reduction)
         return reduction, max(len(rows[0]), len(rows[1])) <= max_rows

@@ -14,8 +14,8 @@ SPLIT_LIMIT_A = 10e-6
 DISPLACEMENT_LIMIT_A = 10e-6
 
 
-def ibis_config(path=IBIS_CONFIG):
-    return tomllib.loads(Path(path).read_text())
+def ibis_config(path=None):
+    return tomllib.loads(Path(path or IBIS_CONFIG).read_text())
 
 
 def run_folder(build, configuration, corner_name):
@@ -67,7 +67,7 @@ def file_notes(columns, reports):
     ]
     for column in columns:
         report = reports[column.corner]
-        notes.append(f"{column.corner}: {report['ngspice']}, {Path(report['library']).name} "
+        notes.append(f"{column.corner}: {report['ngspice']}, {Path(report['library'].split(' section ')[0]).name} "
                      f"section {report['process']}, {report['temperature_c']:g} C")
     return notes
 

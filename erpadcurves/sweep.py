@@ -48,7 +48,8 @@ class Corner:
     temperature: float
 
 
-def corners(path=LIMITS):
+def corners(path=None):
+    path = path or LIMITS
     data = tomllib.loads(Path(path).read_text())
     found = []
     for entry in data.get("corner", []):
@@ -59,15 +60,15 @@ def corners(path=LIMITS):
     return found
 
 
-def corner(name, path=LIMITS):
+def corner(name, path=None):
     for each in corners(path):
         if each.name == name:
             return each
-    raise ValueError(f"no corner {name} in {path}")
+    raise ValueError(f"no corner {name} in {path or LIMITS}")
 
 
-def pad_config(path=PAD_CONFIG):
-    return tomllib.loads(Path(path).read_text())
+def pad_config(path=None):
+    return tomllib.loads(Path(path or PAD_CONFIG).read_text())
 
 
 def zones_mv(vddio, offset_mv=0, bounds_mv=(START_MV, STOP_MV)):

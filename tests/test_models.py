@@ -217,9 +217,6 @@ def test_every_configured_file_is_written_and_read_back(built):
     assert sorted(stored["corners"]) == sorted(CORNERS)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="models.file_notes appends 'section PROCESS' to the report's library, which run_corner "
-                          "already ends with 'section PROCESS', so [Notes] reads 'section tt section tt'")
 def test_notes_name_each_corner_run(built):
     build, _, _ = built
     for entry in FILES:
@@ -340,9 +337,6 @@ def test_pulldown_is_enabled_low_less_three_stated(built):
     pulldown_check(built[0], -0.9)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="iv.reduce bounds only the summed tables, so below -1.7 V, where the ground clamp "
-                          "carries amperes, [Pulldown] rows lie 1.9 V apart and the table alone is 1.05 % off")
 def test_pulldown_under_a_conducting_clamp(built):
     pulldown_check(built[0], -2.0)
 
@@ -425,9 +419,6 @@ def test_config_corner_missing_from_limits_fails(copied, tmp_path, monkeypatch):
         models.build(copied, CONFIGURATION)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="models.ibis_config takes IBIS_CONFIG as its default when the module loads, "
-                          "so build() reads config/ibis.toml even with models.IBIS_CONFIG patched")
 def test_patched_config_path_reaches_build(tmp_path, monkeypatch):
     monkeypatch.setattr(models, "IBIS_CONFIG", unknown_corner_config(tmp_path))
     assert models.ibis_config()["file"][0]["typical"] == UNKNOWN
