@@ -2,6 +2,7 @@
 # test_faults.py    Planted fault patches stay appliable
 # ----------------------------------------------------------------------
 
+import importlib.util
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,9 +11,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 ENTRIES = tomllib.loads((ROOT / "signoff" / "gpiov2.toml").read_text())["fault"]
+NAMES = [entry["name"] for entry in ENTRIES]
 
 
-@pytest.mark.parametrize("entry", ENTRIES, ids=[entry["name"] for entry in ENTRIES])
+def maker():
+    spec = importlib.util.spec_from_file_location("make_patches", ROOT / "tests" / "faults" / "make_patches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("entry", ENTRIES, ids=NAMES)
 def test_patch_applies_and_says_so(entry):
     patch = ROOT / entry["patch"]
     head = patch.read_text().splitlines()[:3]
@@ -22,3 +31,12 @@ def test_patch_applies_and_says_so(entry):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "fuzz" not in done.stdout.lower() and "offset" not in done.stdout.lower()
+
+
+@pytest.mark.parametrize("entry", ENTRIES, ids=NAMES)
+def test_patch_is_current(entry):
+    assert (ROOT / entry["patch"]).read_text() == maker().patch_text(entry["name"])
+
+
+def test_every_patch_has_an_entry():
+    assert sorted(maker().FAULTS) == sorted(NAMES)
