@@ -209,7 +209,7 @@ def ccomp_run(config, corner):
     for pin, value in config["state"]["three_stated"].items():
         lines.append(f"alter v{node(pin)} dc={level(value, corner):g}")
     lines.append(f"alter @vpad[pwl] = {ramp}")
-    lines.append(f"tran 10p {6 * CCOMP_RAMP_S:.3e} 0 20p")
+    lines.append(f"tran 10p {6 * CCOMP_RAMP_S:.3e} 0 100p")
     lines.append("write ccomp.raw v(pad) i(vpad)")
     return lines
 
@@ -326,7 +326,10 @@ def run_corner(corner, configuration, netlist_path, folder, states=None, config=
         for name in raw_names(state, ramp):
             (folder / name).unlink()
 
-    capacitance = ccomp(ngspice.read_raw(folder / "ccomp.raw"), grid / 1000, arrays["three_stated.i_pad"], corner.vddio)
+    # The static current is taken with the input buffer off, whose sweep has no
+    # switching charge of the buffer in it.
+    capacitance = ccomp(ngspice.read_raw(folder / "ccomp.raw"), grid / 1000, arrays["three_stated_inp_dis.i_pad"],
+                        corner.vddio)
     (folder / "ccomp.raw").unlink()
     np.savez_compressed(folder / "sweeps.npz", **arrays)
 

@@ -5,7 +5,8 @@
 
 .include "$header"
 .include "$netlist"
-.options noinit
+* Gear integration, as in the characterisation session
+.options noinit method=gear
 
 * ----------------------------------------------------------------------
 * Supplies and pins

@@ -7,7 +7,9 @@
 .include "$dut"
 .temp $temperature
 .param vccd=$vccd vddio=$vddio
-.options noinit
+* Gear integration: the trapezoidal rule rang at the step rate after the
+* input buffer switched, with +-6 uA on alternate points of a slow ramp.
+.options noinit method=gear
 
 * ----------------------------------------------------------------------
 * Supplies and pins
