@@ -22,14 +22,19 @@ class NetlistError(Exception):
     pass
 
 
-def kit_netlist_path():
+def pdk_file(relative, what, error=None):
+    error = error or NetlistError
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    path = Path(root) / KIT_FILE
+        raise error("PDK_ROOT is not set")
+    path = Path(root) / relative
     if not path.is_file():
-        raise NetlistError(f"kit netlist {path} not found")
+        raise error(f"{what} {path} not found")
     return path
+
+
+def kit_netlist_path():
+    return pdk_file(KIT_FILE, "kit netlist")
 
 
 # ----------------------------------------------------------------------

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import pdk_file
+
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 SPICEINIT = """\
@@ -34,13 +36,7 @@ class SpiceError(Exception):
 
 
 def library_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / LIBRARY
-    if not path.is_file():
-        raise SpiceError(f"model library {path} not found")
-    return path
+    return pdk_file(LIBRARY, "model library", SpiceError)
 
 
 def library_files(section):
