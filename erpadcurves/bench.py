@@ -153,7 +153,8 @@ def run(configuration):
     deck, grid, ramp = bench_deck(corner, settings, config, folder)
     dc_files = [f"dc.{state}.{point}.txt" for state in STATES for point in dc_points_mv(corner)]
     expect = [name for state in STATES for name in sweep.raw_names(state, ramp)] + dc_files
-    log = ngspice.run(deck, folder, expect=expect)
+    usage = {}
+    log = ngspice.run(deck, folder, expect=expect, usage=usage)
     if ngspice.temperatures(log) != [corner.temperature]:
         raise BenchError(f"the bench ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
 
@@ -177,6 +178,7 @@ def run(configuration):
     print(f"error_ratio = {worst[0]:.6g}")
     print(f"ramp_displacement_ua = {displacement * 1e6:.6g}")
     print(f"dc_difference_ua = {dc_difference * 1e6:.6g}")
+    print(f"cpu_s = {usage['cpu_s']:.1f}")
 
 
 def main(argv=None):

@@ -31,7 +31,7 @@ def command_sweep(arguments):
         report = sweep.run_corner(corner, arguments.configuration, NETLIST, folder)
         minutes = (time.time() - begun) / 60
         print(f"{corner.name}: {report['grid_points']} points, C_comp {report['c_comp_f'] * 1e12:.4f} pF, "
-              f"{minutes:.1f} min", flush=True)
+              f"{minutes:.1f} min wall, {report['cpu_s'] / 60:.1f} CPU min", flush=True)
         return report
 
     # All corners start at once by default: nine one-thread sessions on eight

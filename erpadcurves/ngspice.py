@@ -71,8 +71,11 @@ def prepare_folder(folder):
     return folder
 
 
-def run(deck, folder, expect=()):
-    """Run one deck in its folder, single-threaded. Raises SpiceError naming the deck and log."""
+def run(deck, folder, expect=(), usage=None):
+    """Run one deck in its folder, single-threaded. Raises SpiceError naming the deck and log.
+
+    The run's own CPU seconds go into usage["cpu_s"] where a dict is given.
+    """
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (deck.stem + ".log")
@@ -80,12 +83,16 @@ def run(deck, folder, expect=()):
         (folder / name).unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment)
+        _, status, resources = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
     text = log.read_text(errors="replace")
     where = f"deck {deck}, log {log}"
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode}: {where}")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode}: {where}")
     if fatal := FATAL.search(text):
         raise SpiceError(f"ngspice reported '{fatal[0].strip()}': {where}")
     missing = [name for name in expect if not (folder / name).is_file()]

@@ -309,7 +309,8 @@ def run_corner(corner, configuration, netlist_path, folder, states=None, config=
     dut = copy_dut(netlist_path, folder)
     deck, grid, ramp = session_deck(corner, configuration, dut, states, folder, config)
     expect = [name for state in states for name in raw_names(state, ramp)] + ["ccomp.raw"]
-    log = ngspice.run(deck, folder, expect=expect)
+    usage = {}
+    log = ngspice.run(deck, folder, expect=expect, usage=usage)
 
     seen = ngspice.temperatures(log)
     if seen != [corner.temperature]:
@@ -339,7 +340,7 @@ def run_corner(corner, configuration, netlist_path, folder, states=None, config=
         "vccd_v": corner.vccd, "vddio_v": corner.vddio,
         "library": f"{ngspice.library_path()} section {corner.process}",
         "model_files": ngspice.library_files(corner.process),
-        "ngspice": ngspice.version(), "netlist": str(netlist_path),
+        "ngspice": ngspice.version(), "netlist": str(netlist_path), "cpu_s": usage["cpu_s"],
         "grid_points": int(len(grid)), "simulated_points": simulated, "states": states,
         "displacement_a": displacement,
         "largest_displacement_a": max(abs(value) for each in displacement.values() for value in each.values()),
