@@ -5,8 +5,8 @@
 
 .include "$header"
 .include "$netlist"
-* Gear integration, as in the characterisation session
-.options noinit method=gear
+* Gear integration and reltol, as in the characterisation session
+.options noinit method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------
 * Supplies and pins

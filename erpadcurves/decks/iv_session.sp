@@ -9,7 +9,10 @@
 .param vccd=$vccd vddio=$vddio
 * Gear integration: the trapezoidal rule rang at the step rate after the
 * input buffer switched, with +-6 uA on alternate points of a slow ramp.
-.options noinit method=gear
+* reltol=1e-4: at the default 1e-3 the two three-stated sweeps differed by
+* up to 15 uA at 28 mA, which the 10 uA split limit cannot tell from a
+* real difference. The run takes about 8 % longer.
+.options noinit method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------
 * Supplies and pins
