@@ -25,9 +25,10 @@ that stands for it.
        knee near -0.63 V gives r = 1.6 between grid points while the build
        judged only the swept points.
      - high
-     - The ramp steps 2 mV through both clamp knees (-1.0 V to -0.25 V, and
-       VDDIO + 0.35 V to VDDIO + 1.15 V) and the reduction is judged on every
-       dense point between breakpoints, to r <= 0.5.
+     - The ramp steps 2 mV through both clamp knees (-1.2 V to -0.2 V, and
+       VDDIO + 0.2 V to VDDIO + 1.2 V) and the reduction is judged on every
+       dense point between breakpoints, to r <= 0.5, for the composites and
+       for each table on its own.
      - ``tests/test_iv.py`` (exponential knee with n kT/q = 21.6 mV judged
        between breakpoints), bench ``iv_strong`` at all nine corners
    * - 2

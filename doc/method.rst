@@ -106,25 +106,33 @@ listed in ``config/pad.toml``.
 
 The pad is ramped from -4.2 V to 7.2 V, which holds -Vcc to 2Vcc of every
 column in a file whose Vcc lies between 3.0 V and 3.6 V. The lattice steps
-2 mV from -1.0 V to -0.25 V and from VDDIO + 0.35 V to VDDIO + 1.15 V, and
-20 mV elsewhere. At tt 25 C the stretches where a 20 mV step gives r above 0.1
-are -0.75 V to -0.53 V and VDDIO + 0.69 V to VDDIO + 0.93 V, and the fine
-stretches hold them with room for the shift of about 2 mV/C over the
-temperature range.
+2 mV from -1.2 V to -0.2 V and from VDDIO + 0.2 V to VDDIO + 1.2 V, and 20 mV
+elsewhere. At tt 25 C the stretches where a 20 mV step gives r above 0.1 were
+-0.75 V to -0.53 V and VDDIO + 0.69 V to VDDIO + 0.93 V, well inside the fine
+stretches.
 
-The ramp is quasi-static at 0.4 V/us. The driver current lags a moving pad
-with a time constant of about 40 ns. It was 1.1 % low at 4 V/us and 0.1 % at
-0.4 V/us in an enabled-low ramp at tt 25 C (pauses of 3 us at five voltages,
-current on arrival against the settled current). Each lattice stretch is a
-transient of its own, started from its operating point, so that the coarse
-stretches can take a 50 ns step while the fine ones take 5 ns. The sweep
-values on the lattice are read along the ramp between simulated points that
-lie at most one lattice step apart.
+The ramp is quasi-static at 0.02 V/us. The pad current on arrival at a pause
+exceeds the settled current in proportion to the ramp rate. In an enabled-low
+ramp at tt 25 C and 1.65 V it was 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
+8 uA at 0.05 V/us, and the same in a run at reltol = 1e-4, so it is a lag of
+the circuit and not solver noise. Each lattice stretch is a transient of its
+own, started from its operating point, with a largest step of one lattice
+step of the ramp (100 ns in the fine stretches, 1 us in the coarse ones). A
+slower ramp therefore costs no more steps. The sweep values on the lattice
+are read along the ramp between simulated points that lie at most one
+lattice step apart.
 
 The ramp pauses for 200 ns at five voltages. The current on arrival less the
-current at the end of the pause is the ramp's displacement current in the
-three-stated states, which must stay below 10 uA, and the rate error of the
-driver in the enabled states. Both are reported per corner.
+current at the end of the pause is the ramp's displacement current, which
+must stay below 10 uA in every state. Both three-stated and enabled figures
+are reported per corner.
+
+Two solver settings differ from ngspice's defaults. Gear integration is used
+because the trapezoidal rule rang at the step rate after the input buffer
+switched (+-6 uA on alternate lattice points of a slow ramp at ss 125 C). The
+relative tolerance is 1e-4 because at the default 1e-3 the two three-stated
+sweeps differed by up to 15 uA at 28 mA, which the 10 uA split limit cannot
+tell from a real difference.
 
 4.3 Clamp split and full subtraction
 ------------------------------------
@@ -146,11 +154,16 @@ back at -Vcc. [Pullup] and [POWER Clamp] are written against Vcc - V.
 A file holds three corners in its typ, min and max columns. Its ground
 referenced tables share one voltage axis and its Vcc referenced tables share
 another, each from -max(Vcc) to 2 max(Vcc). The breakpoints are chosen on the
-2 mV lattice so that the linear interpolation of the summed tables stays
-within r <= 0.5 at every dense point of every column, for the enabled-low,
-enabled-high and three-stated composites, where
+2 mV lattice so that the linear interpolation stays within r <= 0.5 at every
+dense point of every column, for the enabled-low, enabled-high and
+three-stated composites and for each of the four tables on its own, because a
+simulator scales [Pulldown] and [Pullup] separately while the driver switches.
+For a composite,
 
-    r = max over V of |Isum(V) - Isweep(V)| / max(0.02 |Isweep(V)|, 100 uA).
+    r = max over V of |Isum(V) - Isweep(V)| / max(0.02 |Isweep(V)|, 100 uA),
+
+and for a table the same with the table's own dense curve in place of the
+sweep.
 
 Where 100 rows cannot hold r <= 0.5 the best set is written and its r is
 reported, and the bench decides.
@@ -196,7 +209,7 @@ devices' own.
 =================
 
 The bench ``iv_strong`` runs once per corner under the sign-off's model header
-and netlist. It ramps the pad downward at 0.3 V/us on a lattice offset by 7 mV
+and netlist. It ramps the pad downward at 0.015 V/us on a lattice offset by 7 mV
 from the build's, so that no bench voltage is a swept or tabulated one, and
 takes five operating points per enabled state. For every written column that
 holds the corner, in every file, the read-back tables are summed and compared
