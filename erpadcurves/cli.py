@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import netlist, ngspice, sweep
+from . import ibis, iv, netlist, ngspice, sweep
 
 NETLIST = Path("build/netlist") / f"{netlist.TOP}.spice"
 
@@ -69,7 +69,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (netlist.NetlistError, ngspice.SpiceError, FileNotFoundError, ValueError) as error:
+    except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, FileNotFoundError, KeyError,
+            ValueError) as error:
         print(f"erpadcurves: {error}", file=sys.stderr)
         return 1
     return 0

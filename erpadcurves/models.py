@@ -22,11 +22,17 @@ def run_folder(build, configuration, corner_name):
     return Path(build) / "runs" / configuration / corner_name
 
 
+REPORT_KEYS = ("c_comp_f", "displacement_a", "library", "process", "temperature_c", "ngspice")
+
+
 def load_column(build, configuration, corner):
     folder = run_folder(build, configuration, corner.name)
     if not (folder / "sweeps.npz").is_file():
         raise FileNotFoundError(f"{folder}/sweeps.npz is missing: run the sweeps first")
     report = json.loads((folder / "report.json").read_text())
+    missing = [key for key in REPORT_KEYS if key not in report]
+    if missing:
+        raise KeyError(f"{folder}/report.json lacks {', '.join(missing)}")
     column = iv.split_corner(corner.name, corner.vddio, corner.temperature, sweep.load_sweeps(folder, iv.STATES))
     return column, report
 
@@ -156,6 +162,9 @@ def build(build_folder="build", configuration="strong"):
     config = sweep.pad_config()
     config["ibis"] = ibis_config()
     wanted = {name for entry in config["ibis"]["file"] for name in [entry["typical"], *entry["others"]]}
+    unknown = wanted - {corner.name for corner in sweep.corners()}
+    if unknown:
+        raise KeyError(f"{', '.join(sorted(unknown))} of the IBIS files are not corners of {sweep.LIMITS}")
     columns, reports = {}, {}
     for corner in sweep.corners():
         if corner.name in wanted:
