@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import netlist, ngspice
+from .iv import Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gpiov2.limits.toml"
@@ -319,7 +320,10 @@ def run_corner(corner, configuration, netlist_path, folder, states=None, config=
     arrays, displacement, unassigned, simulated = {"v": grid / 1000}, {}, {}, {}
     for state in states:
         raws = [ngspice.read_raw(folder / name) for name in raw_names(state, ramp)]
-        pad, ground, power = currents(on_lattice(raws, grid, ramp), config)
+        samples = on_lattice(raws, grid, ramp)
+        pad, ground, power = currents(samples, config)
+        for pin in config["supplies"]:
+            arrays[f"{state}.supply.{node(pin)}"] = samples[f"i(v{node(pin)})"]
         arrays[f"{state}.i_pad"], arrays[f"{state}.i_ground"], arrays[f"{state}.i_power"] = pad, ground, power
         displacement[state] = hold_displacement(raws, ramp)
         simulated[state] = int(sum(len(raw["time"]) for raw in raws))
@@ -362,8 +366,6 @@ def ccomp(raw, grid_v, static_current, vddio):
 
 
 def load_sweeps(folder, states=None):
-    from .iv import Sweep
-
     data = np.load(Path(folder) / "sweeps.npz")
     found = {key.split(".")[0] for key in data.files if "." in key}
     states = states or sorted(found)
