@@ -53,6 +53,9 @@ def command_models(arguments):
         worst = max(entry["readback_r"].values())
         print(f"{entry['file']}: rows {entry['rows']['v_axis']}/{entry['rows']['vcc_axis']}, "
               f"read-back r {worst:.3f}")
+    missed = models.findings(summary)
+    if missed:
+        raise ValueError("sweeps outside the method's limits:\n" + "\n".join(missed))
 
 
 def main(argv=None):

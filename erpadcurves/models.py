@@ -150,6 +150,19 @@ def readback_ratio(path, model_name, column):
 # Build
 # ----------------------------------------------------------------------
 
+def findings(summary):
+    """Corners whose sweeps break the method's own limits, one line each."""
+    found = []
+    limits = (("split_difference_a", SPLIT_LIMIT_A, "three-stated pad currents with and without the input buffer differ"),
+              ("three_stated_displacement_a", DISPLACEMENT_LIMIT_A, "three-stated ramp displacement current"),
+              ("enabled_displacement_a", DISPLACEMENT_LIMIT_A, "enabled ramp displacement current"))
+    for name, corner in sorted(summary["corners"].items()):
+        for key, limit, what in limits:
+            if not corner[key] < limit:
+                found.append(f"{name}: {what} by {corner[key] * 1e6:.2f} uA, limit {limit * 1e6:g} uA")
+    return found
+
+
 def largest(displacement, prefix):
     values = [abs(value) for state, held in displacement.items() if state.startswith(prefix) for value in held.values()]
     if not values:
