@@ -62,6 +62,7 @@ def model_of(configuration, config, columns, reports, reduction):
         power_clamp=iv_table(columns, values, "power_clamp", reduction.vcc_axis),
         corners=ibis.Triple(*(column.corner for column in columns)),
         description=setting.get("description", ""),
+        enable=setting.get("enable", ""),
     )
 
 

@@ -166,7 +166,7 @@ def sources(config, configuration, corner):
         lines.append(f"V{node(pin):<18} {node(pin):<18} 0 {level(value, corner):g}")
     lines.append(f"* {configuration} configuration")
     for pin, value in config["configuration"][configuration].items():
-        if pin not in ("model", "model_type", "description"):
+        if pin not in ("model", "model_type", "description", "enable"):
             lines.append(f"V{node(pin):<18} {node(pin):<18} 0 {level(value, corner):g}")
     lines.append("* switched pins")
     for pin in config["state"]["three_stated"]:

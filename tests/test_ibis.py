@@ -255,3 +255,30 @@ def test_file_name_in_upper_case(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(IbisError, match=r"nokit\.ibs:0: cannot read"):
         read(tmp_path / "nokit.ibs")
+
+
+# ----------------------------------------------------------------------
+# Enable polarity
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("enable", ["Active-Low", "Active-High"])
+def test_enable_round_trip(tmp_path, enable):
+    data = gpio_file()
+    data.models[0].enable = enable
+    path = tmp_path / "gpiov2.ibs"
+    write(data, path)
+
+    assert read(path).models[0].enable == enable
+
+
+def test_enable_garbled(tmp_path):
+    data = gpio_file()
+    data.models[0].enable = "Active-Low"
+    path = tmp_path / "gpiov2.ibs"
+    write(data, path)
+    text = path.read_text().replace("Active-Low", "Active-Sideways")
+    path.write_text(text)
+    line = text.splitlines().index(next(row for row in text.splitlines() if row.startswith("Enable"))) + 1
+
+    with pytest.raises(IbisError, match=f":{line}:.*Enable"):
+        read(path)

@@ -16,6 +16,8 @@ IV_TABLES = (
 
 MODEL_TYPES = ("3-state", "Input", "I/O_open_drain")
 
+ENABLES = ("Active-High", "Active-Low")
+
 MAX_IV_ROWS = 100
 
 
@@ -51,6 +53,7 @@ class Model:
     power_clamp: IVTable | None
     corners: Triple | None = None   # corner name of each column
     description: str = ""           # [Model Selector] text, model_type if empty
+    enable: str = ""                # Enable subparameter, Active-High or Active-Low; none if empty
 
 
 @dataclass

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .model import IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, IbisFile, IVTable, Model, Triple
+from .model import ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, IbisFile, IVTable, Model, Triple
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
@@ -284,7 +284,7 @@ class Reader:
         for line, text in block.rows:
             words = text.split()
             key = words[0].lower()
-            if key not in ("model_type", "c_comp"):
+            if key not in ("model_type", "c_comp", "enable"):
                 self.fail(line, f"unknown subparameter {words[0]} in [Model] {name}")
             if key in model:
                 self.fail(line, f"{words[0]} appears twice in [Model] {name}")
@@ -293,6 +293,11 @@ class Reader:
                 if len(words) != 2 or words[1].lower() not in types:
                     self.fail(line, f"Model_type must be one of {', '.join(MODEL_TYPES)}")
                 model[key] = types[words[1].lower()]
+            elif key == "enable":
+                enables = {kind.lower(): kind for kind in ENABLES}
+                if len(words) != 2 or words[1].lower() not in enables:
+                    self.fail(line, f"Enable must be one of {', '.join(ENABLES)}")
+                model[key] = enables[words[1].lower()]
             else:
                 model[key] = self.numbers(line, words[1:], "C_comp")
         return model
@@ -342,6 +347,7 @@ class Reader:
             **{attribute: model.get(title) for title, attribute in IV_TABLES},
             corners=corners[name][1] if name in corners else None,
             description=descriptions[name][1],
+            enable=model.get("enable", ""),
         )
 
 

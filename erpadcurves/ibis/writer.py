@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import IV_TABLES, MAX_IV_ROWS, MODEL_TYPES
+from .model import ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
@@ -154,9 +154,12 @@ def table(name, title, data):
 def model_lines(model):
     if model.model_type not in MODEL_TYPES:
         raise ValueError(f"Model_type {model.model_type!r} of {model.name} is not one of {MODEL_TYPES}")
+    if model.enable and model.enable not in ENABLES:
+        raise ValueError(f"Enable {model.enable!r} of {model.name} is not one of {ENABLES}")
     lines = [
         keyword("Model", model.name),
         f"{'Model_type':<{KEYWORD}}{model.model_type}",
+        *([f"{'Enable':<{KEYWORD}}{model.enable}"] if model.enable else []),
         heading("variable"),
         columns("C_comp", spread(model.c_comp)),
         "",
