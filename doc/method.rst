@@ -99,7 +99,8 @@ VCCD-domain levels.
      - 0
 
 The strong configuration has DM[2:0] = 110 and SLOW = 0. The other pins are
-listed in ``config/pad.toml``.
+listed in ``config/pad.toml``. The model is written as Model_type 3-state with
+Enable Active-Low, because the driver is enabled by OE_N low.
 
 4.2 Ramp
 --------
@@ -125,7 +126,8 @@ lattice step apart.
 The ramp pauses for 200 ns at five voltages. The current on arrival less the
 current at the end of the pause is the ramp's displacement current, which
 must stay below 10 uA in every state. Both three-stated and enabled figures
-are reported per corner.
+are reported per corner, and the models command stops with the corner named
+when either is 10 uA or more.
 
 Two solver settings differ from ngspice's defaults. Gear integration is used
 because the trapezoidal rule rang at the step rate after the input buffer
@@ -142,7 +144,8 @@ three_stated_inp_dis sweep is [GND Clamp]. [POWER Clamp] is the in-use
 three-stated pad current less [GND Clamp]. With the input buffer enabled, its
 crossover current flows from VDDIO_Q to VSSD and never through the pad, so the
 buffer is disabled for the split. The two three-stated pad currents must agree
-within 10 uA at every voltage, and the largest difference is reported.
+within 10 uA at every voltage. The largest difference is reported, and the
+models command stops when it is 10 uA or more.
 
 [Pulldown] and [Pullup] are the enabled sweeps less both clamps, over the
 whole range. Nothing is extrapolated, and the pull-down current does not fold
