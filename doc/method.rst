@@ -132,9 +132,10 @@ when either is 10 uA or more.
 Two solver settings differ from ngspice's defaults. Gear integration is used
 because the trapezoidal rule rang at the step rate after the input buffer
 switched (+-6 uA on alternate lattice points of a slow ramp at ss 125 C). The
-relative tolerance is 1e-4 because at the default 1e-3 the two three-stated
-sweeps differed by up to 15 uA at 28 mA, which the 10 uA split limit cannot
-tell from a real difference.
+relative tolerance of the sweeps is 1e-5 because the two three-stated sweeps
+differed by up to 15 uA at 28 mA with the default 1e-3 and by 9.1 uA at 1.3 A
+with 1e-4 (ss 125 C), against the 10 uA split limit. At 1e-5 the difference
+was 2.3 uA and the run took 15 % longer. The bench runs at 1e-4.
 
 4.3 Clamp split and full subtraction
 ------------------------------------

@@ -5,7 +5,8 @@
 
 .include "$header"
 .include "$netlist"
-* Gear integration and reltol, as in the characterisation session
+* Gear integration as in the characterisation session. reltol=1e-4 keeps
+* the solver's share of the error ratio near 0.005.
 .options noinit method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------
