@@ -2,8 +2,9 @@
 # Makefile    Build, test and sign off the GPIO pad models
 # ----------------------------------------------------------------------
 
+# JOBS is the count of corners swept at once, 0 for all of them
 PYTHON ?= python3
-JOBS   ?= 0         # parallel corners, 0 for all at once
+JOBS   ?= 0
 
 VENV    = build/venv
 RUN     = $(VENV)/bin/python

@@ -77,6 +77,7 @@ def test_pulldown_matches_operating_points(written, tmp_path):
     expected = low - three
     table = iv.interpolate(written.pulldown.voltage, written.pulldown.typ, PULLDOWN_AT_V)
 
+    print(f"[Pulldown] at {PULLDOWN_AT_V} V: table {table * 1e3:.4f} mA, operating points {expected * 1e3:.4f} mA")
     assert expected > 10e-3
     assert table == pytest.approx(expected, rel=0.02)
 
@@ -99,5 +100,6 @@ def test_ccomp_matches_ac_admittance(written, tmp_path):
     capacitance = np.array([printed(folder / f"ac{index}.txt")["capacitance"] for index in range(AC_BIASES)])
     average = np.trapezoid(capacitance, biases) / corner.vddio
 
+    print(f"C_comp: written {written.c_comp.typ * 1e12:.4f} pF, AC average {average * 1e12:.4f} pF")
     assert np.all(capacitance > 0)
     assert written.c_comp.typ == pytest.approx(average, rel=0.05)
