@@ -115,7 +115,7 @@ def corner_report(index, corner):
         "corner": corner.name,
         "c_comp_f": CCOMP_F[corner.process] * (1 + 4e-4 * corner.temperature),
         "displacement_a": displacement(index, corner),
-        "library": f"/opt/pdk/{ngspice.LIBRARY} section {corner.process}",
+        "library": f"$PDK_ROOT/{ngspice.LIBRARY} section {corner.process}",
         "process": corner.process,
         "temperature_c": corner.temperature,
         "ngspice": NGSPICE,
