@@ -206,8 +206,10 @@ C_comp is the pad capacitance with the driver off (OE_N = 1), measured as the
 charge into the pad over a 10 ns ramp from 0 V to VDDIO, less the static
 three-stated current at each voltage, over the swing. The figure is compared
 in the tests with the average of the AC capacitance at 1 MHz over seven biases
-from 0 V to VDDIO. The netlist has no layout parasitics, so the figure is the
-devices' own.
+from 0 V to VDDIO, within 10 %. The small-signal average leaves out the charge
+that the input buffer draws through the pad as it switches, so it reads lower:
+0.578 pF against 0.615 pF at tt 25 C, and 0.580 pF over 34 biases. The
+netlist has no layout parasitics, so the figure is the devices' own.
 
 6. Sign-off bench
 =================
