@@ -204,12 +204,15 @@ specification requires of [File Name].
 
 C_comp is the pad capacitance with the driver off (OE_N = 1), measured as the
 charge into the pad over a 10 ns ramp from 0 V to VDDIO, less the static
-three-stated current at each voltage, over the swing. The figure is compared
-in the tests with the average of the AC capacitance at 1 MHz over seven biases
-from 0 V to VDDIO, within 10 %. The small-signal average leaves out the charge
-that the input buffer draws through the pad as it switches, so it reads lower:
-0.578 pF against 0.615 pF at tt 25 C, and 0.580 pF over 34 biases. The
-netlist has no layout parasitics, so the figure is the devices' own.
+three-stated current at each voltage, over the swing. The netlist has no
+layout parasitics, so the figure is the devices' own.
+
+The tests compare the written typ figure with two second simulations at
+tt 25 C. A transient with a 100 ns ramp must agree within 2 %. The average AC
+capacitance at 1 MHz over seven biases from 0 V to VDDIO misses the plan's
+5 % bound, because the small-signal figure leaves out the charge that the
+input buffer draws through the pad as it switches. That comparison stays in
+the tests as a listed miss and in ``signoff/pending`` as ``plan:ccomp_ac``.
 
 6. Sign-off bench
 =================

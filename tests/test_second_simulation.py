@@ -15,6 +15,7 @@ NETLIST = ROOT / "build" / "netlist" / f"{netlist.TOP}.spice"
 CORNER = "tt_025C_3v30"
 PULLDOWN_AT_V = 1.65
 AC_BIASES = 7
+SLOW_RAMP_S = 100e-9
 
 
 @pytest.fixture(scope="module")
@@ -86,6 +87,9 @@ def test_pulldown_matches_operating_points(written, tmp_path):
 # C_comp against AC admittance
 # ----------------------------------------------------------------------
 
+@pytest.mark.xfail(strict=True, reason="the small-signal average leaves out the charge that the input buffer "
+                                       "draws through the pad as it switches: 0.578 pF against 0.615 pF written "
+                                       "at tt 25 C (0.580 pF over 34 biases), 6.5 % apart")
 def test_ccomp_matches_ac_admittance(written, tmp_path):
     corner = sweep.corner(CORNER)
     folder = ngspice.prepare_folder(tmp_path)
@@ -101,9 +105,30 @@ def test_ccomp_matches_ac_admittance(written, tmp_path):
     average = np.trapezoid(capacitance, biases) / corner.vddio
 
     print(f"C_comp: written {written.c_comp.typ * 1e12:.4f} pF, AC average {average * 1e12:.4f} pF")
-    # The small-signal average leaves out the charge that the input buffer
-    # draws through the pad as it switches, which the 0 to VDDIO ramp holds.
-    # That was 6 % at tt 25 C (0.615 pF against 0.578 pF, and 0.580 pF over
-    # 34 biases), so the bound is 10 %, which still shows a factor of 2.
     assert np.all(capacitance > 0)
-    assert written.c_comp.typ == pytest.approx(average, rel=0.10, abs=0)
+    assert written.c_comp.typ == pytest.approx(average, rel=0.05, abs=0)
+
+
+# ----------------------------------------------------------------------
+# C_comp against a slower ramp
+# ----------------------------------------------------------------------
+
+def test_ccomp_matches_slower_ramp(written, tmp_path):
+    corner = sweep.corner(CORNER)
+    folder = ngspice.prepare_folder(tmp_path)
+    start, rise, end = 20e-9, SLOW_RAMP_S, 2 * SLOW_RAMP_S
+    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0",
+            f"alter @vpad[pwl] = [ 0 0 {start:.3e} 0 {start + rise:.3e} {corner.vddio:g} {end:.3e} {corner.vddio:g} ]",
+            f"tran 100p {end:.3e} 0 500p", "write slow.raw v(pad) i(vpad)"]
+    path = deck(folder, corner, body)
+    path.write_text(path.read_text().replace("Vpad pad 0 dc 0 ac 1", "Vpad pad 0 dc 0 pwl(0 0 1n 0)"))
+    ngspice.run(path, folder, expect=["slow.raw"])
+
+    raw = ngspice.read_raw(folder / "slow.raw")
+    time, volts, current = raw["time"], raw["v(pad)"], -raw["i(vpad)"]
+    before, after = current[np.searchsorted(time, start) - 1], current[-1]
+    static = before + (after - before) * volts / corner.vddio
+    capacitance = np.trapezoid(current - static, time) / corner.vddio
+
+    print(f"C_comp: written {written.c_comp.typ * 1e12:.4f} pF, {rise * 1e9:g} ns ramp {capacitance * 1e12:.4f} pF")
+    assert capacitance == pytest.approx(written.c_comp.typ, rel=0.02, abs=0)
