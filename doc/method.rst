@@ -112,13 +112,14 @@ elsewhere. At tt 25 C the stretches where a 20 mV step gives r above 0.1 were
 -0.75 V to -0.53 V and VDDIO + 0.69 V to VDDIO + 0.93 V, well inside the fine
 stretches.
 
-The ramp is quasi-static at 0.02 V/us. The pad current on arrival at a pause
+The ramp is quasi-static at 0.01 V/us. The pad current on arrival at a pause
 exceeds the settled current in proportion to the ramp rate. In an enabled-low
 ramp at tt 25 C and 1.65 V it was 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
 8 uA at 0.05 V/us, and the same in a run at reltol = 1e-4, so it is a lag of
-the circuit and not solver noise. Each lattice stretch is a transient of its
+the circuit and not solver noise. At 0.02 V/us the enabled ramps still
+reached 8.8 uA at ss 125 C against the 10 uA limit, so the rate was halved. Each lattice stretch is a transient of its
 own, started from its operating point, with a largest step of one lattice
-step of the ramp (100 ns in the fine stretches, 1 us in the coarse ones). A
+step of the ramp (200 ns in the fine stretches, 2 us in the coarse ones). A
 slower ramp therefore costs no more steps. The sweep values on the lattice
 are read along the ramp between simulated points that lie at most one
 lattice step apart.
@@ -218,7 +219,7 @@ the tests as a listed miss and in ``signoff/pending`` as ``plan:ccomp_ac``.
 =================
 
 The bench ``iv_strong`` runs once per corner under the sign-off's model header
-and netlist. It ramps the pad downward at 0.015 V/us on a lattice offset by 7 mV
+and netlist. It ramps the pad downward at 0.0075 V/us on a lattice offset by 7 mV
 from the build's, so that no bench voltage is a swept or tabulated one, and
 takes five operating points per enabled state. For every written column that
 holds the corner, in every file, the read-back tables are summed and compared

@@ -14,7 +14,7 @@ import numpy as np
 from . import iv, models, ngspice, sweep
 
 OFFSET_MV = 7
-BENCH_RATE_V_PER_S = 0.015e6
+BENCH_RATE_V_PER_S = 0.0075e6
 DC_POINTS = 5
 STATES = ("enabled_low", "enabled_high")
 

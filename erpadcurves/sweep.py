@@ -32,10 +32,11 @@ KNEE_HIGH_MV = (200, 1200)          # above VDDIO
 
 # The pad current on arrival at a pause exceeds the settled one in
 # proportion to the ramp rate: 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
-# 8 uA at 0.05 V/us (enabled low, 1.65 V, tt 25 C). At 0.02 V/us it stays
-# under 10 uA up to the 3 A of the clamps, and the run is no longer,
-# because each stretch's largest step grows with the ramp's period.
-RATE_V_PER_S = 0.02e6
+# 8 uA at 0.05 V/us (enabled low, 1.65 V, tt 25 C). At 0.02 V/us the
+# enabled ramps still reached 8.8 uA against the 10 uA limit (ss 125 C),
+# so the rate is 0.01 V/us. The run is no longer, because each stretch's
+# largest step grows with the ramp's period.
+RATE_V_PER_S = 0.01e6
 HOLD_S = 200e-9
 CCOMP_RAMP_S = 10e-9
 
