@@ -9,6 +9,7 @@ import pytest
 
 from erpadcurves import iv
 from erpadcurves.iv import CornerIV, IVError, Reduction, Sweep
+from synthetic import diode
 
 SLOPE_N40C = 0.0216     # V, n kT/q of the clamp diodes at -40 C
 
@@ -21,17 +22,6 @@ def ramp_grid(vcc):
     top = round(vcc / 0.002)
     ticks = np.concatenate([np.arange(-2100, 3601, 10), np.arange(-600, -99), np.arange(top + 100, top + 601)])
     return np.unique(ticks) * 0.002
-
-
-def diode(forward, slope, saturation=1e-15, series=0.75):
-    # Series resistance keeps the clamp finite past the knee, as in the kit's
-    # ESD devices. The junction voltage is found by bisection.
-    low, high = np.minimum(forward, 0.0), np.maximum(forward, 0.0)
-    for _ in range(100):
-        junction = (low + high) / 2
-        excess = junction + series * saturation * np.expm1(np.minimum(junction / slope, 700)) - forward
-        low, high = np.where(excess < 0, junction, low), np.where(excess < 0, high, junction)
-    return saturation * np.expm1((low + high) / 2 / slope)
 
 
 def curves(vcc, v, slope, r_down, r_up, leak):

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from erpadcurves import ibis, iv, models, ngspice, report, sweep
+from synthetic import diode
 
 CONFIGURATION = "strong"
 MODEL         = "gpiov2_strong"
@@ -40,17 +41,6 @@ DIGITS   = 1e-6                    # relative rounding of a written value
 # ----------------------------------------------------------------------
 # Synthetic corners
 # ----------------------------------------------------------------------
-
-def diode(forward, slope, saturation, series):
-    # Junction voltage by bisection, so the series resistance holds the
-    # clamp to a few amperes at the ends of the sweep.
-    low, high = np.minimum(forward, 0.0), np.maximum(forward, 0.0)
-    for _ in range(80):
-        junction = (low + high) / 2
-        excess = junction + series * saturation * np.expm1(np.minimum(junction / slope, 700)) - forward
-        low, high = np.where(excess < 0, junction, low), np.where(excess < 0, high, junction)
-    return saturation * np.expm1((low + high) / 2 / slope)
-
 
 def drive_scale(corner, drive):
     return drive[corner.process] * (1 - 0.0015 * (corner.temperature - 25))
