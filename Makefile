@@ -6,17 +6,18 @@
 PYTHON ?= python3
 JOBS   ?= 0
 
-VENV    = build/venv
-RUN     = $(VENV)/bin/python
-NETLIST = build/netlist/sky130_fd_io__top_gpiov2.spice
-SWEEPS  = build/runs/strong/sweeps.done
-MODELS  = build/ibis/gpiov2.ibs
+VENV     = build/venv
+RUN      = $(VENV)/bin/python
+NETLIST  = build/netlist/sky130_fd_io__top_gpiov2.spice
+SWEEPS   = build/runs/sweeps.done
+RELEASE  = build/runs/release.done
+MODELS   = build/ibis/gpiov2.ibs
 
-SWEEP_INPUTS = $(wildcard erpadcurves/sweep.py erpadcurves/ngspice.py erpadcurves/decks/*.sp \
-                          config/*.toml signoff/gpiov2.limits.toml)
-SOURCES      = $(wildcard erpadcurves/*.py erpadcurves/*/*.py)
+SWEEP_INPUTS = $(wildcard erpadcurves/sweep.py erpadcurves/ngspice.py erpadcurves/pad.py erpadcurves/trip.py \
+                          erpadcurves/decks/iv_session.sp config/pad.toml signoff/*.limits.toml)
+SOURCES      = $(wildcard erpadcurves/*.py erpadcurves/*/*.py config/*.toml)
 
-.PHONY: venv netlist sweeps models check signoff clean
+.PHONY: venv netlist sweeps models release check signoff signoff-release clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------
@@ -49,6 +50,15 @@ $(SWEEPS): $(NETLIST) $(SWEEP_INPUTS)
 $(MODELS): $(SWEEPS) $(SOURCES)
 	$(RUN) -m erpadcurves models
 
+# All nine corners and the four files. It sweeps every corner again, since
+# the CI stamp says nothing of the six release corners.
+$(RELEASE): $(NETLIST) $(SWEEP_INPUTS)
+	$(RUN) -m erpadcurves sweep --release --jobs $(JOBS)
+	touch $(SWEEPS) $@
+
+release: $(RELEASE)
+	$(RUN) -m erpadcurves models --release
+
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
@@ -59,6 +69,9 @@ check: $(MODELS)
 # The benches call python3, which must be the one that holds the project's packages
 signoff: $(MODELS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/gpiov2.toml
+
+signoff-release: release
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/gpiov2_release.toml
 
 clean:
 	rm -rf build

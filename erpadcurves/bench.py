@@ -1,22 +1,24 @@
 # ----------------------------------------------------------------------
-# bench.py    Sign-off bench of the written I-V tables
+# bench.py    Sign-off benches of the written I-V tables
 # ----------------------------------------------------------------------
 
 import os
 import re
 import string
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
-from . import iv, models, ngspice, sweep
+from . import iv, models, ngspice, pad, sweep
 
 OFFSET_MV = 7
 BENCH_RATE_V_PER_S = 0.0075e6
 DC_POINTS = 5
-STATES = ("enabled_low", "enabled_high")
+ENABLED = ("enabled_low", "enabled_high")
+IBIS_FOLDER = Path("build/ibis")
 
 
 class BenchError(Exception):
@@ -48,8 +50,17 @@ def netlist_ports(path, seen=()):
     return None
 
 
+def judged_states(config, configuration):
+    """{model setting: enabled states it must reproduce} of one configuration."""
+    settings = pad.models_of(config, configuration)
+    if not settings:
+        raise BenchError(f"no model of config/pad.toml is made from the {configuration} configuration")
+    return {setting: [state for state in models.MODEL_STATES[setting.tables] if state in ENABLED]
+            for setting in settings}
+
+
 # ----------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------
 
 def dc_points_mv(corner):
@@ -58,36 +69,50 @@ def dc_points_mv(corner):
     return [int(round(value / 2)) * 2 + OFFSET_MV for value in wanted][:DC_POINTS]
 
 
-def bench_deck(corner, settings, config, folder):
+def bench_ramp(corner):
     vcc_mv = int(round(corner.vddio * 1000))
     bounds = (-vcc_mv - OFFSET_MV, 2 * vcc_mv + OFFSET_MV)
     grid = sweep.grid_mv(corner.vddio, OFFSET_MV, bounds)
     holds = set(sweep.hold_points_mv(corner.vddio, grid))
-    ramp = sweep.legs(corner.vddio, holds, rate=BENCH_RATE_V_PER_S, descending=True, offset_mv=OFFSET_MV,
-                      bounds_mv=bounds)
+    leg = sweep.ramp(corner.vddio, holds, rate=BENCH_RATE_V_PER_S, descending=True, offset_mv=OFFSET_MV,
+                     bounds_mv=bounds)
+    return grid, leg
+
+
+def dc_runs(corner, state):
+    runs = []
+    for point in dc_points_mv(corner):
+        runs.append(f"alter @vpad[pwl] = [ 0 {point / 1000:.4f} 1e-9 {point / 1000:.4f} ]")
+        runs.append(f"alter @vpad[dc] = {point / 1000:.4f}")
+        runs.append("op")
+        runs.append(f"print v(pad) i(vpad) > dc.{state}.{point}.txt")
+        runs.append("destroy all")
+    return runs
+
+
+def bench_deck(corner, settings, config, folder, state, kind):
+    """One run folder and deck: the downward ramp or the DC points of one state."""
     ports = netlist_ports(settings["netlist"])
     if not ports:
         raise BenchError(f"{settings['netlist']} defines no {sweep.netlist.TOP}")
-
-    runs = sweep.state_runs(config, corner, STATES, ramp)
-    vectors = " ".join(sweep.saved_vectors(config))
-    for state in STATES:
-        for pin, value in config["state"][state].items():
-            runs.append(f"alter v{sweep.node(pin)} dc={sweep.level(value, corner):g}")
-        for point in dc_points_mv(corner):
-            runs.append(f"alter @vpad[pwl] = [ 0 {point / 1000:.4f} 1e-9 {point / 1000:.4f} ]")
-            runs.append(f"alter @vpad[dc] = {point / 1000:.4f}")
-            runs.append("op")
-            runs.append(f"print v(pad) i(vpad) > dc.{state}.{point}.txt")
-            runs.append("destroy all")
+    grid, leg = bench_ramp(corner)
+    runs = sweep.set_pins(config, corner, settings["configuration"], state)
+    if kind == "ramp":
+        runs += [f"alter @vpad[pwl] = {sweep.pwl_vector(leg)}",
+                 f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}",
+                 f"write {state}.raw {' '.join(sweep.saved_vectors(config))}"]
+    else:
+        runs += dc_runs(corner, state)
     text = string.Template(resources.files("erpadcurves").joinpath("decks", "iv_bench.sp").read_text()).substitute(
         configuration=settings["configuration"], corner=corner.name, header=settings["header"],
-        netlist=settings["netlist"], sources=sweep.sources(config, settings["configuration"], corner),
-        instance=sweep.instance(ports), saved=vectors, runs="\n".join(runs),
+        netlist=settings["netlist"], sources=sweep.sources(config, corner),
+        instance=sweep.instance(ports), saved=" ".join(sweep.saved_vectors(config)), runs="\n".join(runs),
     )
-    path = Path(folder) / "iv_bench.sp"
+    folder = ngspice.prepare_folder(Path(folder) / f"{state}.{kind}")
+    path = folder / "iv_bench.sp"
     path.write_text(text)
-    return path, grid, ramp
+    expect = [f"{state}.raw"] if kind == "ramp" else [f"dc.{state}.{point}.txt" for point in dc_points_mv(corner)]
+    return path, expect
 
 
 def read_print(path):
@@ -105,18 +130,17 @@ def read_print(path):
 # Judgement
 # ----------------------------------------------------------------------
 
-def written_columns(corner, configuration, config, ibis_folder):
+def written_columns(corner, model_name, ibis_folder, release):
     """(file, model, column name) of every written column that holds the corner."""
+    config = {"ibis": models.ibis_config()}
     found = []
-    model_name = config["configuration"][configuration]["model"]
-    for entry in models.ibis_config()["file"]:
+    for entry in models.files_of(config, pad.corners(release)):
         if corner.name not in [entry["typical"], *entry["others"]]:
             continue
         path = Path(ibis_folder) / entry["name"]
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-        data = models.ibis.read(path)
-        model = next((each for each in data.models if each.name == model_name), None)
+        model = next((each for each in models.ibis.read(path).models if each.name == model_name), None)
         if model is None:
             raise BenchError(f"{path} holds no model {model_name}")
         name = models.column_of(model, corner.name)
@@ -135,60 +159,84 @@ def judge(columns, corner, points):
     for path, model, name in columns:
         for state, (volts, current) in points.items():
             inside = (volts >= -corner.vddio - 1e-9) & (volts <= 2 * corner.vddio + 1e-9)
+            if not inside.any():
+                raise BenchError(f"no {state} point lies within -Vcc to 2Vcc")
             total = models.summed_tables(model, name, corner.vddio, volts[inside], state)
             ratio, index = iv.error_ratio(total, current[inside])
             if ratio > worst[0]:
-                worst = (ratio, f"{path.name} {name} {state} {volts[inside][index]:.3f} V")
+                worst = (ratio, f"{path.name} {model.name} {name} {state} {volts[inside][index]:.3f} V")
     return worst
 
 
-def run(configuration):
+def simulate(corner, settings, config, states):
+    """Ramps and DC points of every state as parallel single-thread runs."""
+    jobs = [bench_deck(corner, settings, config, settings["dir"], state, kind)
+            for state in states for kind in ("ramp", "dc")]
+
+    def one(job):
+        deck, expect = job
+        usage = {}
+        log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
+        if ngspice.temperatures(log) != [corner.temperature]:
+            raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
+        return usage["cpu_s"]
+
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        cpu = sum(pool.map(one, jobs))
+    return [deck.parent for deck, _ in jobs], cpu
+
+
+def run(configuration, release):
     settings = environment()
     settings["configuration"] = configuration
-    corner = sweep.corner(settings["corner"])
+    corner = pad.corner(settings["corner"])
     if abs(float(settings["vddio"]) - corner.vddio) > 1e-9 or abs(float(settings["vdd"]) - corner.vccd) > 1e-9:
         raise BenchError(f"signoff's corner {settings['corner']} differs from the limits file")
-    config = sweep.pad_config()
-    folder = ngspice.prepare_folder(settings["dir"])
-    deck, grid, ramp = bench_deck(corner, settings, config, folder)
-    dc_files = [f"dc.{state}.{point}.txt" for state in STATES for point in dc_points_mv(corner)]
-    expect = [name for state in STATES for name in sweep.raw_names(state, ramp)] + dc_files
-    usage = {}
-    log = ngspice.run(deck, folder, expect=expect, usage=usage)
-    if ngspice.temperatures(log) != [corner.temperature]:
-        raise BenchError(f"the bench ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
+    config = pad.pad_config()
+    judged = judged_states(config, configuration)
+    states = [state for state in ENABLED if any(state in wanted for wanted in judged.values())]
+    folders, cpu = simulate(corner, settings, config, states)
+    grid, leg = bench_ramp(corner)
 
     ramp_points, dc_points, displacement, dc_difference = {}, {}, 0.0, 0.0
-    for state in STATES:
-        raws = [ngspice.read_raw(folder / name) for name in sweep.raw_names(state, ramp)]
-        samples = sweep.on_lattice(raws, grid, ramp)
+    for state in states:
+        folder = Path(settings["dir"]) / f"{state}.ramp"
+        raw = ngspice.read_raw(folder / f"{state}.raw")
+        samples = sweep.on_lattice(raw, grid, leg)
         current = -samples["i(vpad)"]
         ramp_points[state] = (grid / 1000, current)
-        held = sweep.hold_displacement(raws, ramp)
-        displacement = max([displacement, *map(abs, held.values())])
-        volts, dc_current = np.array([read_print(folder / f"dc.{state}.{point}.txt") for point in dc_points_mv(corner)]).T
-        dc_points[f"{state}"] = (volts, dc_current)
+        displacement = max([displacement, *map(abs, sweep.hold_displacement(raw, leg).values())])
+        folder = Path(settings["dir"]) / f"{state}.dc"
+        volts, dc_current = np.array([read_print(folder / f"dc.{state}.{point}.txt")
+                                      for point in dc_points_mv(corner)]).T
+        dc_points[state] = (volts, dc_current)
         dc_difference = max(dc_difference, float(np.max(abs(dc_current - np.interp(volts, grid / 1000, current)))))
 
-    columns = written_columns(corner, configuration, config, Path("build/ibis"))
-    ramp_worst = judge(columns, corner, ramp_points)
-    dc_worst = judge(columns, corner, dc_points)
-    worst = max(ramp_worst, dc_worst)
-    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {len(columns)} written columns")
+    worst, count = (-1.0, None), 0
+    for setting, wanted in judged.items():
+        columns = written_columns(corner, setting.name, IBIS_FOLDER, release)
+        count += len(columns)
+        for points in (ramp_points, dc_points):
+            worst = max(worst, judge(columns, corner, {state: points[state] for state in wanted}),
+                        key=lambda item: item[0])
+    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} written columns of "
+          f"{', '.join(setting.name for setting in judged)}")
     print(f"error_ratio = {worst[0]:.6g}")
     print(f"ramp_displacement_ua = {displacement * 1e6:.6g}")
     print(f"dc_difference_ua = {dc_difference * 1e6:.6g}")
-    print(f"cpu_s = {usage['cpu_s']:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    release = "--release" in argv
+    argv = [word for word in argv if word != "--release"]
     if len(argv) != 2 or argv[0] != "iv":
-        print("usage: python3 -m erpadcurves.bench iv CONFIGURATION", file=sys.stderr)
+        print("usage: python3 -m erpadcurves.bench iv CONFIGURATION [--release]", file=sys.stderr)
         return 2
     try:
-        run(argv[1])
-    except (BenchError, ngspice.SpiceError, iv.IVError, models.ibis.IbisError, OSError, ValueError) as error:
+        run(argv[1], release)
+    except (BenchError, ngspice.SpiceError, iv.IVError, models.ibis.IbisError, OSError, KeyError, ValueError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,11 +4,12 @@
 
 import argparse
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ibis, iv, netlist, ngspice, sweep
+from . import ibis, iv, netlist, ngspice, pad, sweep, trip
 
 NETLIST = Path("build/netlist") / f"{netlist.TOP}.spice"
 
@@ -18,24 +19,41 @@ def command_netlist(arguments):
     print(f"wrote {NETLIST}; replaced {', '.join(replaced)}")
 
 
+def parse_ramps(values, config):
+    ramps = []
+    for value in values or []:
+        configuration, _, state = value.partition(".")
+        if (configuration, state) not in sweep.all_ramps(config):
+            raise pad.ConfigError(f"unknown ramp {value}: give CONFIGURATION.STATE of config/pad.toml")
+        ramps.append((configuration, state))
+    return ramps or None
+
+
 def command_sweep(arguments):
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing: run the netlist command first")
-    chosen = [corner for corner in sweep.corners() if not arguments.corner or corner.name in arguments.corner]
+    config = pad.pad_config()
+    known = pad.corners(arguments.release)
+    chosen = [corner for corner in known if not arguments.corner or corner.name in arguments.corner]
     if arguments.corner and len(chosen) != len(set(arguments.corner)):
         raise SystemExit(f"unknown corner among {arguments.corner}")
+    ramps = parse_ramps(arguments.ramp, config)
+    lock, left = threading.Lock(), [len(chosen)]
 
     def one(corner):
-        folder = Path(arguments.build) / "runs" / arguments.configuration / corner.name
+        folder = Path(arguments.build) / "runs" / corner.name
         begun = time.time()
-        report = sweep.run_corner(corner, arguments.configuration, NETLIST, folder)
-        minutes = (time.time() - begun) / 60
-        print(f"{corner.name}: {report['grid_points']} points, C_comp {report['c_comp_f'] * 1e12:.4f} pF, "
-              f"{minutes:.1f} min wall, {report['cpu_s'] / 60:.1f} CPU min", flush=True)
+        print(f"{corner.name}: started, {len(ramps) if ramps else len(sweep.all_ramps(config))} ramps", flush=True)
+        report = sweep.run_corner(corner, NETLIST, folder, config, ramps)
+        with lock:
+            left[0] -= 1
+            cpu = report["cpu_s"] if ramps is None else report["resweeps"][-1]["cpu_s"]
+            print(f"{corner.name}: finished in {(time.time() - begun) / 60:.1f} min wall, {cpu / 60:.1f} CPU min; "
+                  f"{left[0]} runs left", flush=True)
         return report
 
-    # All corners start at once by default: nine one-thread sessions on eight
-    # cores end sooner than a second wave for the ninth.
+    # Every corner session starts at once by default: the sessions are the
+    # build's critical path, and a second wave would end later.
     with ThreadPoolExecutor(arguments.jobs or len(chosen)) as pool:
         futures = [pool.submit(one, corner) for corner in chosen]
     failed = [str(future.exception()) for future in futures if future.exception()]
@@ -46,13 +64,15 @@ def command_sweep(arguments):
 def command_models(arguments):
     from . import models, plots, report
 
-    summary, columns = models.build(arguments.build, arguments.configuration)
-    report.write(summary, Path(arguments.build) / "reports" / f"iv_{arguments.configuration}.md")
-    plots.write(columns, Path(arguments.build) / "plots", arguments.configuration)
+    summary, columns = models.build(arguments.build, arguments.release)
+    report.write(summary, Path(arguments.build) / "reports" / "iv.md")
+    plots.write(columns, Path(arguments.build) / "plots")
     for entry in summary["files"]:
-        worst = max(entry["readback_r"].values())
-        print(f"{entry['file']}: rows {entry['rows']['v_axis']}/{entry['rows']['vcc_axis']}, "
-              f"read-back r {worst:.3f}")
+        worst = max(value for figures in entry["models"].values() for value in figures["readback_r"].values())
+        rows = max(max(figures["rows"].values()) for figures in entry["models"].values())
+        print(f"{entry['file']}: {len(entry['models'])} models, at most {rows} rows, read-back r {worst:.3f}")
+        if entry["order_differs"]:
+            print(f"{entry['file']}: {', '.join(entry['order_differs'])} would rank its corners otherwise")
     missed = models.findings(summary)
     if missed:
         raise ValueError("sweeps outside the method's limits:\n" + "\n".join(missed))
@@ -61,19 +81,22 @@ def command_models(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="erpadcurves")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--configuration", default="strong")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist").set_defaults(run=command_netlist)
     sweeping = commands.add_parser("sweep")
+    sweeping.add_argument("--release", action="store_true", help="all nine corners, not the CI sample")
     sweeping.add_argument("--jobs", type=int, default=0, help="parallel corners, all of them by default")
     sweeping.add_argument("--corner", action="append")
+    sweeping.add_argument("--ramp", action="append", help="CONFIGURATION.STATE to sweep again into a stored session")
     sweeping.set_defaults(run=command_sweep)
-    commands.add_parser("models").set_defaults(run=command_models)
+    modelling = commands.add_parser("models")
+    modelling.add_argument("--release", action="store_true", help="the four files of all nine corners")
+    modelling.set_defaults(run=command_models)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, FileNotFoundError, KeyError,
-            ValueError) as error:
+    except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, trip.TripError, FileNotFoundError,
+            KeyError, ValueError) as error:
         print(f"erpadcurves: {error}", file=sys.stderr)
         return 1
     return 0

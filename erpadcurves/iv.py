@@ -53,6 +53,7 @@ class CornerIV:
     i_low: np.ndarray
     i_high: np.ndarray
     split_difference: float
+    composites: tuple = tuple(SHARES)   # enabled sweeps and sums that the tables must reproduce
 
 
 @dataclass
@@ -96,6 +97,8 @@ def check_column(column):
         checked(getattr(column, name), f"{column.corner} {name}", size)
     if not float(checked(column.vcc, f"{column.corner} Vcc", single=True)) > 0:
         raise IVError(f"{column.corner} Vcc is not positive")
+    if not column.composites or any(state not in SHARES for state in column.composites):
+        raise IVError(f"{column.corner} composites {column.composites} are not a set of {tuple(SHARES)}")
 
 
 # ----------------------------------------------------------------------
@@ -161,9 +164,22 @@ def split_corner(corner, vcc, temperature, sweeps):
                     i_three, i_low, i_high, difference)
 
 
+def input_column(column):
+    """Column of an input model: the enabled-high pull-up current joins [POWER Clamp].
+
+    The model has no driver tables, and its clamps alone must reproduce the
+    enabled-high sweep.
+    """
+    check_column(column)
+    zero = np.zeros_like(column.v)
+    return CornerIV(column.corner, column.vcc, column.temperature, column.v, column.gnd_clamp,
+                    column.power_clamp + column.pullup, zero, zero.copy(), column.i_three, column.i_low,
+                    column.i_high, column.split_difference, ("enabled_high",))
+
+
 def composite(column, state):
-    if state not in SHARES:
-        raise IVError(f"unknown state {state}")
+    if state not in SHARES or state not in column.composites:
+        raise IVError(f"{column.corner} has no composite {state}")
     pad, referenced, sweep = SHARES[state]
     return sum(getattr(column, name) for name in pad + referenced), getattr(column, sweep)
 
@@ -201,7 +217,7 @@ def judge(columns, reduction):
         v = column.v[inside]
         sums = reconstruct(column, reduction, v)
         tables = table_values(column, reduction)
-        for state in SHARES:
+        for state in column.composites:
             r, index = error_ratio(sums[state], composite(column, state)[1][inside])
             if r > worst_r:
                 worst_r, worst = r, (column.corner, state, float(v[index]))
@@ -257,7 +273,7 @@ def build_axis(columns, referenced, span):
     # points line up between the two axes.
     for column, grid in zip(columns, found):
         inside = judged(column)
-        for state in SHARES:
+        for state in column.composites:
             dense = sum(getattr(column, name) for name in SHARES[state][referenced])
             add(column, grid, inside, dense, composite(column, state)[1], False)
     for column, grid in zip(columns, found):
@@ -390,3 +406,21 @@ def order_columns(columns, typical_name):
             raise IVError(f"{columns[first].corner} and {columns[second].corner} tie in drive strength")
     others = sorted((strengths[index], index) for index in range(3) if columns[index] is not typical[0])
     return typical[0], columns[others[0][1]], columns[others[1][1]]
+
+
+# ----------------------------------------------------------------------
+# Pull-up resistance
+# ----------------------------------------------------------------------
+
+def pullup_resistance(column, span=0.02):
+    """(VDDIO over the [Pullup] current at 0 V, slope dV/dI at VDDIO/2), Ohm.
+
+    The slope is the chord over VDDIO/2 +- span of the dense curve.
+    """
+    check_column(column)
+    at_zero = abs(interpolate(column.v, column.pullup, 0.0))
+    middle = column.vcc / 2
+    low, high = interpolate(column.v, column.pullup, np.array([middle - span, middle + span]))
+    slope = abs(high - low) / (2 * span)
+    return (column.vcc / at_zero if at_zero > 0 else float("inf"),
+            1 / slope if slope > 0 else float("inf"))

@@ -6,35 +6,52 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import __version__, ibis, iv, sweep
+from . import __version__, ibis, iv, pad, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 IBIS_CONFIG = ROOT / "config" / "ibis.toml"
 SPLIT_LIMIT_A = 10e-6
 DISPLACEMENT_LIMIT_A = 10e-6
+COLUMNS = ("typ", "min", "max")
+
+# Enabled sweeps and sums that each kind of model must reproduce
+MODEL_STATES = {"driver": ("enabled_low", "enabled_high", "three_stated"), "input": ("enabled_high",)}
 
 
 def ibis_config(path=None):
     return tomllib.loads(Path(path or IBIS_CONFIG).read_text())
 
 
-def run_folder(build, configuration, corner_name):
-    return Path(build) / "runs" / configuration / corner_name
+def run_folder(build, corner_name):
+    return Path(build) / "runs" / corner_name
 
 
-REPORT_KEYS = ("c_comp_f", "displacement_a", "library", "process", "temperature_c", "ngspice")
+REPORT_KEYS = ("c_comp_f", "ramps", "trip", "library", "process", "temperature_c", "ngspice")
 
 
-def load_column(build, configuration, corner):
-    folder = run_folder(build, configuration, corner.name)
+def load_corner(build, corner, config):
+    """Columns of every configuration at one corner, and the session's report."""
+    folder = run_folder(build, corner.name)
     if not (folder / "sweeps.npz").is_file():
         raise FileNotFoundError(f"{folder}/sweeps.npz is missing: run the sweeps first")
     report = json.loads((folder / "report.json").read_text())
     missing = [key for key in REPORT_KEYS if key not in report]
     if missing:
         raise KeyError(f"{folder}/report.json lacks {', '.join(missing)}")
-    column = iv.split_corner(corner.name, corner.vddio, corner.temperature, sweep.load_sweeps(folder, iv.STATES))
-    return column, report
+    columns = {}
+    for configuration in config["configuration"]:
+        sweeps = sweep.load_sweeps(folder, configuration, iv.STATES)
+        columns[configuration] = iv.split_corner(corner.name, corner.vddio, corner.temperature, sweeps)
+    return columns, report
+
+
+def files_of(config, chosen):
+    """IBIS file entries whose three corners all belong to the chosen corners."""
+    names = {corner.name for corner in chosen}
+    entries = [entry for entry in config["ibis"]["file"] if {entry["typical"], *entry["others"]} <= names]
+    if not entries:
+        raise KeyError(f"no IBIS file of {IBIS_CONFIG.name} has all its corners among {', '.join(sorted(names))}")
+    return entries
 
 
 # ----------------------------------------------------------------------
@@ -46,31 +63,37 @@ def iv_table(columns, values, key, axis):
     return ibis.IVTable(axis, typ, low, high)
 
 
-def model_of(configuration, config, columns, reports, reduction):
+def model_of(setting, columns, reports, reduction):
     values = {column.corner: iv.table_values(column, reduction) for column in columns}
-    setting = config["configuration"][configuration]
     triple = lambda pick: ibis.Triple(*(pick(column) for column in columns))
+    driver = setting.tables == "driver"
+    receives = setting.model_type in ibis.RECEIVER_TYPES
     return ibis.Model(
-        name=setting["model"],
-        model_type=setting["model_type"],
+        name=setting.name,
+        model_type=setting.model_type,
         c_comp=triple(lambda column: reports[column.corner]["c_comp_f"]),
         voltage_range=triple(lambda column: column.vcc),
         temperature_range=triple(lambda column: column.temperature),
-        pulldown=iv_table(columns, values, "pulldown", reduction.v_axis),
-        pullup=iv_table(columns, values, "pullup", reduction.vcc_axis),
+        pulldown=iv_table(columns, values, "pulldown", reduction.v_axis) if driver else None,
+        pullup=iv_table(columns, values, "pullup", reduction.vcc_axis) if driver else None,
         gnd_clamp=iv_table(columns, values, "gnd_clamp", reduction.v_axis),
         power_clamp=iv_table(columns, values, "power_clamp", reduction.vcc_axis),
         corners=ibis.Triple(*(column.corner for column in columns)),
-        description=setting.get("description", ""),
-        enable=setting.get("enable", ""),
+        description=setting.description,
+        enable=setting.enable,
+        vinl=triple(lambda column: reports[column.corner]["trip"]["vinl_v"]) if receives else None,
+        vinh=triple(lambda column: reports[column.corner]["trip"]["vinh_v"]) if receives else None,
     )
 
 
-def file_notes(columns, reports):
+def file_notes(columns, reports, config):
     notes = [
         "Die only, no package. Currents are positive into the pad.",
         "Every value comes from ngspice runs of the kit netlist by erpadcurves.",
         "The pull-down and pull-up tables are the enabled sweeps less both clamps, over the whole range.",
+        "The [POWER Clamp] of an Input model holds the pull-up current of its enabled-high sweep.",
+        f"Vinl and Vinh are the pad voltages where IN crosses VCCD/2, {config['trip']['configuration']} "
+        f"configuration, on a pad ramp down and up.",
     ]
     for column in columns:
         report = reports[column.corner]
@@ -79,28 +102,40 @@ def file_notes(columns, reports):
     return notes
 
 
-def write_file(entry, configuration, columns_by_name, reports, config, folder):
-    typical = columns_by_name[entry["typical"]]
-    others = [columns_by_name[name] for name in entry["others"]]
-    columns = iv.order_columns([typical, *others], typical.corner)
-    reduction = iv.reduce(list(columns))
-    model = model_of(configuration, config, columns, reports, reduction)
+def ranked(columns_by_configuration, entry, configuration):
+    typical = columns_by_configuration[configuration][entry["typical"]]
+    others = [columns_by_configuration[configuration][name] for name in entry["others"]]
+    return [column.corner for column in iv.order_columns([typical, *others], typical.corner)]
+
+
+def write_file(entry, columns, reports, config, folder):
+    """Write one file. columns[configuration][corner] are the corner columns."""
+    rank = config["ibis"]["ranked_by"]
+    order = ranked(columns, entry, rank)
+    own_orders = {configuration: ranked(columns, entry, configuration) for configuration in config["configuration"]}
+
+    models, reductions = [], {}
+    for setting in config["models"]:
+        chosen = [columns[setting.configuration][name] for name in order]
+        if setting.tables == "input":
+            chosen = [iv.input_column(column) for column in chosen]
+        reduction = iv.reduce(chosen)
+        models.append(model_of(setting, chosen, reports, reduction))
+        reductions[setting.name] = reduction
     data = ibis.IbisFile(
         file_name=entry["name"], file_rev=__version__, source="erpadcurves " + __version__,
-        notes=file_notes(columns, reports), component=config["ibis"]["component"],
-        manufacturer=config["ibis"]["manufacturer"], selector=config["ibis"]["selector"], models=[model],
+        notes=file_notes([columns[rank][name] for name in order], reports, config),
+        component=config["ibis"]["component"], manufacturer=config["ibis"]["manufacturer"],
+        selector=config["ibis"]["selector"], models=models,
     )
     path = Path(folder) / entry["name"]
     ibis.write(data, path)
-    return path, columns, reduction
+    return path, order, own_orders, reductions
 
 
 # ----------------------------------------------------------------------
 # Read back
 # ----------------------------------------------------------------------
-
-COLUMNS = ("typ", "min", "max")
-
 
 def summed_tables(model, column_name, vcc, v, state):
     """Sum of the written tables of one column at pad voltages v, for one state."""
@@ -108,11 +143,13 @@ def summed_tables(model, column_name, vcc, v, state):
         return iv.interpolate(table.voltage, getattr(table, column_name), voltage)
 
     total = at(model.gnd_clamp, v) + at(model.power_clamp, vcc - v)
-    if state == "enabled_low":
+    if state == "enabled_low" and model.pulldown is not None:
         total = total + at(model.pulldown, v)
-    elif state == "enabled_high":
+    elif state == "enabled_high" and model.pullup is not None:
         total = total + at(model.pullup, vcc - v)
-    elif state != "three_stated":
+    elif state == "enabled_low" or (state == "three_stated" and model.model_type == "Input"):
+        raise iv.IVError(f"model {model.name} has no composite for state {state}")
+    elif state not in ("enabled_high", "three_stated"):
         raise iv.IVError(f"no composite for state {state}")
     return total
 
@@ -126,22 +163,26 @@ def column_of(model, corner_name):
     return found[0]
 
 
-def readback_ratio(path, model_name, column):
-    """Worst r of the file's summed tables against one corner's own dense sweeps."""
-    data = ibis.read(path)
+def model_named(data, path, model_name):
     model = next((each for each in data.models if each.name == model_name), None)
     if model is None:
         raise iv.IVError(f"{path} holds no model {model_name}")
+    return model
+
+
+def readback_ratio(path, model_name, column, states):
+    """Worst r of the file's summed tables against one corner's own dense sweeps."""
+    model = model_named(ibis.read(path), path, model_name)
     name = column_of(model, column.corner)
     vcc = getattr(model.voltage_range, name)
     if abs(vcc - column.vcc) > 1e-9:
         raise iv.IVError(f"{path}: {name} column has Vcc {vcc}, corner {column.corner} has {column.vcc}")
     inside = (column.v >= -vcc - 1e-9) & (column.v <= 2 * vcc + 1e-9)
+    sweeps = {"enabled_low": column.i_low, "enabled_high": column.i_high, "three_stated": column.i_three}
     worst = (0.0, None)
-    for state, sweep_values in (("enabled_low", column.i_low), ("enabled_high", column.i_high),
-                                ("three_stated", column.i_three)):
+    for state in states:
         total = summed_tables(model, name, vcc, column.v[inside], state)
-        ratio, index = iv.error_ratio(total, sweep_values[inside])
+        ratio, index = iv.error_ratio(total, sweeps[state][inside])
         if ratio >= worst[0]:
             worst = (ratio, (state, float(column.v[inside][index])))
     return worst
@@ -158,59 +199,88 @@ def findings(summary):
               ("three_stated_displacement_a", DISPLACEMENT_LIMIT_A, "three-stated ramp displacement current"),
               ("enabled_displacement_a", DISPLACEMENT_LIMIT_A, "enabled ramp displacement current"))
     for name, corner in sorted(summary["corners"].items()):
-        for key, limit, what in limits:
-            if not corner[key] < limit:
-                found.append(f"{name}: {what} by {corner[key] * 1e6:.2f} uA, limit {limit * 1e6:g} uA")
+        for configuration, figures in corner["configurations"].items():
+            for key, limit, what in limits:
+                if not figures[key] < limit:
+                    found.append(f"{name} {configuration}: {what} by {figures[key] * 1e6:.2f} uA, "
+                                 f"limit {limit * 1e6:g} uA")
     return found
 
 
-def largest(displacement, prefix):
-    values = [abs(value) for state, held in displacement.items() if state.startswith(prefix) for value in held.values()]
+def largest(report, configuration, prefix):
+    values = [abs(value) for key, ramp in report["ramps"].items() if ramp["configuration"] == configuration
+              and ramp["state"].startswith(prefix) for value in ramp["displacement_a"].values()]
     if not values:
-        raise iv.IVError(f"no pause of a {prefix} sweep was recorded")
+        raise iv.IVError(f"no pause of a {configuration} {prefix} sweep was recorded")
     return max(values)
 
 
-def build(build_folder="build", configuration="strong"):
+def corner_summary(columns, report):
+    figures = {}
+    for configuration, column in columns.items():
+        figures[configuration] = {
+            "split_difference_a": column.split_difference,
+            "three_stated_displacement_a": largest(report, configuration, "three_stated"),
+            "enabled_displacement_a": largest(report, configuration, "enabled"),
+            "pullup_ohm_at_0v": iv.pullup_resistance(column)[0],
+            "pullup_ohm_at_half": iv.pullup_resistance(column)[1],
+            "cpu_s": sum(ramp["cpu_s"] for ramp in report["ramps"].values() if ramp["configuration"] == configuration),
+        }
+    return {
+        "configurations": figures, "trip": report["trip"], "c_comp_f": report["c_comp_f"], "library": report["library"],
+        "temperature_c": report["temperature_c"], "cpu_s": report.get("cpu_s"),
+        "ramps": {key: {name: ramp[name] for name in ("points", "cpu_s")} for key, ramp in report["ramps"].items()},
+    }
+
+
+def build(build_folder="build", release=False):
     build_folder = Path(build_folder)
-    config = sweep.pad_config()
+    config = pad.pad_config()
     config["ibis"] = ibis_config()
-    wanted = {name for entry in config["ibis"]["file"] for name in [entry["typical"], *entry["others"]]}
-    unknown = wanted - {corner.name for corner in sweep.corners()}
-    if unknown:
-        raise KeyError(f"{', '.join(sorted(unknown))} of the IBIS files are not corners of {sweep.LIMITS}")
-    columns, reports = {}, {}
-    for corner in sweep.corners():
+    if config["ibis"].get("ranked_by") not in config["configuration"]:
+        raise KeyError(f"{IBIS_CONFIG.name}: ranked_by must name a configuration of the pad")
+    chosen = pad.corners(release)
+    entries = files_of(config, chosen)
+    wanted = {name for entry in entries for name in [entry["typical"], *entry["others"]]}
+
+    columns, reports = {configuration: {} for configuration in config["configuration"]}, {}
+    for corner in chosen:
         if corner.name in wanted:
-            columns[corner.name], reports[corner.name] = load_column(build_folder, configuration, corner)
+            by_configuration, reports[corner.name] = load_corner(build_folder, corner, config)
+            for configuration, column in by_configuration.items():
+                columns[configuration][corner.name] = column
 
     folder = build_folder / "ibis"
     folder.mkdir(parents=True, exist_ok=True)
-    summary = {"configuration": configuration, "files": [], "corners": {}}
-    for entry in config["ibis"]["file"]:
-        path, ordered, reduction = write_file(entry, configuration, columns, reports, config, folder)
-        model_name = config["configuration"][configuration]["model"]
-        readback = {column.corner: readback_ratio(path, model_name, column) for column in ordered}
+    summary = {"release": release, "files": [], "corners": {}, "models": [setting.name for setting in config["models"]]}
+    for entry in entries:
+        path, order, own_orders, reductions = write_file(entry, columns, reports, config, folder)
+        figures = {}
+        for setting in config["models"]:
+            states = MODEL_STATES[setting.tables]
+            readback = {name: readback_ratio(path, setting.name, columns[setting.configuration][name], states)
+                        for name in order}
+            reduction = reductions[setting.name]
+            figures[setting.name] = {
+                "rows": {"v_axis": len(reduction.v_axis), "vcc_axis": len(reduction.vcc_axis)},
+                "reduction_r": reduction.r, "reduction_worst": list(reduction.worst),
+                "readback_r": {name: value[0] for name, value in readback.items()},
+                "readback_worst": {name: value[1] for name, value in readback.items()},
+            }
         summary["files"].append({
             "file": path.name,
-            "columns": {name: column.corner for name, column in zip(COLUMNS, ordered)},
-            "strength_a": {column.corner: iv.strength(column) for column in ordered},
-            "rows": {"v_axis": len(reduction.v_axis), "vcc_axis": len(reduction.vcc_axis)},
-            "reduction_r": reduction.r, "reduction_worst": list(reduction.worst),
-            "readback_r": {name: value[0] for name, value in readback.items()},
-            "readback_worst": {name: value[1] for name, value in readback.items()},
+            "columns": dict(zip(COLUMNS, order)),
+            "ranked_by": config["ibis"]["ranked_by"],
+            "strength_a": {configuration: {name: iv.strength(columns[configuration][name]) for name in order}
+                           for configuration in config["configuration"]},
+            "own_order": {configuration: dict(zip(COLUMNS, names)) for configuration, names in own_orders.items()},
+            "order_differs": sorted(configuration for configuration, names in own_orders.items() if names != order),
+            "models": figures,
         })
-    for name, column in columns.items():
-        report = reports[name]
-        summary["corners"][name] = {
-            "split_difference_a": column.split_difference,
-            "three_stated_displacement_a": largest(report["displacement_a"], "three_stated"),
-            "enabled_displacement_a": largest(report["displacement_a"], "enabled"),
-            "c_comp_f": report["c_comp_f"],
-            "library": report["library"],
-            "temperature_c": report["temperature_c"],
-        }
+    for name, report in reports.items():
+        summary["corners"][name] = corner_summary({configuration: columns[configuration][name]
+                                                   for configuration in config["configuration"]}, report)
     reports_folder = build_folder / "reports"
     reports_folder.mkdir(parents=True, exist_ok=True)
-    (reports_folder / f"iv_{configuration}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (reports_folder / "iv.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary, columns

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# plots.py    I-V plots of each corner
+# plots.py    I-V plots of each configuration and corner
 # ----------------------------------------------------------------------
 
 from pathlib import Path
@@ -10,36 +10,38 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def write(columns, folder, configuration):
+def write(columns, folder):
+    """columns[configuration][corner] of the build."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, column in sorted(columns.items()):
-        figure, (tables, sweeps) = plt.subplots(1, 2, figsize=(12, 4.5))
+    for configuration, by_corner in columns.items():
+        for name, column in sorted(by_corner.items()):
+            figure, (tables, sweeps) = plt.subplots(1, 2, figsize=(12, 4.5))
 
-        # tables against pad voltage
-        for label, values in (("[Pulldown]", column.pulldown), ("[Pullup]", column.pullup),
-                              ("[GND Clamp]", column.gnd_clamp), ("[POWER Clamp]", column.power_clamp)):
-            tables.plot(column.v, values * 1e3, label=label)
-        tables.set_title(f"{configuration} {name}: tables")
+            # tables against pad voltage
+            for label, values in (("[Pulldown]", column.pulldown), ("[Pullup]", column.pullup),
+                                  ("[GND Clamp]", column.gnd_clamp), ("[POWER Clamp]", column.power_clamp)):
+                tables.plot(column.v, values * 1e3, label=label)
+            tables.set_title(f"{configuration} {name}: tables")
 
-        # enabled sweeps
-        for label, values in (("enabled low", column.i_low), ("enabled high", column.i_high),
-                              ("three-stated", column.i_three)):
-            sweeps.plot(column.v, values * 1e3, label=label)
-        sweeps.set_title(f"{configuration} {name}: sweeps")
+            # enabled sweeps
+            for label, values in (("enabled low", column.i_low), ("enabled high", column.i_high),
+                                  ("three-stated", column.i_three)):
+                sweeps.plot(column.v, values * 1e3, label=label)
+            sweeps.set_title(f"{configuration} {name}: sweeps")
 
-        for axes in (tables, sweeps):
-            axes.set_xlabel("pad voltage (V)")
-            axes.set_ylabel("current into pad (mA)")
-            axes.set_ylim(-300, 300)
-            axes.axvline(-column.vcc, color="grey", linewidth=0.5)
-            axes.axvline(2 * column.vcc, color="grey", linewidth=0.5)
-            axes.grid(True, linewidth=0.3)
-            axes.legend(fontsize=8)
-        figure.tight_layout()
-        path = folder / f"iv_{configuration}_{name}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        written.append(path)
+            for axes in (tables, sweeps):
+                axes.set_xlabel("pad voltage (V)")
+                axes.set_ylabel("current into pad (mA)")
+                axes.set_ylim(-300, 300)
+                axes.axvline(-column.vcc, color="grey", linewidth=0.5)
+                axes.axvline(2 * column.vcc, color="grey", linewidth=0.5)
+                axes.grid(True, linewidth=0.3)
+                axes.legend(fontsize=8)
+            figure.tight_layout()
+            path = folder / f"iv_{configuration}_{name}.png"
+            figure.savefig(path, dpi=90)
+            plt.close(figure)
+            written.append(path)
     return written

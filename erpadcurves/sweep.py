@@ -3,74 +3,52 @@
 # ----------------------------------------------------------------------
 
 import json
+import re
 import shutil
 import string
-import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice
+from . import netlist, ngspice, trip
 from .iv import Sweep
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "gpiov2.limits.toml"
-PAD_CONFIG = ROOT / "config" / "pad.toml"
+from .pad import ConfigError, Corner, corner, corners, pad_config  # noqa: F401
 
 # ----------------------------------------------------------------------
 # Ramp schedule
 # ----------------------------------------------------------------------
 
-START_MV = -4200
-STOP_MV = 7200
-FINE_MV = 2
-COARSE_MV = 20
-KNEE_LOW_MV = (-1200, -200)
-KNEE_HIGH_MV = (200, 1200)          # above VDDIO
+START_MV  = -4200
+STOP_MV   = 7200
+FINE_MV   = 4                      # through both clamp knees
+COARSE_MV = 20                     # between the knees and just past the upper one
+OUTER_MV  = 40                     # far past either rail
+KNEE_LOW_MV  = (-1200, -200)
+KNEE_HIGH_MV = (200, 1200)         # above VDDIO
+SHOULDER_MV  = 1600                # above VDDIO, end of the coarse stretch past the upper knee
 
-# The pad current on arrival at a pause exceeds the settled one in
-# proportion to the ramp rate: 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
-# 8 uA at 0.05 V/us (enabled low, 1.65 V, tt 25 C). At 0.02 V/us the
-# enabled ramps still reached 8.8 uA against the 10 uA limit (ss 125 C),
-# so the rate is 0.01 V/us. The run is no longer, because each stretch's
-# largest step grows with the ramp's period.
-RATE_V_PER_S = 0.01e6
-HOLD_S = 200e-9
+# A ramp is one transient with one largest step, and each stretch moves one
+# lattice step per largest step, so a stretch's rate sets its lattice. The
+# pad current on arrival at a pause exceeds the settled one in proportion to
+# the rate (8.8 uA at 0.02 V/us, ss 125 C, against a 10 uA limit), so no
+# stretch runs faster than 0.01 V/us. Starting every stretch from its own
+# operating point cost 5 s a stretch under hsa, where the first Newton
+# attempt never converges and dynamic gmin stepping takes about 500
+# iterations.
+RATE_V_PER_S = 0.005e6              # coarse stretch between the knees
+HOLD_S       = 200e-9
 CCOMP_RAMP_S = 10e-9
+TRIP_RATE_V_PER_S = 0.1e6
+TRIP_STEP_S  = 200e-9
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vccd: float
-    vddio: float
-    temperature: float
-
-
-def corners(path=None):
-    path = path or LIMITS
-    data = tomllib.loads(Path(path).read_text())
-    found = []
-    for entry in data.get("corner", []):
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddio"]),
-                            float(entry["temp"])))
-    if not found:
-        raise ValueError(f"{path} lists no corners")
-    return found
-
-
-def corner(name, path=None):
-    for each in corners(path):
-        if each.name == name:
-            return each
-    raise ValueError(f"no corner {name} in {path or LIMITS}")
-
-
-def pad_config(path=None):
-    return tomllib.loads(Path(path or PAD_CONFIG).read_text())
+@dataclass
+class Leg:
+    times: np.ndarray      # PWL corners
+    volts: np.ndarray
+    step: float            # largest time step
 
 
 def zones_mv(vddio, offset_mv=0, bounds_mv=(START_MV, STOP_MV)):
@@ -78,8 +56,9 @@ def zones_mv(vddio, offset_mv=0, bounds_mv=(START_MV, STOP_MV)):
     vcc_mv = int(round(vddio * 1000))
     if vcc_mv % COARSE_MV:
         raise ValueError(f"VDDIO {vddio} V is not on the {COARSE_MV} mV lattice")
-    edges = [START_MV, KNEE_LOW_MV[0], KNEE_LOW_MV[1], vcc_mv + KNEE_HIGH_MV[0], vcc_mv + KNEE_HIGH_MV[1], STOP_MV]
-    steps = [COARSE_MV, FINE_MV, COARSE_MV, FINE_MV, COARSE_MV]
+    edges = [START_MV, KNEE_LOW_MV[0], KNEE_LOW_MV[1], vcc_mv + KNEE_HIGH_MV[0], vcc_mv + KNEE_HIGH_MV[1],
+             min(vcc_mv + SHOULDER_MV, STOP_MV), STOP_MV]
+    steps = [OUTER_MV, FINE_MV, COARSE_MV, FINE_MV, COARSE_MV, OUTER_MV]
     zones = []
     for first, last, step in zip(edges[:-1], edges[1:], steps):
         first, last = max(first + offset_mv, bounds_mv[0]), min(last + offset_mv, bounds_mv[1])
@@ -106,40 +85,30 @@ def hold_points_mv(vddio, grid):
     return sorted({int(grid[np.argmin(abs(grid - value))]) for value in wanted})
 
 
-@dataclass
-class Leg:
-    times: np.ndarray      # PWL corners
-    volts: np.ndarray
-    step: float            # largest time step, one lattice step of the ramp
-
-
-def legs(vddio, holds=(), rate=RATE_V_PER_S, hold=HOLD_S, descending=False, offset_mv=0,
+def ramp(vddio, holds=(), rate=RATE_V_PER_S, hold=HOLD_S, descending=False, offset_mv=0,
          bounds_mv=(START_MV, STOP_MV)):
-    """One transient per stretch, each starting from its own operating point.
-
-    Separate transients let each stretch have its own largest time step, so the
-    coarse stretches take one step per lattice point at the same slow ramp rate.
-    """
-    found = []
+    """PWL of one ramp over the lattice, pausing at the start and at each hold point."""
+    step = COARSE_MV / 1000 / rate
     zones = zones_mv(vddio, offset_mv, bounds_mv)
-    for zone in (zones[::-1] if descending else zones):
+    pieces = []
+    for zone in zones:
         points = zone_points(zone)
-        if descending:
-            points = points[::-1]
-        step = zone[2] / 1000 / rate
-        times, volts, now = [0.0, hold], [points[0] / 1000] * 2, hold
-        for index in range(1, len(points)):
-            point = int(points[index])
-            now += abs(point - int(points[index - 1])) / 1000 / rate
-            if point in holds or index == len(points) - 1:
-                times.append(now)
-                volts.append(point / 1000)
-            if point in holds and index < len(points) - 1:
-                now += hold
-                times.append(now)
-                volts.append(point / 1000)
-        found.append(Leg(np.array(times), np.array(volts), step))
-    return found
+        pieces += [(int(first), int(last), step * 1000 / zone[2]) for first, last in zip(points[:-1], points[1:])]
+    if descending:
+        pieces = [(last, first, seconds_per_volt) for first, last, seconds_per_volt in pieces[::-1]]
+
+    times, volts, now = [0.0, hold], [pieces[0][0] / 1000] * 2, hold
+    for index, (first, last, seconds_per_volt) in enumerate(pieces):
+        now += abs(last - first) / 1000 * seconds_per_volt
+        following = pieces[index + 1][2] if index + 1 < len(pieces) else None
+        if last in holds or following != seconds_per_volt:
+            times.append(now)
+            volts.append(last / 1000)
+        if last in holds and following is not None:
+            now += hold
+            times.append(now)
+            volts.append(last / 1000)
+    return Leg(np.array(times), np.array(volts), step)
 
 
 def pwl_vector(leg):
@@ -158,19 +127,20 @@ def level(name, corner):
     return {"vddio": corner.vddio, "vccd": corner.vccd, "0": 0.0}[name]
 
 
-def sources(config, configuration, corner):
+def switched_pins(config):
+    first = next(iter(config["configuration"].values()))
+    return [*first, *config["state"]["three_stated"]]
+
+
+def sources(config, corner):
     lines = ["* supplies"]
     for pin, value in config["supplies"].items():
         lines.append(f"V{node(pin):<18} {node(pin):<18} 0 {level(value, corner):g}")
     lines.append("* static control pins")
     for pin, value in config["static"].items():
         lines.append(f"V{node(pin):<18} {node(pin):<18} 0 {level(value, corner):g}")
-    lines.append(f"* {configuration} configuration")
-    for pin, value in config["configuration"][configuration].items():
-        if pin not in ("model", "model_type", "description", "enable"):
-            lines.append(f"V{node(pin):<18} {node(pin):<18} 0 {level(value, corner):g}")
-    lines.append("* switched pins")
-    for pin in config["state"]["three_stated"]:
+    lines.append("* configuration and state pins, set by alter before each run")
+    for pin in switched_pins(config):
         lines.append(f"V{node(pin):<18} {node(pin):<18} 0 0")
     return "\n".join(lines)
 
@@ -189,31 +159,60 @@ def saved_vectors(config):
     return ["v(pad)", "i(vpad)", *supplies]
 
 
-def state_runs(config, corner, states, ramp):
+def set_pins(config, corner, configuration, state):
+    pins = {**config["configuration"][configuration], **config["state"][state]}
+    return [f"alter v{node(pin)} dc={level(value, corner):g}" for pin, value in pins.items()]
+
+
+def raw_name(configuration, state):
+    return f"{configuration}.{state}.raw"
+
+
+def ramp_runs(config, corner, ramps, leg):
+    """Deck lines of each (configuration, state) ramp, each followed by its CPU mark."""
     lines = []
     vectors = " ".join(saved_vectors(config))
-    for state in states:
-        lines.append(f"* {state}")
-        for pin, value in config["state"][state].items():
-            lines.append(f"alter v{node(pin)} dc={level(value, corner):g}")
-        for index, leg in enumerate(ramp):
-            lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
-            lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
-            lines.append(f"write {state}.{index}.raw {vectors}")
-            lines.append("destroy all")
+    for configuration, state in ramps:
+        lines.append(f"* {configuration} {state}")
+        lines += set_pins(config, corner, configuration, state)
+        lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
+        lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
+        lines.append(f"write {raw_name(configuration, state)} {vectors}")
+        lines += mark(f"{configuration}.{state}")
     return lines
 
 
-def ccomp_run(config, corner):
+def mark(name):
+    return ["destroy all", f"echo erpadcurves run {name} done", "rusage time"]
+
+
+def ccomp_runs(config, corner):
     """Driver off, pad ramped from 0 to VDDIO."""
-    ramp = f"[ 0 0 {CCOMP_RAMP_S:.3e} 0 {2 * CCOMP_RAMP_S:.3e} {corner.vddio:g} {6 * CCOMP_RAMP_S:.3e} {corner.vddio:g} ]"
-    lines = ["* c_comp"]
-    for pin, value in config["state"]["three_stated"].items():
-        lines.append(f"alter v{node(pin)} dc={level(value, corner):g}")
-    lines.append(f"alter @vpad[pwl] = {ramp}")
+    configuration = config["c_comp"]["configuration"]
+    pwl = f"[ 0 0 {CCOMP_RAMP_S:.3e} 0 {2 * CCOMP_RAMP_S:.3e} {corner.vddio:g} {6 * CCOMP_RAMP_S:.3e} {corner.vddio:g} ]"
+    lines = [f"* {configuration} c_comp", *set_pins(config, corner, configuration, "three_stated")]
+    lines.append(f"alter @vpad[pwl] = {pwl}")
     lines.append(f"tran 10p {6 * CCOMP_RAMP_S:.3e} 0 100p")
     lines.append("write ccomp.raw v(pad) i(vpad)")
-    return lines
+    return lines + mark("c_comp")
+
+
+def trip_leg(corner):
+    seconds = corner.vddio / TRIP_RATE_V_PER_S
+    times = np.array([0, HOLD_S, HOLD_S + seconds, 2 * HOLD_S + seconds, 2 * HOLD_S + 2 * seconds])
+    return Leg(times, np.array([0, 0, corner.vddio, corner.vddio, 0]), TRIP_STEP_S)
+
+
+def trip_runs(config, corner):
+    """Pad from 0 V to VDDIO and back with the input buffer on, IN recorded."""
+    setting = config["trip"]
+    leg = trip_leg(corner)
+    lines = [f"* {setting['configuration']} input trip points",
+             *set_pins(config, corner, setting["configuration"], setting["state"])]
+    lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
+    lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
+    lines.append("write trip.raw v(pad) v(in)")
+    return lines + mark("trip")
 
 
 def render(template, **fields):
@@ -237,41 +236,53 @@ def subckt_ports(path):
     return line.split()[2:]
 
 
-def session_deck(corner, configuration, dut, states, folder, config):
+def all_ramps(config):
+    return [(configuration, state) for configuration in config["configuration"] for state in config["state"]]
+
+
+def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.sp"):
     grid = grid_mv(corner.vddio)
-    ramp = legs(corner.vddio, set(hold_points_mv(corner.vddio, grid)))
-    runs = state_runs(config, corner, states, ramp) + ccomp_run(config, corner)
+    leg = ramp(corner.vddio, set(hold_points_mv(corner.vddio, grid)))
+    runs = ramp_runs(config, corner, ramps, leg)
+    if whole:
+        runs += ccomp_runs(config, corner) + trip_runs(config, corner)
     deck = render(
         "iv_session.sp",
-        configuration=configuration, corner=corner.name, library=ngspice.library_path(), section=corner.process,
-        dut=Path(dut).name, temperature=f"{corner.temperature:g}", vccd=f"{corner.vccd:g}", vddio=f"{corner.vddio:g}",
-        sources=sources(config, configuration, corner), instance=instance(subckt_ports(dut)),
-        saved=" ".join(saved_vectors(config)), runs="\n".join(runs),
+        corner=corner.name, library=ngspice.library_path(), section=corner.process, dut=Path(dut).name,
+        temperature=f"{corner.temperature:g}", vccd=f"{corner.vccd:g}", vddio=f"{corner.vddio:g}",
+        sources=sources(config, corner), instance=instance(subckt_ports(dut)),
+        saved=" ".join(saved_vectors(config) + ["v(in)"]), runs="\n".join(runs),
     )
-    path = Path(folder) / "session.sp"
+    path = Path(folder) / name
     path.write_text(deck)
-    return path, grid, ramp
+    return path, grid, leg
 
 
-def raw_names(state, ramp):
-    return [f"{state}.{index}.raw" for index in range(len(ramp))]
+MARK = re.compile(r"^erpadcurves run (\S+) done\s*\n(?:.*\n)*?Total analysis time \(seconds\) = (\S+)", re.M)
 
 
-def on_lattice(raws, grid, ramp):
+def run_seconds(log, names):
+    """CPU seconds of each marked run, from the session's running total."""
+    found = MARK.findall(log)
+    if [name for name, _ in found] != list(names):
+        raise ngspice.SpiceError(f"run marks {[name for name, _ in found]} differ from the runs {list(names)}")
+    totals = [float(value) for _, value in found]
+    return dict(zip(names, np.diff([0.0] + totals).tolist()))
+
+
+def on_lattice(raw, grid, leg):
     """Every recorded vector resampled onto the lattice along the ramp.
 
     The simulated points lie at most one lattice step apart. Samples inside a pause
     are dropped, so each voltage keeps the sample taken on arrival.
     """
-    pieces = []
-    for raw, leg in zip(raws, ramp):
-        expected = np.interp(raw["time"], leg.times, leg.volts)
-        if np.max(abs(raw["v(pad)"] - expected)) > 1e-6:
-            raise ngspice.SpiceError("the pad voltage departs from the ramp")
-        pieces.append(raw)
-    joined = {name: np.concatenate([piece[name] for piece in pieces]) for name in pieces[0] if name != "time"}
-    pad = joined["v(pad)"]
-    direction = np.sign(ramp[-1].volts[-1] - ramp[0].volts[0])
+    expected = np.interp(raw["time"], leg.times, leg.volts)
+    if np.max(abs(raw["v(pad)"] - expected)) > 1e-6:
+        raise ngspice.SpiceError("the pad voltage departs from the ramp")
+    if abs(raw["time"][-1] - leg.times[-1]) > 1e-3 * leg.step:
+        raise ngspice.SpiceError("the ramp stops short of its end")
+    pad = raw["v(pad)"]
+    direction = np.sign(leg.volts[-1] - leg.volts[0])
     along = direction * pad
     if np.any(np.diff(along) < -1e-9):
         raise ngspice.SpiceError("the pad voltage turns back along the ramp")
@@ -280,19 +291,18 @@ def on_lattice(raws, grid, ramp):
     wanted = direction * grid / 1000
     if wanted.min() < kept[0] - 1e-9 or wanted.max() > kept[-1] + 1e-9:
         raise ngspice.SpiceError("the ramp does not span the lattice")
-    return {name: np.interp(wanted, kept, values[keep]) for name, values in joined.items()}
+    return {name: np.interp(wanted, kept, values[keep]) for name, values in raw.items() if name != "time"}
 
 
-def hold_displacement(raws, ramp):
+def hold_displacement(raw, leg):
     """Current on arrival at each pause less the current at its end, by pad voltage."""
     found = {}
-    for raw, leg in zip(raws, ramp):
-        time, current = raw["time"], -raw["i(vpad)"]
-        for index in range(2, len(leg.times) - 1):
-            if leg.volts[index] == leg.volts[index + 1]:
-                arrive = int(np.argmin(abs(time - leg.times[index])))
-                leave = int(np.argmin(abs(time - leg.times[index + 1])))
-                found[f"{leg.volts[index]:g}"] = float(current[arrive] - current[leave])
+    time, current = raw["time"], -raw["i(vpad)"]
+    for index in range(2, len(leg.times) - 1):
+        if leg.volts[index] == leg.volts[index + 1]:
+            arrive = int(np.argmin(abs(time - leg.times[index])))
+            leave = int(np.argmin(abs(time - leg.times[index + 1])))
+            found[f"{leg.volts[index]:g}"] = float(current[arrive] - current[leave])
     return found
 
 
@@ -303,55 +313,93 @@ def currents(samples, config):
     return pad, ground, power
 
 
-def run_corner(corner, configuration, netlist_path, folder, states=None, config=None):
-    """Simulate one corner and write sweeps.npz and report.json in its folder."""
+def reduce_ramp(raw, grid, leg, config, key, arrays):
+    """Lattice arrays of one ramp into arrays under key; its figures back."""
+    samples = on_lattice(raw, grid, leg)
+    pad, ground, power = currents(samples, config)
+    for pin in config["supplies"]:
+        arrays[f"{key}.supply.{node(pin)}"] = samples[f"i(v{node(pin)})"]
+    arrays[f"{key}.i_pad"], arrays[f"{key}.i_ground"], arrays[f"{key}.i_power"] = pad, ground, power
+    return {"points": int(len(raw["time"])), "displacement_a": hold_displacement(raw, leg),
+            "unassigned_current_a": float(np.max(abs(pad - ground - power)))}
+
+
+def run_corner(corner, netlist_path, folder, config=None, ramps=None):
+    """Simulate one corner and write sweeps.npz and report.json in its folder.
+
+    With ramps given, only those (configuration, state) ramps are simulated again
+    and replace their stored sweeps; every other stored figure is kept.
+    """
     config = config or pad_config()
-    states = states or list(config["state"])
+    whole = ramps is None
+    ramps = all_ramps(config) if whole else list(ramps)
+    unknown = [each for each in ramps if each not in all_ramps(config)]
+    if unknown:
+        raise ConfigError(f"unknown ramps {unknown}")
     folder = ngspice.prepare_folder(folder)
+    if whole:
+        arrays, report = {}, {"ramps": {}}
+    else:
+        if not (folder / "sweeps.npz").is_file() or not (folder / "report.json").is_file():
+            raise FileNotFoundError(f"{folder} holds no stored session to re-sweep")
+        arrays = dict(np.load(folder / "sweeps.npz"))
+        report = json.loads((folder / "report.json").read_text())
+
     dut = copy_dut(netlist_path, folder)
-    deck, grid, ramp = session_deck(corner, configuration, dut, states, folder, config)
-    expect = [name for state in states for name in raw_names(state, ramp)] + ["ccomp.raw"]
+    deck, grid, leg = session_deck(corner, dut, folder, config, ramps, whole, "session.sp" if whole else "resweep.sp")
+    names = [f"{configuration}.{state}" for configuration, state in ramps]
+    expect = [raw_name(*each) for each in ramps]
+    if whole:
+        names += ["c_comp", "trip"]
+        expect += ["ccomp.raw", "trip.raw"]
     usage = {}
     log = ngspice.run(deck, folder, expect=expect, usage=usage)
+    seconds = run_seconds(log, names)
 
     seen = ngspice.temperatures(log)
     if seen != [corner.temperature]:
         raise ngspice.SpiceError(f"{deck}: ran at {seen} C, expected {corner.temperature:g} C")
+    if "v" in arrays and not np.array_equal(arrays["v"], grid / 1000):
+        raise ngspice.SpiceError(f"{folder}: the stored sweeps have another lattice")
+    arrays["v"] = grid / 1000
 
-    arrays, displacement, unassigned, simulated = {"v": grid / 1000}, {}, {}, {}
-    for state in states:
-        raws = [ngspice.read_raw(folder / name) for name in raw_names(state, ramp)]
-        samples = on_lattice(raws, grid, ramp)
-        pad, ground, power = currents(samples, config)
-        for pin in config["supplies"]:
-            arrays[f"{state}.supply.{node(pin)}"] = samples[f"i(v{node(pin)})"]
-        arrays[f"{state}.i_pad"], arrays[f"{state}.i_ground"], arrays[f"{state}.i_power"] = pad, ground, power
-        displacement[state] = hold_displacement(raws, ramp)
-        simulated[state] = int(sum(len(raw["time"]) for raw in raws))
-        unassigned[state] = float(np.max(abs(pad - ground - power)))
-        for name in raw_names(state, ramp):
-            (folder / name).unlink()
+    for configuration, state in ramps:
+        key = f"{configuration}.{state}"
+        raw = ngspice.read_raw(folder / raw_name(configuration, state))
+        figures = reduce_ramp(raw, grid, leg, config, key, arrays)
+        report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key], **figures}
+        (folder / raw_name(configuration, state)).unlink()
 
-    # The static current is taken with the input buffer off, whose sweep has no
-    # switching charge of the buffer in it.
-    capacitance = ccomp(ngspice.read_raw(folder / "ccomp.raw"), grid / 1000, arrays["three_stated_inp_dis.i_pad"],
-                        corner.vddio)
-    (folder / "ccomp.raw").unlink()
+    if whole:
+        # The static current is taken with the input buffer off, whose sweep
+        # has no switching charge of the buffer in it.
+        configuration = config["c_comp"]["configuration"]
+        report["c_comp_f"] = ccomp(ngspice.read_raw(folder / "ccomp.raw"), grid / 1000,
+                                   arrays[f"{configuration}.three_stated_inp_dis.i_pad"], corner.vddio)
+        report["c_comp"] = {"configuration": configuration, "state": "three_stated", "cpu_s": seconds["c_comp"]}
+        (folder / "ccomp.raw").unlink()
+        raw = ngspice.read_raw(folder / "trip.raw")
+        report["trip"] = trip.figures(raw["time"], raw["v(pad)"], raw["v(in)"], corner.vccd / 2,
+                                      config["trip"]["configuration"], config["trip"]["state"])
+        report["trip"]["cpu_s"] = seconds["trip"]
+        (folder / "trip.raw").unlink()
+    else:
+        report.setdefault("resweeps", []).append({"ramps": names, "cpu_s": usage["cpu_s"]})
     np.savez_compressed(folder / "sweeps.npz", **arrays)
 
-    report = {
-        "corner": corner.name, "configuration": configuration, "process": corner.process,
+    report.update({
+        "corner": corner.name, "process": corner.process,
         "temperature_c": corner.temperature, "temperatures_simulated_c": seen,
         "vccd_v": corner.vccd, "vddio_v": corner.vddio,
         "library": f"{ngspice.library_path()} section {corner.process}",
         "model_files": ngspice.library_files(corner.process),
-        "ngspice": ngspice.version(), "netlist": str(netlist_path), "cpu_s": usage["cpu_s"],
-        "grid_points": int(len(grid)), "simulated_points": simulated, "states": states,
-        "displacement_a": displacement,
-        "largest_displacement_a": max(abs(value) for each in displacement.values() for value in each.values()),
-        "unassigned_current_a": unassigned,
-        "c_comp_f": capacitance,
-    }
+        "ngspice": ngspice.version(), "netlist": str(netlist_path),
+        "grid_points": int(len(grid)), "configurations": list(config["configuration"]),
+        "states": list(config["state"]),
+    })
+    if whole:
+        report["cpu_s"] = usage["cpu_s"]
+        report["load_cpu_s"] = usage["cpu_s"] - sum(seconds.values())
     (folder / "report.json").write_text(json.dumps(report, indent=1) + "\n")
     return report
 
@@ -366,11 +414,13 @@ def ccomp(raw, grid_v, static_current, vddio):
     return float(charge / vddio)
 
 
-def load_sweeps(folder, states=None):
+def load_sweeps(folder, configuration, states):
     data = np.load(Path(folder) / "sweeps.npz")
-    found = {key.split(".")[0] for key in data.files if "." in key}
-    states = states or sorted(found)
+    missing = [state for state in states if f"{configuration}.{state}.i_pad" not in data.files]
+    if missing:
+        raise KeyError(f"{folder}/sweeps.npz has no {configuration} sweep of {', '.join(missing)}")
     return {
-        state: Sweep(data["v"], data[f"{state}.i_pad"], data[f"{state}.i_ground"], data[f"{state}.i_power"])
+        state: Sweep(data["v"], data[f"{configuration}.{state}.i_pad"], data[f"{configuration}.{state}.i_ground"],
+                     data[f"{configuration}.{state}.i_power"])
         for state in states
     }

@@ -12,6 +12,7 @@ from erpadcurves.ibis import (IV_TABLES, IbisError, IbisFile, IVTable, Model, Tr
                               format_current, parse_number, read, write)
 
 SMALL = Path(__file__).parent / "cases" / "ibis" / "small.ibs"
+RECEIVERS = Path(__file__).parent / "cases" / "ibis" / "small_receivers.ibs"
 ROWS = 100
 
 
@@ -63,8 +64,8 @@ def line_of(text, fragment):
     return next(number for number, line in enumerate(text.splitlines(), 1) if fragment in line)
 
 
-def edited(tmp_path, old, new, name="small.ibs"):
-    text = SMALL.read_text()
+def edited(tmp_path, old, new, name="small.ibs", source=SMALL):
+    text = source.read_text()
     assert text.count(old) == 1
     text = text.replace(old, new)
     path = tmp_path / name
@@ -282,3 +283,257 @@ def test_enable_garbled(tmp_path):
 
     with pytest.raises(IbisError, match=f":{line}:.*Enable"):
         read(path)
+
+
+# ----------------------------------------------------------------------
+# Receivers, writer
+# ----------------------------------------------------------------------
+
+def receiver_file():
+    ibis = gpio_file()
+    driver = ibis.models[0]
+    common = dict(voltage_range=driver.voltage_range, temperature_range=driver.temperature_range,
+                  corners=driver.corners)
+    pullup = Model(
+        name="gpiov2_pullup",
+        model_type="I/O",
+        c_comp=Triple(1.212e-12, 1.176e-12, 1.249e-12),
+        pulldown=random_table(4),
+        pullup=random_table(5),
+        gnd_clamp=random_table(6),
+        power_clamp=random_table(7),
+        description="Strong driver with weak pull-up",
+        enable="Active-Low",
+        vinl=Triple(1.234567, 1.1, 1.345678),
+        vinh=Triple(2.012345, 1.9, 2.15),
+        **common,
+    )
+    receiver = Model(
+        name="gpiov2_in_pullup",
+        model_type="Input",
+        c_comp=Triple(0.945e-12, 0.921e-12, 0.973e-12),
+        pulldown=None,
+        pullup=None,
+        gnd_clamp=random_table(8),
+        power_clamp=random_table(9),
+        description="Input with weak pull-up",
+        vinl=Triple(1.3, 1.2, 1.45),
+        vinh=Triple(1.95, 1.8, 2.1),
+        **common,
+    )
+    ibis.models += [pullup, receiver]
+    return ibis
+
+
+def assert_same_model(model, original):
+    for name in ("name", "model_type", "corners", "description", "enable"):
+        assert getattr(model, name) == getattr(original, name)
+    for name in ("c_comp", "voltage_range", "temperature_range", "vinl", "vinh"):
+        if getattr(original, name) is None:
+            assert getattr(model, name) is None
+            continue
+        for column in ("typ", "min", "max"):
+            assert getattr(getattr(model, name), column) == pytest.approx(
+                getattr(getattr(original, name), column), rel=1e-6, abs=0)
+    for _, attribute in IV_TABLES:
+        if getattr(original, attribute) is None:
+            assert getattr(model, attribute) is None
+        else:
+            assert_same(getattr(model, attribute), getattr(original, attribute))
+
+
+def test_three_kinds_round_trip(tmp_path):
+    written = receiver_file()
+    write(written, tmp_path / "gpiov2.ibs")
+    back = read(tmp_path / "gpiov2.ibs")
+
+    assert [model.model_type for model in back.models] == ["3-state", "I/O", "Input"]
+    for model, original in zip(back.models, written.models):
+        assert_same_model(model, original)
+
+
+def test_input_model_as_written(tmp_path):
+    write(receiver_file(), tmp_path / "gpiov2.ibs")
+    text = (tmp_path / "gpiov2.ibs").read_text()
+    block = text[text.index("[Model]             gpiov2_in_pullup"):].splitlines()
+
+    assert block[:4] == ["[Model]             gpiov2_in_pullup", "Model_type          Input",
+                         "Vinl = 1.3V", "Vinh = 1.95V"]
+    titles = [line.split("]")[0] + "]" for line in block if line.startswith("[")]
+    assert titles == ["[Model]", "[Temperature Range]", "[Voltage Range]", "[Model Spec]",
+                      "[GND Clamp]", "[POWER Clamp]", "[End]"]
+    spec = block.index("[Model Spec]")
+    assert block[spec + 1].startswith("|")
+    assert block[spec + 2].split() == ["Vinh", "1.95", "1.8", "2.1"]
+    assert block[spec + 3].split() == ["Vinl", "1.3", "1.2", "1.45"]
+    assert not any(line.startswith("Enable") for line in block)
+
+
+REFUSALS = [
+    # model, changed attributes, message
+    (2, {"vinl": None}, "Input model gpiov2_in_pullup needs both Vinl and Vinh"),
+    (2, {"vinh": None}, "Input model gpiov2_in_pullup needs both Vinl and Vinh"),
+    (1, {"vinl": None, "vinh": None}, "I/O model gpiov2_pullup needs both Vinl and Vinh"),
+    (0, {"vinl": Triple(1.0, 1.0, 1.0)}, "3-state model gpiov2_strong cannot have Vinl or Vinh"),
+    (0, {"vinh": Triple(2.0, 2.0, 2.0)}, "3-state model gpiov2_strong cannot have Vinl or Vinh"),
+    (2, {"pulldown": random_table(10)}, r"Input model gpiov2_in_pullup cannot have \[Pulldown\]"),
+    (2, {"pullup": random_table(11)}, r"Input model gpiov2_in_pullup cannot have \[Pulldown\] or \[Pullup\]"),
+    (2, {"enable": "Active-Low"}, "Input model gpiov2_in_pullup cannot have an Enable"),
+    (1, {"vinl": Triple(2.012345, 1.1, 1.345678)}, "of gpiov2_pullup is not below Vinh .* typ column"),
+    (1, {"vinl": Triple(1.234567, 1.95, 1.345678)}, "of gpiov2_pullup is not below Vinh .* min column"),
+    (2, {"vinl": Triple(1.3, 1.2, 2.2)}, "of gpiov2_in_pullup is not below Vinh .* max column"),
+]
+
+
+@pytest.mark.parametrize("index, changes, message", REFUSALS,
+                         ids=[f"{case[0]}-{'-'.join(case[1])}" for case in REFUSALS])
+def test_writer_refuses_receiver(tmp_path, index, changes, message):
+    ibis = receiver_file()
+    for name, value in changes.items():
+        setattr(ibis.models[index], name, value)
+    with pytest.raises(ValueError, match=message):
+        write(ibis, tmp_path / "gpiov2.ibs")
+
+
+@pytest.mark.parametrize("column", ["typ", "min", "max"])
+def test_threshold_order_limit(tmp_path, column):
+    ibis = receiver_file()
+    model = ibis.models[2]
+    high = getattr(model.vinh, column)
+
+    setattr(model.vinl, column, high)
+    with pytest.raises(ValueError, match=f"not below Vinh .* {column} column"):
+        write(ibis, tmp_path / "gpiov2.ibs")
+
+    setattr(model.vinl, column, high - 1e-3)
+    write(ibis, tmp_path / "gpiov2.ibs")
+    assert getattr(read(tmp_path / "gpiov2.ibs").models[2].vinl, column) == pytest.approx(high - 1e-3, rel=1e-9)
+
+
+def test_thresholds_equal_once_printed(tmp_path):
+    ibis = receiver_file()
+    ibis.models[1].vinl = Triple(2.0123448, 1.1, 1.345678)
+    with pytest.raises(ValueError, match="typ column"):
+        write(ibis, tmp_path / "gpiov2.ibs")
+
+
+# ----------------------------------------------------------------------
+# Receivers, reader
+# ----------------------------------------------------------------------
+
+def test_receiver_case_reads():
+    pullup, receiver = read(RECEIVERS).models
+    assert (pullup.model_type, pullup.enable) == ("I/O", "Active-Low")
+    assert pullup.vinl == Triple(1.1, 1.0, 1.2) and pullup.vinh == Triple(1.9, 1.75, 2.05)
+    assert (receiver.model_type, receiver.enable) == ("Input", "")
+    assert receiver.vinl == Triple(1.25, 1.15, 1.35) and receiver.vinh == Triple(1.85, 1.7, 2.0)
+    assert receiver.pulldown is None and receiver.pullup is None
+    assert receiver.gnd_clamp.typ[0] == -0.048
+
+
+@pytest.mark.parametrize("written", ["Vinl=1.1V", "Vinl =1.1", "VINL   =   1100mV", "vinl= 1.1e0V"])
+def test_threshold_spellings(tmp_path, written):
+    path, _ = edited(tmp_path, "Vinl = 1.1V", written, "small_receivers.ibs", RECEIVERS)
+    assert read(path).models[0].vinl.typ == 1.1
+
+
+def test_open_drain_may_carry_thresholds(tmp_path):
+    path, _ = edited(tmp_path, "Model_type      I/O\n", "Model_type      I/O_open_drain\n",
+                     "small_receivers.ibs", RECEIVERS)
+    assert read(path).models[0].vinh == Triple(1.9, 1.75, 2.05)
+
+
+IN_CLAMP       = "[GND Clamp]\n-1.0            -48.0mA"
+IN_DRIVER_ROWS = "\n-1.0  -1m  -1m  -1m\n1.0  1m  1m  1m\n\n"
+IO_VINL_ROW    = "Vinl            1.1V      1.0V      1.2V"
+IN_VINL_ROW    = "Vinl            1250mV    1150mV    1350mV"
+
+RECEIVERS_GARBLED = [
+    # old text, new text, text on the failing line, message
+    (IN_VINL_ROW, f"Vmeas           1.5       1.5       1.5\n{IN_VINL_ROW}", "Vmeas",
+     r"unknown row Vmeas in \[Model Spec\]"),
+    (IN_VINL_ROW, f"{IN_VINL_ROW}\nVINL            1260mV    1160mV    1360mV", "1260mV",
+     r"Vinl appears twice in \[Model Spec\]"),
+    ("[Model]         small_io", "[Model Spec]\nVinh  2  2  2\nVinl  1  1  1\n\n[Model]         small_io",
+     "[Model Spec]", r"\[Model Spec\] outside a \[Model\]"),
+    ("Vinh            1.9V      1.75V     2.05V\n", "", "[Model Spec]", r"\[Model Spec\] of small_io has no Vinh"),
+    (IO_VINL_ROW + "\n", "", "[Model Spec]", r"\[Model Spec\] of small_io has no Vinl"),
+    ("Vinh            1.9V      1.75V     2.05V", "Vinh            1.9V      1.75V", "Vinh            1.9V",
+     "Vinh needs 3 columns"),
+    ("[Model Spec]\n| variable", "[Model Spec]    typ\n| variable", "[Model Spec]",
+     r"unexpected text after \[Model Spec\]"),
+    (IO_VINL_ROW + "\n", IO_VINL_ROW + "\n\n[Model Spec]    | again\nVinh  2  2  2\nVinl  1  1  1\n", "| again",
+     r"\[Model Spec\] appears twice in \[Model\] small_io"),
+    ("Vinl = 1.1V", "Vinl = 1.11V", "Vinl = 1.11V", "Vinl = 1.11 differs from the typ column 1.1"),
+    ("vinh  =  1.85", "vinh  =  1.84", "vinh  =  1.84", "Vinh = 1.84 differs from the typ column 1.85"),
+    ("Vinl = 1.1V", "Vinl 1.1V", "Vinl 1.1V", "Vinl must be written as 'Vinl = value'"),
+    ("Vinl = 1.1V", "Vinl = 1.1V\nVINL = 1.1V", "VINL = 1.1V", r"VINL appears twice in \[Model\] small_io"),
+    ("Vinl=1250mV", "Vinl=1.25q", "Vinl=1.25q", "unknown unit suffix"),
+    ("Vinl=1250mV\n", "", "[Model]         small_in", r"\[Model\] small_in has no Vinl"),
+    ("vinh  =  1.85\n", "", "[Model]         small_in", r"\[Model\] small_in has no Vinh"),
+    (f"[Model Spec]\nvinh            1.85      1.7       2.0\n{IN_VINL_ROW}\n", "", "[Model]         small_in",
+     r"\[Model\] small_in has no \[Model Spec\]"),
+    ("Model_type      I/O", "Model_type      3-state", "Vinl = 1.1V", "3-state model small_io cannot have Vinl"),
+    (IN_CLAMP, "[Pulldown]      | on an input" + IN_DRIVER_ROWS + IN_CLAMP, "on an input",
+     r"Input model small_in cannot have \[Pulldown\]"),
+    (IN_CLAMP, "[Pullup]        | on an input" + IN_DRIVER_ROWS + IN_CLAMP, "on an input",
+     r"Input model small_in cannot have \[Pullup\]"),
+    ("Model_type      Input", "Model_type      Input\nEnable          Active-High", "Active-High",
+     "Input model small_in cannot have Enable"),
+    (IO_VINL_ROW, "Vinl            1.1V      1.0V      2.05V", "Vinl            1.1V",
+     "Vinl of small_io is not below Vinh in the max column"),
+]
+
+
+@pytest.mark.parametrize("old, new, failing, message", RECEIVERS_GARBLED,
+                         ids=[f"{index}-{case[3][:28]}" for index, case in enumerate(RECEIVERS_GARBLED)])
+def test_receivers_garbled(tmp_path, old, new, failing, message):
+    path, text = edited(tmp_path, old, new, "small_receivers.ibs", RECEIVERS)
+    with pytest.raises(IbisError, match=rf"^{re.escape(str(path))}:{line_of(text, failing)}: .*{message}"):
+        read(path)
+
+
+@pytest.mark.parametrize("name", ["small_io", "small_in"])
+def test_receiver_without_thresholds(tmp_path, name):
+    text = RECEIVERS.read_text()
+    start = text.index(f"[Model]         {name}")
+    end = text.index("[GND Clamp]", start)
+    model = re.sub(r"\[Model Spec\]\n(?:.+\n)+\n", "", text[start:end])
+    model = re.sub(r"(?im)^vin[lh]\s*=.*\n", "", model)
+    path = tmp_path / "small_receivers.ibs"
+    path.write_text(text[:start] + model + text[end:])
+
+    with pytest.raises(IbisError, match=rf":{line_of(path.read_text(), f'[Model]         {name}')}: "
+                                        rf"\[Model\] {name} has no Vinl"):
+        read(path)
+
+
+@pytest.mark.parametrize("old, new, failing, message", [
+    ("Model_type      3-state\n", "Model_type      3-state\nVinl = 1.0V\n", "Vinl = 1.0V",
+     "3-state model small_drv cannot have Vinl"),
+    ("[Pulldown]\n", "[Model Spec]\nVinh  2  2  2\nVinl  1  1  1\n\n[Pulldown]\n", "[Model Spec]",
+     r"3-state model small_drv cannot have \[Model Spec\]"),
+])
+def test_driver_with_thresholds(tmp_path, old, new, failing, message):
+    path, text = edited(tmp_path, old, new)
+    with pytest.raises(IbisError, match=rf"^{re.escape(str(path))}:{line_of(text, failing)}: .*{message}"):
+        read(path)
+
+
+@pytest.mark.parametrize("subparameter, gap, passes", [
+    ("Vinl = 1.1V", 1.001e-9, False),
+    ("Vinl = 1.1V", 0.999e-9, True),
+    ("Vinh = 1.9V", -1.001e-9, False),
+    ("Vinh = 1.9V", -0.999e-9, True),
+])
+def test_threshold_typ_tolerance(tmp_path, subparameter, gap, passes):
+    label, value = subparameter.split(" = ")
+    shifted = f"{label} = {float(value[:-1]) * (1 + gap):.15g}V"
+    path, text = edited(tmp_path, subparameter, shifted, "small_receivers.ibs", RECEIVERS)
+
+    if passes:
+        model = read(path).models[0]
+        assert (model.vinl.typ, model.vinh.typ) == (1.1, 1.9)
+    else:
+        with pytest.raises(IbisError, match=rf":{line_of(text, shifted)}: {label} = .* differs from the typ column"):
+            read(path)

@@ -7,7 +7,7 @@
 .include "$netlist"
 * Gear integration as in the characterisation session. reltol=1e-4 keeps
 * the solver's share of the error ratio near 0.005.
-.options noinit method=gear reltol=1e-4
+.options noinit method=gear reltol=1e-4 noopiter
 
 * ----------------------------------------------------------------------
 * Supplies and pins

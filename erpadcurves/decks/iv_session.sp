@@ -1,6 +1,6 @@
-* erpadcurves I-V session, $configuration configuration, corner $corner
+* erpadcurves I-V session, every configuration, corner $corner
 * ----------------------------------------------------------------------
-* iv_session.sp    Quasi-static pad ramps and driver-off C_comp
+* iv_session.sp    Pad ramps, driver-off C_comp and trip points
 * ----------------------------------------------------------------------
 
 .lib "$library" $section
@@ -12,7 +12,10 @@
 * reltol=1e-5: the two three-stated sweeps differed by up to 15 uA at
 * 28 mA with the default 1e-3 and by 9.1 uA at 1.3 A with 1e-4 (ss 125 C),
 * against a 10 uA split limit. At 1e-5 it was 2.3 uA, for 15 % more time.
-.options noinit method=gear reltol=1e-5
+* noopiter skips the first Newton attempt at each operating point, which
+* never converged under hsa and cost about 100 iterations before gmin
+* stepping took over.
+.options noinit method=gear reltol=1e-5 noopiter
 
 * ----------------------------------------------------------------------
 * Supplies and pins

@@ -2,11 +2,12 @@
 # ibis    IBIS 5.0 models of the pad, writer and reader
 # ----------------------------------------------------------------------
 
-from .model import IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, IbisFile, IVTable, Model, Triple
+from .model import DRIVER_TYPES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, RECEIVER_TYPES, IbisFile, IVTable, Model, Triple
 from .reader import IbisError, parse_number, read
 from .writer import format_current, format_number, write
 
 __all__ = [
-    "IV_TABLES", "MAX_IV_ROWS", "MODEL_TYPES", "IbisFile", "IVTable", "Model", "Triple",
+    "DRIVER_TYPES", "IV_TABLES", "MAX_IV_ROWS", "MODEL_TYPES", "RECEIVER_TYPES",
+    "IbisFile", "IVTable", "Model", "Triple",
     "IbisError", "parse_number", "read", "format_current", "format_number", "write",
 ]

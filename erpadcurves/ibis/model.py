@@ -14,7 +14,12 @@ IV_TABLES = (
     ("POWER Clamp", "power_clamp"),
 )
 
-MODEL_TYPES = ("3-state", "Input", "I/O_open_drain")
+MODEL_TYPES = ("3-state", "I/O", "Input", "I/O_open_drain")
+
+# Receivers must give Vinl and Vinh and a 3-state driver must not. An
+# I/O_open_drain model may give both or neither.
+RECEIVER_TYPES = ("I/O", "Input")
+DRIVER_TYPES   = ("3-state",)
 
 ENABLES = ("Active-High", "Active-Low")
 
@@ -54,6 +59,8 @@ class Model:
     corners: Triple | None = None   # corner name of each column
     description: str = ""           # [Model Selector] text, model_type if empty
     enable: str = ""                # Enable subparameter, Active-High or Active-Low; none if empty
+    vinl: Triple | None = None      # V, input low threshold of each column
+    vinh: Triple | None = None      # V, input high threshold of each column
 
 
 @dataclass

@@ -6,11 +6,15 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .model import ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, IbisFile, IVTable, Model, Triple
+from .model import (DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, RECEIVER_TYPES, IbisFile,
+                    IVTable, Model, Triple)
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
 PIN          = "PAD"
+
+# Largest relative gap of Vinl and Vinh from the typ column of [Model Spec]
+THRESHOLD_TOLERANCE = 1e-9
 
 # Keyword ranks, which never decrease through a file
 RANKS = {
@@ -20,13 +24,19 @@ RANKS = {
     "Package": 3,
     "Pin": 4,
     "Model Selector": 5,
-    "Model": 6, "Temperature Range": 6, "Voltage Range": 6, **{title: 6 for title, _ in IV_TABLES},
+    "Model": 6, "Temperature Range": 6, "Voltage Range": 6, "Model Spec": 6,
+    **{title: 6 for title, _ in IV_TABLES},
     "End": 7,
 }
 MODEL_RANK = 6
 REQUIRED = ("IBIS Ver", "File Name", "File Rev", "Component", "Manufacturer",
             "Package", "Pin", "Model Selector", "Model", "End")
 PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
+SUBPARAMETERS = ("model_type", "c_comp", "enable", "vinl", "vinh")
+SPEC_ROWS = {"vinh": "Vinh", "vinl": "Vinl"}
+THRESHOLDS = ("vinl", "vinh", "Model Spec")
+LABELS = {"enable": "Enable", "vinl": "Vinl", "vinh": "Vinh", "Model Spec": "[Model Spec]",
+          "Pulldown": "[Pulldown]", "Pullup": "[Pullup]"}
 COMMENT_CHARS = "!\"#$%&'()*,:;<>?@\\^`{|}~"
 
 POWERS  = {"": 0, "T": 12, "G": 9, "M": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
@@ -35,6 +45,8 @@ SUFFIX  = re.compile(r"([TGMkmunpf]?)(?:V|A|F|s|H|Ohm)?")
 KEYWORD = re.compile(r"\[([^\]]+)\]\s*(.*)")
 COMMENT_CHAR = re.compile(r"\[comment[ _]char\](.*)", re.IGNORECASE)
 CORNERS = re.compile(r"Corners of (\S+): typ (\S+), min (\S+), max (\S+)")
+SUBPARAMETER = re.compile(r"[^\s=]*")
+ASSIGNMENT   = re.compile(r"[^\s=]+\s*=\s*(\S+)")
 
 
 class IbisError(Exception):
@@ -280,15 +292,22 @@ class Reader:
         name = block.args
         if len(name.split()) != 1:
             self.fail(block.line, "[Model] needs a one-word name")
-        model = {"name": name, "line": block.line}
+        model = {"name": name, "line": block.line, "lines": {}}
         for line, text in block.rows:
             words = text.split()
-            key = words[0].lower()
-            if key not in ("model_type", "c_comp", "enable"):
-                self.fail(line, f"unknown subparameter {words[0]} in [Model] {name}")
+            label = SUBPARAMETER.match(text).group() or words[0]
+            key = label.lower()
+            if key not in SUBPARAMETERS:
+                self.fail(line, f"unknown subparameter {label} in [Model] {name}")
             if key in model:
-                self.fail(line, f"{words[0]} appears twice in [Model] {name}")
-            if key == "model_type":
+                self.fail(line, f"{label} appears twice in [Model] {name}")
+            model["lines"][key] = line
+            if key in ("vinl", "vinh"):
+                assignment = ASSIGNMENT.fullmatch(text)
+                if not assignment:
+                    self.fail(line, f"{label} must be written as '{label} = value'")
+                model[key] = self.number(line, assignment.group(1))
+            elif key == "model_type":
                 types = {kind.lower(): kind for kind in MODEL_TYPES}
                 if len(words) != 2 or words[1].lower() not in types:
                     self.fail(line, f"Model_type must be one of {', '.join(MODEL_TYPES)}")
@@ -308,8 +327,28 @@ class Reader:
             self.fail(block.line, f"[{title}] appears twice in [Model] {model['name']}")
         if title in ("Temperature Range", "Voltage Range"):
             model[title] = self.numbers(block.line, self.single(block).split(), f"[{title}]")
+        elif title == "Model Spec":
+            model[title] = self.model_spec(model["name"], block)
         else:
             model[title] = self.table(block)
+        model["lines"][title] = block.line
+
+    def model_spec(self, name, block):
+        if block.args:
+            self.fail(block.line, "unexpected text after [Model Spec]")
+        rows = {}
+        for line, text in block.rows:
+            words = text.split()
+            label = SPEC_ROWS.get(words[0].lower())
+            if label is None:
+                self.fail(line, f"unknown row {words[0]} in [Model Spec] of {name}")
+            if label in rows:
+                self.fail(line, f"{label} appears twice in [Model Spec] of {name}")
+            rows[label] = (line, self.numbers(line, words[1:], label))
+        for label in SPEC_ROWS.values():
+            if label not in rows:
+                self.fail(block.line, f"[Model Spec] of {name} has no {label}")
+        return rows
 
     def table(self, block):
         if block.args:
@@ -338,6 +377,7 @@ class Reader:
                 self.fail(model["line"], f"[Model] {name} has no {label}")
         if name not in descriptions:
             self.fail(model["line"], f"[Model] {name} is not listed in the [Model Selector]")
+        vinl, vinh = self.thresholds(model)
         return Model(
             name=name,
             model_type=model["model_type"],
@@ -348,7 +388,37 @@ class Reader:
             corners=corners[name][1] if name in corners else None,
             description=descriptions[name][1],
             enable=model.get("enable", ""),
+            vinl=vinl,
+            vinh=vinh,
         )
+
+    def thresholds(self, model):
+        name, kind, lines = model["name"], model["model_type"], model["lines"]
+        if kind == "Input":
+            for key in ("enable", "Pulldown", "Pullup"):
+                if key in model:
+                    self.fail(lines[key], f"Input model {name} cannot have {LABELS[key]}")
+
+        given = sorted((key for key in THRESHOLDS if key in model), key=lines.get)
+        if given and kind in DRIVER_TYPES:
+            self.fail(lines[given[0]], f"{kind} model {name} cannot have {LABELS[given[0]]}")
+        if not given and kind not in RECEIVER_TYPES:
+            return None, None
+        for key in THRESHOLDS:
+            if key not in model:
+                self.fail(model["line"], f"[Model] {name} has no {LABELS[key]}")
+
+        spec = model["Model Spec"]
+        for key in ("vinl", "vinh"):
+            line, values = spec[LABELS[key]]
+            if abs(model[key] - values.typ) > THRESHOLD_TOLERANCE * abs(values.typ):
+                self.fail(lines[key], f"{LABELS[key]} = {model[key]:.12g} differs from the typ column "
+                                      f"{values.typ:.12g} of [Model Spec] on line {line}")
+        (low_line, low), (_, high) = spec["Vinl"], spec["Vinh"]
+        for column in ("typ", "min", "max"):
+            if not getattr(low, column) < getattr(high, column):
+                self.fail(low_line, f"Vinl of {name} is not below Vinh in the {column} column")
+        return low, high
 
 
 def read(path):

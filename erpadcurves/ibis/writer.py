@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES
+from .model import DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, RECEIVER_TYPES
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
@@ -151,21 +151,60 @@ def table(name, title, data):
     return lines + [""]
 
 
+def receiver_lines(model):
+    kind, name = model.model_type, model.name
+    if kind == "Input" and model.enable:
+        raise ValueError(f"Input model {name} cannot have an Enable")
+    if kind == "Input" and (model.pulldown is not None or model.pullup is not None):
+        raise ValueError(f"Input model {name} cannot have [Pulldown] or [Pullup]")
+
+    given = model.vinl is not None or model.vinh is not None
+    if given and kind in DRIVER_TYPES:
+        raise ValueError(f"{kind} model {name} cannot have Vinl or Vinh")
+    if not given and kind not in RECEIVER_TYPES:
+        return [], []
+    if model.vinl is None or model.vinh is None:
+        raise ValueError(f"{kind} model {name} needs both Vinl and Vinh")
+
+    # Compare the thresholds as they will be printed, so that two values
+    # closer than the printed digits cannot reach the file equal.
+    for column in ("typ", "min", "max"):
+        low, high = (float(f"{getattr(triple, column):.{SIGNIFICANT - 1}e}") for triple in (model.vinl, model.vinh))
+        if not low < high:
+            raise ValueError(f"Vinl {low} of {name} is not below Vinh {high} in the {column} column")
+
+    subparameters = [
+        f"Vinl = {format_number(model.vinl.typ)}V",
+        f"Vinh = {format_number(model.vinh.typ)}V",
+    ]
+    spec = [
+        keyword("Model Spec"),
+        heading("variable"),
+        columns("Vinh", spread(model.vinh)),
+        columns("Vinl", spread(model.vinl)),
+        "",
+    ]
+    return subparameters, spec
+
+
 def model_lines(model):
     if model.model_type not in MODEL_TYPES:
         raise ValueError(f"Model_type {model.model_type!r} of {model.name} is not one of {MODEL_TYPES}")
     if model.enable and model.enable not in ENABLES:
         raise ValueError(f"Enable {model.enable!r} of {model.name} is not one of {ENABLES}")
+    subparameters, spec = receiver_lines(model)
     lines = [
         keyword("Model", model.name),
         f"{'Model_type':<{KEYWORD}}{model.model_type}",
         *([f"{'Enable':<{KEYWORD}}{model.enable}"] if model.enable else []),
+        *subparameters,
         heading("variable"),
         columns("C_comp", spread(model.c_comp)),
         "",
         columns("[Temperature Range]", spread(model.temperature_range), width=KEYWORD),
         columns("[Voltage Range]", spread(model.voltage_range), width=KEYWORD),
         "",
+        *spec,
     ]
     for title, attribute in IV_TABLES:
         if getattr(model, attribute) is not None:
