@@ -147,8 +147,9 @@ def pad_config(path=None):
     if len(set(names)) != len(names):
         raise ConfigError(f"{path}: a model name is used twice")
     trip = data["trip"]
-    if trip.get("configuration") not in data["configuration"] or trip.get("state") not in STATES:
-        raise ConfigError(f"{path}: [trip] must name a configuration and a state")
+    if trip.get("configuration") not in data["configuration"] or trip.get("rising") not in STATES \
+            or trip.get("falling") not in STATES or trip["rising"] == trip["falling"]:
+        raise ConfigError(f"{path}: [trip] must name a configuration and two states, rising and falling")
     if data["c_comp"].get("configuration") not in data["configuration"]:
         raise ConfigError(f"{path}: [c_comp] must name a configuration")
     return data

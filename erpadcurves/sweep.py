@@ -40,8 +40,6 @@ SHOULDER_MV  = 1600                # above VDDIO, end of the coarse stretch past
 RATE_V_PER_S = 0.005e6              # coarse stretch between the knees
 HOLD_S       = 200e-9
 CCOMP_RAMP_S = 10e-9
-TRIP_RATE_V_PER_S = 0.1e6
-TRIP_STEP_S  = 200e-9
 
 
 @dataclass
@@ -159,6 +157,11 @@ def saved_vectors(config):
     return ["v(pad)", "i(vpad)", *supplies]
 
 
+def descending(config, configuration, state):
+    """The falling trip ramp runs downward, every other ramp upward."""
+    return (configuration, state) == (config["trip"]["configuration"], config["trip"]["falling"])
+
+
 def set_pins(config, corner, configuration, state):
     pins = {**config["configuration"][configuration], **config["state"][state]}
     return [f"alter v{node(pin)} dc={level(value, corner):g}" for pin, value in pins.items()]
@@ -168,11 +171,16 @@ def raw_name(configuration, state):
     return f"{configuration}.{state}.raw"
 
 
-def ramp_runs(config, corner, ramps, leg):
-    """Deck lines of each (configuration, state) ramp, each followed by its CPU mark."""
+def ramp_runs(config, corner, ramps, legs):
+    """Deck lines of each (configuration, state) ramp, each followed by its CPU mark.
+
+    legs maps each ramp to its Leg. IN is kept, since two of the ramps give
+    the input trip points.
+    """
     lines = []
-    vectors = " ".join(saved_vectors(config))
+    vectors = " ".join(saved_vectors(config) + ["v(in)"])
     for configuration, state in ramps:
+        leg = legs[configuration, state]
         lines.append(f"* {configuration} {state}")
         lines += set_pins(config, corner, configuration, state)
         lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
@@ -195,24 +203,6 @@ def ccomp_runs(config, corner):
     lines.append(f"tran 10p {6 * CCOMP_RAMP_S:.3e} 0 100p")
     lines.append("write ccomp.raw v(pad) i(vpad)")
     return lines + mark("c_comp")
-
-
-def trip_leg(corner):
-    seconds = corner.vddio / TRIP_RATE_V_PER_S
-    times = np.array([0, HOLD_S, HOLD_S + seconds, 2 * HOLD_S + seconds, 2 * HOLD_S + 2 * seconds])
-    return Leg(times, np.array([0, 0, corner.vddio, corner.vddio, 0]), TRIP_STEP_S)
-
-
-def trip_runs(config, corner):
-    """Pad from 0 V to VDDIO and back with the input buffer on, IN recorded."""
-    setting = config["trip"]
-    leg = trip_leg(corner)
-    lines = [f"* {setting['configuration']} input trip points",
-             *set_pins(config, corner, setting["configuration"], setting["state"])]
-    lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
-    lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
-    lines.append("write trip.raw v(pad) v(in)")
-    return lines + mark("trip")
 
 
 def render(template, **fields):
@@ -242,10 +232,11 @@ def all_ramps(config):
 
 def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.sp"):
     grid = grid_mv(corner.vddio)
-    leg = ramp(corner.vddio, set(hold_points_mv(corner.vddio, grid)))
-    runs = ramp_runs(config, corner, ramps, leg)
+    holds = set(hold_points_mv(corner.vddio, grid))
+    legs = {each: ramp(corner.vddio, holds, descending=descending(config, *each)) for each in ramps}
+    runs = ramp_runs(config, corner, ramps, legs)
     if whole:
-        runs += ccomp_runs(config, corner) + trip_runs(config, corner)
+        runs += ccomp_runs(config, corner)
     deck = render(
         "iv_session.sp",
         corner=corner.name, library=ngspice.library_path(), section=corner.process, dut=Path(dut).name,
@@ -255,7 +246,7 @@ def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.s
     )
     path = Path(folder) / name
     path.write_text(deck)
-    return path, grid, leg
+    return path, grid, legs
 
 
 MARK = re.compile(r"^erpadcurves run (\S+) done\s*\n(?:.*\n)*?Total analysis time \(seconds\) = (\S+)", re.M)
@@ -346,12 +337,12 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
         report = json.loads((folder / "report.json").read_text())
 
     dut = copy_dut(netlist_path, folder)
-    deck, grid, leg = session_deck(corner, dut, folder, config, ramps, whole, "session.sp" if whole else "resweep.sp")
+    deck, grid, legs = session_deck(corner, dut, folder, config, ramps, whole, "session.sp" if whole else "resweep.sp")
     names = [f"{configuration}.{state}" for configuration, state in ramps]
     expect = [raw_name(*each) for each in ramps]
     if whole:
-        names += ["c_comp", "trip"]
-        expect += ["ccomp.raw", "trip.raw"]
+        names += ["c_comp"]
+        expect += ["ccomp.raw"]
     usage = {}
     log = ngspice.run(deck, folder, expect=expect, usage=usage)
     seconds = run_seconds(log, names)
@@ -363,11 +354,15 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
         raise ngspice.SpiceError(f"{folder}: the stored sweeps have another lattice")
     arrays["v"] = grid / 1000
 
+    setting, records = config["trip"], {}
     for configuration, state in ramps:
         key = f"{configuration}.{state}"
         raw = ngspice.read_raw(folder / raw_name(configuration, state))
-        figures = reduce_ramp(raw, grid, leg, config, key, arrays)
-        report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key], **figures}
+        figures = reduce_ramp(raw, grid, legs[configuration, state], config, key, arrays)
+        report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key],
+                                "descending": descending(config, configuration, state), **figures}
+        if configuration == setting["configuration"] and state in (setting["rising"], setting["falling"]):
+            records[state] = (raw["time"], raw["v(pad)"], raw["v(in)"])
         (folder / raw_name(configuration, state)).unlink()
 
     if whole:
@@ -378,11 +373,9 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
                                    arrays[f"{configuration}.three_stated_inp_dis.i_pad"], corner.vddio)
         report["c_comp"] = {"configuration": configuration, "state": "three_stated", "cpu_s": seconds["c_comp"]}
         (folder / "ccomp.raw").unlink()
-        raw = ngspice.read_raw(folder / "trip.raw")
-        report["trip"] = trip.figures(raw["time"], raw["v(pad)"], raw["v(in)"], corner.vccd / 2,
-                                      config["trip"]["configuration"], config["trip"]["state"])
-        report["trip"]["cpu_s"] = seconds["trip"]
-        (folder / "trip.raw").unlink()
+        report["trip"] = {**trip.figures(records[setting["rising"]], records[setting["falling"]], corner.vccd / 2),
+                          "configuration": setting["configuration"], "rising": setting["rising"],
+                          "falling": setting["falling"]}
     else:
         report.setdefault("resweeps", []).append({"ramps": names, "cpu_s": usage["cpu_s"]})
     np.savez_compressed(folder / "sweeps.npz", **arrays)

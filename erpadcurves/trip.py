@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# trip.py    Input buffer trip points from a pad ramp
+# trip.py    Input buffer trip points from pad ramps
 # ----------------------------------------------------------------------
 
 import numpy as np
@@ -17,42 +17,36 @@ def crossings(time, signal, level, rising):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def trip_points(time, pad, output, level):
-    """(rising, falling) pad voltages where the output crosses level.
+def trip_point(time, pad, output, level, rising):
+    """Pad voltage where the output crosses level on one monotonic pad ramp.
 
-    The pad must rise to its peak and then fall, and the output must cross once
-    each way: up while the pad rises and down while it falls. A pad that stops
+    On a rising ramp the output must cross upward exactly once and never
+    downward, and the other way round on a falling ramp. A ramp that stops
     inside the hysteresis window gives no crossing, which is an error.
     """
+    sense = "rising" if rising else "falling"
     try:
         time, pad, output = (np.asarray(values, dtype=float) for values in (time, pad, output))
     except (TypeError, ValueError) as error:
-        raise TripError(f"trip ramp is not numeric ({error})") from None
-    if not (time.ndim == pad.ndim == output.ndim == 1 and time.size == pad.size == output.size and time.size >= 3):
-        raise TripError("trip ramp vectors are empty or of different lengths")
+        raise TripError(f"{sense} trip ramp is not numeric ({error})") from None
+    if not (time.ndim == pad.ndim == output.ndim == 1 and time.size == pad.size == output.size and time.size >= 2):
+        raise TripError(f"{sense} trip ramp vectors are empty or of different lengths")
     if not np.all(np.isfinite(np.concatenate([time, pad, output]))) or np.any(np.diff(time) <= 0):
-        raise TripError("trip ramp holds a non-finite value or a time that does not increase")
+        raise TripError(f"{sense} trip ramp holds a non-finite value or a time that does not increase")
+    steps = np.diff(pad) * (1 if rising else -1)
+    if np.any(steps < 0) or not np.any(steps > 0):
+        raise TripError(f"the pad does not ramp monotonically in the {sense} sense")
 
-    peak = int(np.argmax(pad))
-    if peak == 0 or peak == pad.size - 1:
-        raise TripError("the pad does not rise and then fall")
-    if np.any(np.diff(pad[:peak + 1]) < 0) or np.any(np.diff(pad[peak:]) > 0):
-        raise TripError("the pad ramp is not monotonic on each side of its peak")
-
-    found = []
-    for rising, part in ((True, slice(0, peak + 1)), (False, slice(peak, None))):
-        up = crossings(time[part], output[part], level, True)
-        down = crossings(time[part], output[part], level, False)
-        wanted, other = (up, down) if rising else (down, up)
-        if len(wanted) != 1 or len(other):
-            sense = "rising" if rising else "falling"
-            raise TripError(f"the output crosses {level:g} V {len(wanted)} times in the {sense} sense and "
-                            f"{len(other)} times against it while the pad is {sense}")
-        found.append(float(np.interp(wanted[0], time, pad)))
-    return tuple(found)
+    wanted = crossings(time, output, level, rising)
+    other = crossings(time, output, level, not rising)
+    if len(wanted) != 1 or len(other):
+        raise TripError(f"the output crosses {level:g} V {len(wanted)} times in the {sense} sense and "
+                        f"{len(other)} times against it while the pad is {sense}")
+    return float(np.interp(wanted[0], time, pad))
 
 
-def figures(time, pad, output, level, configuration, state):
-    rising, falling = trip_points(time, pad, output, level)
-    return {"vinh_v": rising, "vinl_v": falling, "hysteresis_v": rising - falling, "level_v": level,
-            "configuration": configuration, "state": state}
+def figures(rising, falling, level):
+    """Vinh and Vinl from a rising and a falling (time, pad, output) record."""
+    high = trip_point(*rising, level, True)
+    low = trip_point(*falling, level, False)
+    return {"vinh_v": high, "vinl_v": low, "hysteresis_v": high - low, "level_v": level}

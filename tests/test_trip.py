@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_trip.py    Input trip points from a pad ramp
+# test_trip.py    Input trip points from pad ramps
 # ----------------------------------------------------------------------
 
 import numpy as np
@@ -12,82 +12,88 @@ VCCD   = 1.8
 LEVEL  = VCCD / 2
 HIGH   = 1.90          # V, rising trip of the synthetic buffer
 LOW    = 1.30          # V, falling trip
-EDGE_S = 1e-9          # output edge
+RATE   = 0.005e6       # V/s
+EDGE_S = 1e-6          # output edge, 5 mV of pad at RATE
 
 
-def buffer_ramp(peak=3.3, bottom=0.0, rate=0.1e6, points=4001):
-    """Pad up to peak and down to bottom, with a buffer whose output moves over EDGE_S."""
-    rise, fall = peak / rate, (peak - bottom) / rate
-    time = np.linspace(0.0, rise + fall, points)
-    pad = np.where(time <= rise, time * rate, peak - (time - rise) * rate)
-    output = np.zeros(points)
-    state, since = 0.0, -1.0
-    for index in range(1, points):
-        if state == 0.0 and pad[index] > HIGH and time[index] <= rise:
-            state, since = 1.0, time[index - 1] + (HIGH - pad[index - 1]) / rate
-        elif state == 1.0 and pad[index] < LOW and time[index] > rise:
-            state, since = 0.0, time[index - 1] + (pad[index - 1] - LOW) / rate
-        moved = min(1.0, (time[index] - since) / EDGE_S) if since >= 0 else 1.0
-        output[index] = VCCD * (moved if state else 1 - moved)
-    output[time < 0] = 0
+def buffer_ramp(start, stop, points=4001):
+    """Pad from start to stop through a buffer with hysteresis, output moving over EDGE_S."""
+    time = np.linspace(0.0, abs(stop - start) / RATE, points)
+    pad = start + np.sign(stop - start) * RATE * time
+    rising = stop > start
+    state = 0.0 if rising else 1.0
+    output, since = np.empty(points), None
+    for index in range(points):
+        if since is None and ((rising and pad[index] > HIGH) or (not rising and pad[index] < LOW)):
+            since = abs((HIGH if rising else LOW) - start) / RATE
+        moved = 0.0 if since is None else min(1.0, (time[index] - since) / EDGE_S)
+        output[index] = VCCD * (state + (1 - 2 * state) * moved)
     return time, pad, output
 
 
 def test_trip_points_of_a_hysteresis_buffer():
-    time, pad, output = buffer_ramp()
-    rising, falling = trip.trip_points(time, pad, output, LEVEL)
+    rising = trip.trip_point(*buffer_ramp(0.0, 3.3), LEVEL, True)
+    falling = trip.trip_point(*buffer_ramp(3.3, 0.0), LEVEL, False)
 
-    # The output reaches half swing half an edge after the trip, 0.05 mV of pad at 0.1 V/us
-    assert rising == pytest.approx(HIGH + 0.5 * EDGE_S * 0.1e6, abs=1e-3)
-    assert falling == pytest.approx(LOW - 0.5 * EDGE_S * 0.1e6, abs=1e-3)
-    assert rising > falling
+    # Half swing is reached half an edge after the trip
+    assert rising == pytest.approx(HIGH + 0.5 * EDGE_S * RATE, abs=1e-4)
+    assert falling == pytest.approx(LOW - 0.5 * EDGE_S * RATE, abs=1e-4)
 
 
 def test_figures_name_vinh_and_vinl():
-    found = trip.figures(*buffer_ramp(), LEVEL, "pullup", "three_stated")
+    found = trip.figures(buffer_ramp(0.0, 3.3), buffer_ramp(3.3, 0.0), LEVEL)
 
     assert found["vinh_v"] > found["vinl_v"]
     assert found["hysteresis_v"] == pytest.approx(found["vinh_v"] - found["vinl_v"])
-    assert (found["configuration"], found["state"], found["level_v"]) == ("pullup", "three_stated", LEVEL)
+    assert found["level_v"] == LEVEL
+
+
+def test_swapped_records_fail():
+    with pytest.raises(TripError, match="rising sense"):
+        trip.figures(buffer_ramp(3.3, 0.0), buffer_ramp(0.0, 3.3), LEVEL)
 
 
 def test_crossing_by_hand():
     # A straight output edge crosses half swing where the hand sum puts it
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    pad = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
-    output = np.array([0.0, 0.3, 1.5, 1.5, 0.0])
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    pad = np.array([0.0, 1.0, 2.0, 3.0])
+    output = np.array([0.0, 0.3, 1.5, 1.5])
 
-    rising, falling = trip.trip_points(time, pad, output, 0.9)
+    assert trip.trip_point(time, pad, output, 0.9, True) == pytest.approx(1.5)
+    assert trip.trip_point(time, pad[::-1], output[::-1], 0.9, False) == pytest.approx(3.0 - 1.5)
 
-    assert rising == pytest.approx(1.5)
-    assert falling == pytest.approx(1.0 - 0.6 / 1.5)
+
+def test_pause_in_the_ramp_is_taken():
+    time, pad, output = buffer_ramp(0.0, 3.3)
+    pad[100:110] = pad[100]
+
+    assert trip.trip_point(time, pad, output, LEVEL, True) == pytest.approx(HIGH, abs=1e-2)
 
 
 # ----------------------------------------------------------------------
 # Hysteresis window
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("peak, found", [(HIGH - 0.01, False), (HIGH + 0.01, True)])
-def test_rising_ramp_inside_and_past_the_window(peak, found):
-    ramp = buffer_ramp(peak=peak)
+@pytest.mark.parametrize("stop, found", [(HIGH - 0.01, False), (HIGH + 0.01, True)])
+def test_rising_ramp_inside_and_past_the_window(stop, found):
+    ramp = buffer_ramp(0.0, stop)
 
     if found:
-        rising, falling = trip.trip_points(*ramp, LEVEL)
-        assert rising == pytest.approx(HIGH, abs=1e-3) and falling == pytest.approx(LOW, abs=1e-3)
+        assert trip.trip_point(*ramp, LEVEL, True) == pytest.approx(HIGH, abs=3e-3)
     else:
         with pytest.raises(TripError, match="0 times in the rising sense"):
-            trip.trip_points(*ramp, LEVEL)
+            trip.trip_point(*ramp, LEVEL, True)
 
 
-@pytest.mark.parametrize("bottom, found", [(LOW + 0.01, False), (LOW - 0.01, True)])
-def test_falling_ramp_inside_and_past_the_window(bottom, found):
-    ramp = buffer_ramp(bottom=bottom)
+@pytest.mark.parametrize("stop, found", [(LOW + 0.01, False), (LOW - 0.01, True)])
+def test_falling_ramp_inside_and_past_the_window(stop, found):
+    ramp = buffer_ramp(3.3, stop)
 
     if found:
-        assert trip.trip_points(*ramp, LEVEL)[1] == pytest.approx(LOW, abs=1e-3)
+        assert trip.trip_point(*ramp, LEVEL, False) == pytest.approx(LOW, abs=3e-3)
     else:
         with pytest.raises(TripError, match="0 times in the falling sense"):
-            trip.trip_points(*ramp, LEVEL)
+            trip.trip_point(*ramp, LEVEL, False)
 
 
 # ----------------------------------------------------------------------
@@ -95,35 +101,37 @@ def test_falling_ramp_inside_and_past_the_window(bottom, found):
 # ----------------------------------------------------------------------
 
 def test_inverted_output_fails():
-    time, pad, output = buffer_ramp()
+    time, pad, output = buffer_ramp(0.0, 3.3)
 
     with pytest.raises(TripError, match="rising sense"):
-        trip.trip_points(time, pad, VCCD - output, LEVEL)
+        trip.trip_point(time, pad, VCCD - output, LEVEL, True)
 
 
 def test_glitch_fails():
-    time, pad, output = buffer_ramp()
+    time, pad, output = buffer_ramp(0.0, 3.3)
     output[100:103] = VCCD
 
     with pytest.raises(TripError, match="2 times"):
-        trip.trip_points(time, pad, output, LEVEL)
+        trip.trip_point(time, pad, output, LEVEL, True)
 
 
-@pytest.mark.parametrize("damage", ["nan", "length", "time", "flat", "turns", "text"])
+@pytest.mark.parametrize("damage", ["nan", "length", "time", "direction", "flat", "turns", "text"])
 def test_garbled_ramp_fails(damage):
-    time, pad, output = buffer_ramp()
+    time, pad, output = buffer_ramp(0.0, 3.3)
     if damage == "nan":
         output[50] = np.nan
     elif damage == "length":
         output = output[:-1]
     elif damage == "time":
         time[60] = time[59]
+    elif damage == "direction":
+        pad = pad[::-1]
     elif damage == "flat":
-        pad = np.sort(pad)
+        pad = np.zeros_like(pad)
     elif damage == "turns":
-        pad[30] = pad[28]
+        pad[30] = pad[28] - 1e-3
     else:
         output = ["high"] * len(time)
 
     with pytest.raises(TripError):
-        trip.trip_points(time, pad, output, LEVEL)
+        trip.trip_point(time, pad, output, LEVEL, True)
