@@ -108,3 +108,109 @@ Each was checked against the build as it stands.
      - not built
      - ``plan:liberty`` requires separate delay and slew medians and
        histograms per arc class, each held to 25 %.
+
+3. Review of the revision after the strong configuration
+=========================================================
+
+The plan was revised once the strong configuration had been measured, and
+the revision was reviewed the same way. The findings, their fixes and what
+covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pool of eight workers runs the ninth corner session after the
+       shortest of the first eight, so the build ends later than its longest
+       session.
+     - high
+     - Every corner session starts at once and the sessions share the cores.
+       Each ramp is one transient with a single operating point, and the
+       lattice is 4 mV through the knees and 40 mV far outside the rails.
+     - ``reports/budget.md`` (session CPU minutes at every CI corner and the
+       CI wall time)
+   * - R2
+     - The sign-off runs the planted faults one after another, so four faults
+       that re-ran all corners took most of the CI run.
+     - high
+     - Faults are judged on ``iv_strong_typ`` at the typical corner alone.
+       The pull-down fault sweeps only the strong enabled-low ramp again and
+       keeps every other stored sweep.
+     - faults in ``signoff/gpiov2.toml``, fault stage wall time in
+       ``reports/budget.md``
+   * - R3
+     - A V-t window that must end within 0.5 % of the I-V solution never
+       closes on the pull-up's 34 mV edge.
+     - high
+     - The waveform settles on its own, and the settled level is held to the
+       I-V tables within the I-V acceptance carried through the fixture.
+     - not built, ``plan:vt``
+   * - R4
+     - Windows that end per corner cannot share a waveform's time column.
+     - medium
+     - One fixed length per model and edge at every corner.
+     - not built, ``plan:vt``
+   * - R5
+     - A models command that stopped on QA findings would turn the mA and
+       swap faults into crashes, which the sign-off does not count as
+       catches.
+     - medium
+     - The models command stops only on the sweep's method limits (split
+       difference, displacement). The QA rules are their own gate.
+     - faults ``currents_in_ma`` and ``swap_pullup_pulldown`` caught on
+       ``iv_strong_typ``; the QA gate is not built, ``plan:qa``
+
+4. Review of the CI sample and the release build
+=================================================
+
+The nine-corner build did not fit CI's hour once V-t was measured, so CI
+signs off the three corners of gpiov2.ibs and a release build carries all
+nine. The findings of that review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Locked files that arrive one part at a time fail the lock check of
+       every landing before the last part.
+     - high
+     - Every locked file is copied at once, and each part's limits file is
+       included when the part is built.
+     - ``signoff lock`` in every CI run
+   * - S2
+     - At the measured rates the CI projection reaches the hour.
+     - high
+     - The sessions and benches were measured and cut (one transient a
+       ramp, a coarser lattice away from the knees, one C_comp run a
+       corner, trip points from the sweeps' own ramps), and each bench runs
+       its ngspice runs as parallel processes.
+     - ``reports/budget.md``
+   * - S3
+     - No gate reads the QA findings of the temperature files.
+     - medium
+     - ``make release`` is to run the QA gate on all four files.
+     - not built, ``plan:qa``
+   * - S4
+     - Shared rows cannot bind at typ in CI and at three corners in the
+       release, and nothing forced the release to include its six corners.
+     - medium
+     - ``signoff/gpiov2_release.toml`` includes
+       ``gpiov2_release.limits.toml``, which the lock check requires of it.
+     - ``signoff lock`` and ``signoff validate`` on both configurations
+   * - S5
+     - The CI profile does not fit the hour on a 2-core machine.
+     - medium
+     - CI stays on this 8-core machine.
+     - none while the project stays on this machine

@@ -7,11 +7,18 @@ erpadcurves I-V method, gpiov2
 
 erpadcurves builds the I-V part of the IBIS models of the sky130_fd_io GPIO pad
 (sky130_fd_io__top_gpiov2) from the kit's transistor netlist. One ngspice
-session per corner sweeps the pad in four states. The sweeps are split into
-clamp and driver currents by full subtraction, reduced to at most 100 rows per
-table and written to four .ibs files. The files are read back by the project's
-own parser before any figure is computed from them, and the sign-off bench
-``iv_strong`` judges them against fresh runs of the sign-off's own netlist.
+session per corner sweeps the pad in three configurations and four states
+each. The sweeps are split into clamp and driver currents by full
+subtraction, reduced to at most 100 rows per table and written to the .ibs
+files. The files are read back by the project's own parser before any figure
+is computed from them, and the sign-off benches ``iv_strong``, ``iv_slow``
+and ``iv_pullup`` judge them against fresh runs of the sign-off's own
+netlist.
+
+CI builds and signs off the three corners of gpiov2.ibs (tt_025C_3v30,
+ss_125C_3v00, ff_n40C_3v60), which span both temperature extremes. The
+release build sweeps all nine corners and writes all four files, and
+``signoff/gpiov2_release.toml`` signs it off.
 
 The flow has four stages.
 
@@ -25,13 +32,13 @@ The flow has four stages.
      - ``python3 -m erpadcurves netlist``
      - ``build/netlist/sky130_fd_io__top_gpiov2.spice``
    * - Sweep
-     - ``python3 -m erpadcurves sweep``
-     - ``build/runs/strong/CORNER/`` (sweeps.npz, report.json, deck and log)
+     - ``python3 -m erpadcurves sweep [--release]``
+     - ``build/runs/CORNER/`` (sweeps.npz, report.json, deck and log)
    * - Models
-     - ``python3 -m erpadcurves models``
-     - ``build/ibis/*.ibs``, ``build/reports/iv_strong.md``, ``build/plots/``
+     - ``python3 -m erpadcurves models [--release]``
+     - ``build/ibis/*.ibs``, ``build/reports/iv.md``, ``build/plots/``
    * - Sign-off
-     - ``signoff run signoff/gpiov2.toml``
+     - ``signoff run signoff/gpiov2.toml`` (or ``gpiov2_release.toml``)
      - ``build/signoff/gpiov2/report.json``
 
 2. Netlist
@@ -68,11 +75,35 @@ column.
 4. Sweeps
 =========
 
-4.1 States
-----------
+4.1 Configurations and states
+-----------------------------
 
-The pins are held as in the next table. OUT, OE_N, INP_DIS and DM are
-VCCD-domain levels.
+Each session sweeps three configurations, set by DM[2:0] and SLOW, in the
+order of the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - DM[2:0]
+     - SLOW
+     - Drivers
+   * - strong
+     - 110
+     - 0
+     - strong push-pull
+   * - slow
+     - 110
+     - 1
+     - slow-slew push-pull
+   * - pullup
+     - 010
+     - 0
+     - strong pull-down while OUT = 0, resistive pull-up while OUT = 1
+
+Every configuration is swept in the four states below. OUT, OE_N, INP_DIS
+and DM are VCCD-domain levels. The other pins are listed in
+``config/pad.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -98,47 +129,96 @@ VCCD-domain levels.
      - 1
      - 0
 
-The strong configuration has DM[2:0] = 110 and SLOW = 0. The other pins are
-listed in ``config/pad.toml``. The model is written as Model_type 3-state with
-Enable Active-Low, because the driver is enabled by OE_N low.
-
 4.2 Ramp
 --------
 
 The pad is ramped from -4.2 V to 7.2 V, which holds -Vcc to 2Vcc of every
-column in a file whose Vcc lies between 3.0 V and 3.6 V. The lattice steps
-2 mV from -1.2 V to -0.2 V and from VDDIO + 0.2 V to VDDIO + 1.2 V, and 20 mV
-elsewhere. At tt 25 C the stretches where a 20 mV step gives r above 0.1 were
--0.75 V to -0.53 V and VDDIO + 0.69 V to VDDIO + 0.93 V, well inside the fine
-stretches.
+column in a file whose Vcc lies between 3.0 V and 3.6 V. Each ramp is one
+transient with one operating point at its start, on a lattice of six
+stretches, given below.
 
-The ramp is quasi-static at 0.01 V/us. The pad current on arrival at a pause
-exceeds the settled current in proportion to the ramp rate. In an enabled-low
-ramp at tt 25 C and 1.65 V it was 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and
-8 uA at 0.05 V/us, and the same in a run at reltol = 1e-4, so it is a lag of
-the circuit and not solver noise. At 0.02 V/us the enabled ramps still
-reached 8.8 uA at ss 125 C against the 10 uA limit, so the rate was halved. Each lattice stretch is a transient of its
-own, started from its operating point, with a largest step of one lattice
-step of the ramp (200 ns in the fine stretches, 2 us in the coarse ones). A
-slower ramp therefore costs no more steps. The sweep values on the lattice
-are read along the ramp between simulated points that lie at most one
-lattice step apart.
+.. list-table::
+   :header-rows: 1
 
-The ramp pauses for 200 ns at five voltages. The current on arrival less the
-current at the end of the pause is the ramp's displacement current, which
-must stay below 10 uA in every state. Both three-stated and enabled figures
-are reported per corner, and the models command stops with the corner named
-when either is 10 uA or more.
+   * - Stretch
+     - Lattice step
+     - Ramp rate
+   * - -4.2 V to -1.2 V
+     - 40 mV
+     - 0.01 V/us
+   * - -1.2 V to -0.2 V (lower clamp knee)
+     - 4 mV
+     - 0.001 V/us
+   * - -0.2 V to VDDIO + 0.2 V
+     - 20 mV
+     - 0.005 V/us
+   * - VDDIO + 0.2 V to VDDIO + 1.2 V (upper clamp knee)
+     - 4 mV
+     - 0.001 V/us
+   * - VDDIO + 1.2 V to VDDIO + 1.6 V
+     - 20 mV
+     - 0.005 V/us
+   * - VDDIO + 1.6 V to 7.2 V
+     - 40 mV
+     - 0.01 V/us
+
+The largest time step is 4 us, and each stretch moves one lattice step per
+largest step, so the transient keeps one point per lattice point without
+an operating point per stretch. Under ``ngbehavior=hsa`` every operating
+point of this pad falls back to dynamic gmin stepping, at about 500
+iterations and 5 s a point, and the first Newton attempt never converged, so
+``noopiter`` skips it.
+
+The lattice was chosen on 2 mV sweeps at ff_n40C_3v60 and ss_125C_3v00.
+Linear interpolation across 4 mV in the knees departs from the 2 mV curve by
+at most r = 0.117 (three-stated, ff -40 C, -0.494 V), across 40 mV far
+outside the rails by at most 0.02, and across 20 mV elsewhere by at most
+0.03. The reduction holds r <= 0.5 on the lattice, so up to about 0.12 of
+the bench's margin lies between lattice points. The knees move with process
+and temperature. At ff -40 C the stretches where a 20 mV step gives r above
+0.05 were -0.63 V to -0.39 V and VDDIO + 0.51 V to VDDIO + 0.77 V, and at
+ss 125 C -1.03 V to -0.59 V and VDDIO + 0.91 V to VDDIO + 1.2 V and beyond,
+which is why the 20 mV stretch reaches VDDIO + 1.6 V.
+
+The pad current on arrival at a pause exceeds the settled current in
+proportion to the ramp rate. In an enabled-low ramp at tt 25 C and 1.65 V it
+was 0.8 mA at 4 V/us, 69 uA at 0.4 V/us and 8 uA at 0.05 V/us, so no
+stretch runs faster than 0.01 V/us. The ramp pauses for 200 ns at five
+voltages (-0.9 VDDIO, -0.6 V, VDDIO/2, VDDIO + 0.6 V and 1.8 VDDIO). The
+current on arrival less the current at the end of the pause is the ramp's
+displacement current, which must stay below 10 uA in every state. Both
+three-stated and enabled figures are reported per configuration and corner,
+and the models command stops with the corner named when either is 10 uA or
+more. Near 1 A the figure also holds the solver's tolerance. At ss 125 C and
+5.4 V the three-stated current rose by 5.8 uA in the first 20 ns of the
+pause at either 0.01 V/us or 0.005 V/us, which is reltol times the current
+and not displacement.
 
 Two solver settings differ from ngspice's defaults. Gear integration is used
 because the trapezoidal rule rang at the step rate after the input buffer
-switched (+-6 uA on alternate lattice points of a slow ramp at ss 125 C). The
-relative tolerance of the sweeps is 1e-5 because the two three-stated sweeps
-differed by up to 15 uA at 28 mA with the default 1e-3 and by 9.1 uA at 1.3 A
-with 1e-4 (ss 125 C), against the 10 uA split limit. At 1e-5 the difference
-was 2.3 uA and the run took 15 % longer. The bench runs at 1e-4.
+switched (+-6 uA on alternate lattice points of a slow ramp at ss 125 C).
+The three-stated sweeps run at ``reltol=1e-5``, because their two pad
+currents differed by up to 15 uA at 28 mA with the default 1e-3 and by
+9.1 uA at 1.3 A with 1e-4 (ss 125 C), against the 10 uA split limit. The
+enabled sweeps run at ``reltol=1e-4``, as the bench does. At 1e-5 a 4 us step
+of the strong enabled-low ramp at tt 25 C needed about 20 Newton iterations a
+point and the ramp took 7.6 CPU minutes, against 3 iterations and 27 s for
+its first 4 V at 1e-4.
 
-4.3 Clamp split and full subtraction
+4.3 Input trip points
+---------------------
+
+Vinl and Vinh of the models that receive are the pad voltages where IN
+crosses VCCD/2 in the CMOS mode (IB_MODE_SEL = VTRIP_SEL = 0), measured at
+each corner on two of the pullup configuration's own ramps. The three-stated
+ramp rises through the buffer's upper trip point and gives Vinh. The
+enabled-high ramp runs downward and gives Vinl. Both have the input buffer
+on, and the pad source sets the pad voltage whatever the driver does. A ramp
+must cross once in its own sense and never against it, so a ramp that stops
+inside the hysteresis window, or a glitch, stops the build. The figures are
+the buffer's measured trip points, not guaranteed input levels.
+
+4.4 Clamp split and full subtraction
 ------------------------------------
 
 The current that leaves through VSSIO, VSSIO_Q, VSSD and VSSA in the
@@ -149,17 +229,18 @@ buffer is disabled for the split. The two three-stated pad currents must agree
 within 10 uA at every voltage. The largest difference is reported, and the
 models command stops when it is 10 uA or more.
 
-[Pulldown] and [Pullup] are the enabled sweeps less both clamps, over the
-whole range. Nothing is extrapolated, and the pull-down current does not fold
-back at -Vcc. [Pullup] and [POWER Clamp] are written against Vcc - V.
+[Pulldown] and [Pullup] are the enabled sweeps less both clamps of the same
+configuration, over the whole range. Nothing is extrapolated, and the
+pull-down current does not fold back at -Vcc. [Pullup] and [POWER Clamp] are
+written against Vcc - V.
 
-4.4 Table reduction
+4.5 Table reduction
 -------------------
 
 A file holds three corners in its typ, min and max columns. Its ground
 referenced tables share one voltage axis and its Vcc referenced tables share
 another, each from -max(Vcc) to 2 max(Vcc). The breakpoints are chosen on the
-2 mV lattice so that the linear interpolation stays within r <= 0.5 at every
+sweep lattice so that the linear interpolation stays within r <= 0.5 at every
 dense point of every column, for the enabled-low, enabled-high and
 three-stated composites and for each of the four tables on its own, because a
 simulator scales [Pulldown] and [Pullup] separately while the driver switches.
@@ -173,16 +254,55 @@ sweep.
 Where 100 rows cannot hold r <= 0.5 the best set is written and its r is
 reported, and the bench decides.
 
-4.5 Columns and files
----------------------
+4.6 Models, columns and files
+-----------------------------
 
-The min and max columns are ranked once per file by drive strength, the sum of
-|[Pulldown]| and |[Pullup]| at VDDIO/2, and that order holds for every table of
-the file. The files are listed below. Their names are lower case, as the IBIS
-specification requires of [File Name].
+Every file holds four models, in the [Model Selector] order of the next
+table. The driver models reproduce all three sweeps of their configuration
+(enabled low, enabled high and three-stated). The Input model adds the
+enabled-high pull-up current to [POWER Clamp], so that its two clamps alone
+reproduce the enabled-high sweep. An open-drain model with the pull-up in
+[POWER Clamp] would count the pull-up while OUT = 0, when it is off, so the
+pull-up configuration has an I/O model for its enabled sweeps instead.
 
 .. list-table::
    :header-rows: 1
+
+   * - Model
+     - Model_type
+     - Configuration
+     - Tables
+     - Enabled sweeps reproduced
+   * - gpiov2_strong
+     - 3-state, Enable Active-Low
+     - strong
+     - all four
+     - low, high
+   * - gpiov2_slow
+     - 3-state, Enable Active-Low
+     - slow
+     - all four
+     - low, high
+   * - gpiov2_pullup
+     - I/O, Enable Active-Low
+     - pullup
+     - all four, [Pullup] the resistive pull-up
+     - low, high
+   * - gpiov2_in_pullup
+     - Input
+     - pullup
+     - [GND Clamp], [POWER Clamp] with the pull-up
+     - high
+
+The min and max columns are ranked once per file by the strong
+configuration's drive strength, the sum of |[Pulldown]| and |[Pullup]| at
+VDDIO/2, and that order holds for every model, table and keyword of the
+file. A configuration that would rank the corners the other way is named in
+the build report. Each model's tables take their own breakpoints, chosen
+against the file's three columns together. CI writes gpiov2.ibs, whose
+three corners it sweeps, and the release build all four files, listed
+below. Their names are lower case, as the IBIS specification requires of
+[File Name].
 
    * - File
      - typ
@@ -200,13 +320,25 @@ specification requires of [File Name].
      - tt_125C_3v30
      - ss_125C_3v00, ff_125C_3v60
 
+4.7 Pull-up resistance
+----------------------
+
+The build report gives the pullup configuration's pull-up resistance at each
+corner in two ways: VDDIO over the [Pullup] current at 0 V, and the slope
+dV/dI of the [Pullup] curve at VDDIO/2 (the chord over VDDIO/2 +- 20 mV). The
+tests compare the typical figure at 0 V with VDDIO over the difference of two
+operating points (enabled high less three-stated, pad at 0 V), within 2 %.
+
 5. C_comp
 =========
 
-C_comp is the pad capacitance with the driver off (OE_N = 1), measured as the
-charge into the pad over a 10 ns ramp from 0 V to VDDIO, less the static
-three-stated current at each voltage, over the swing. The netlist has no
-layout parasitics, so the figure is the devices' own.
+C_comp is the pad capacitance with the driver off (OE_N = 1), measured once
+per corner in the strong configuration as the charge into the pad over a
+10 ns ramp from 0 V to VDDIO, less the static three-stated current at each
+voltage, over the swing. Every model of the corner takes the same figure,
+because OE_N = 1 turns every driver off whatever DM and SLOW are. The three
+configurations gave the same figure within 2e-6 at ss 125 C and ff -40 C.
+The netlist has no layout parasitics, so the figure is the devices' own.
 
 The tests compare the written typ figure with two second simulations at
 tt 25 C. A transient with a 100 ns ramp must agree within 2 %. The average AC
@@ -215,38 +347,54 @@ capacitance at 1 MHz over seven biases from 0 V to VDDIO misses the plan's
 input buffer draws through the pad as it switches. That comparison stays in
 the tests as a listed miss and in ``signoff/pending`` as ``plan:ccomp_ac``.
 
-6. Sign-off bench
-=================
+6. Sign-off benches
+===================
 
-The bench ``iv_strong`` runs once per corner under the sign-off's model header
-and netlist. It ramps the pad downward at 0.0075 V/us on a lattice offset by 7 mV
-from the build's, so that no bench voltage is a swept or tabulated one, and
-takes five operating points per enabled state. For every written column that
-holds the corner, in every file, the read-back tables are summed and compared
-with both, over -Vcc to 2Vcc. It prints:
+The benches ``iv_strong``, ``iv_slow`` and ``iv_pullup`` run once per corner
+of the sign-off under its model header and netlist, one for each
+configuration, so that a fault re-simulates only the configuration it
+touches. Each ramps the pad downward at 0.0075 V/us on a lattice offset by
+7 mV from the build's, so that no bench voltage is a swept or tabulated one,
+and takes five operating points per enabled state. The ramp and the
+operating points of each state are four ngspice runs, started together as
+one-thread processes. For every model made from its configuration, and for
+every written column that holds the corner in every file, the read-back
+tables are summed and compared with both, over -Vcc to 2Vcc.
+``iv_pullup`` judges the enabled-high sweep against gpiov2_pullup and
+gpiov2_in_pullup, and the enabled-low sweep against gpiov2_pullup. The
+files judged are those whose three corners the build sweeps: gpiov2.ibs in
+CI, all four with ``--release``. Each bench prints:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - ``iv_strong.error_ratio``
-     - worst r over files, columns, states and points (bound 1 at every
-       corner, locked)
-   * - ``iv_strong.ramp_displacement_ua``
+   * - ``iv_CONFIG.error_ratio``
+     - worst r over models, files, columns, states and points (bound 1 at
+       every corner, locked)
+   * - ``iv_CONFIG.ramp_displacement_ua``
      - largest current change over the bench's pauses
-   * - ``iv_strong.dc_difference_ua``
+   * - ``iv_CONFIG.dc_difference_ua``
      - largest difference between an operating point and the bench ramp at
        the same voltage
+   * - ``iv_CONFIG.cpu_s``
+     - CPU seconds of the bench's ngspice runs
 
-A missing file or column, an unread line or a failed run fails the bench.
+A missing file, model or column, an unread line or a failed run fails the
+bench.
 
 7. Planted faults
 =================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a copy
-of the project, and each must fail ``spec:iv_strong``. The r that each gave is
-in ``reports/iv_strong.md``.
+of the project, and each must fail ``spec:iv_strong_typ``, the strong row at
+tt_025C_3v30, so that the fault re-simulates one corner. Every fault acts at
+every corner. The pull-down fault's build sweeps only the strong enabled-low
+ramp again at tt_025C_3v30 (``sweep --corner tt_025C_3v30 --ramp
+strong.enabled_low``) and keeps every other stored sweep, because that ramp
+is the one that the patched unit changes. The r that each gave is in
+``reports/iv.md``.
 
 .. list-table::
    :header-rows: 1

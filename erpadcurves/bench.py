@@ -92,6 +92,8 @@ def dc_runs(corner, state):
 
 def bench_deck(corner, settings, config, folder, state, kind):
     """One run folder and deck: the downward ramp or the DC points of one state."""
+    if kind not in ("ramp", "dc"):
+        raise BenchError(f"unknown bench run {kind!r}")
     ports = netlist_ports(settings["netlist"])
     if not ports:
         raise BenchError(f"{settings['netlist']} defines no {sweep.netlist.TOP}")

@@ -143,14 +143,19 @@ def summed_tables(model, column_name, vcc, v, state):
         return iv.interpolate(table.voltage, getattr(table, column_name), voltage)
 
     total = at(model.gnd_clamp, v) + at(model.power_clamp, vcc - v)
-    if state == "enabled_low" and model.pulldown is not None:
-        total = total + at(model.pulldown, v)
-    elif state == "enabled_high" and model.pullup is not None:
-        total = total + at(model.pullup, vcc - v)
-    elif state == "enabled_low" or (state == "three_stated" and model.model_type == "Input"):
-        raise iv.IVError(f"model {model.name} has no composite for state {state}")
-    elif state not in ("enabled_high", "three_stated"):
+    if model.model_type == "Input":
+        if state != "enabled_high":
+            raise iv.IVError(f"model {model.name} has no composite for state {state}")
+        return total
+    driver = {"enabled_low": model.pulldown, "enabled_high": model.pullup, "three_stated": None}
+    if state not in driver:
         raise iv.IVError(f"no composite for state {state}")
+    if state != "three_stated" and driver[state] is None:
+        raise iv.IVError(f"model {model.name} lacks the driver table of state {state}")
+    if state == "enabled_low":
+        total = total + at(model.pulldown, v)
+    elif state == "enabled_high":
+        total = total + at(model.pullup, vcc - v)
     return total
 
 

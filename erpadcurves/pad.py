@@ -60,7 +60,10 @@ def corners(release=False, paths=None):
             data = tomllib.loads(Path(path).read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ConfigError(f"{path}: {error}") from None
-        for entry in data.get("corner", []):
+        entries = data.get("corner", [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise ConfigError(f"{path}: [[corner]] entries must be tables")
+        for entry in entries:
             try:
                 found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                     float(entry["params"]["vddio"]), float(entry["temp"])))
@@ -102,8 +105,10 @@ def model_setting(entry, configurations, index):
     try:
         setting = ModelSetting(entry["name"], entry["configuration"], entry["type"], entry["tables"],
                                entry.get("enable", ""), entry["description"])
-    except (KeyError, TypeError) as error:
+    except (KeyError, TypeError, AttributeError) as error:
         raise ConfigError(f"{where} lacks {error}") from None
+    if not all(isinstance(value, str) for value in vars(setting).values()):
+        raise ConfigError(f"{where}: every field must be a string")
     if setting.configuration not in configurations:
         raise ConfigError(f"{where} ({setting.name}) names no known configuration {setting.configuration!r}")
     if setting.model_type not in MODEL_TYPES:
@@ -127,6 +132,8 @@ def pad_config(path=None):
     for section in ("supplies", "groups", "static", "configuration", "state", "model", "trip", "c_comp"):
         if section not in data:
             raise ConfigError(f"{path} has no [{section}]")
+        if not isinstance(data[section], list if section == "model" else dict):
+            raise ConfigError(f"{path}: [{section}] is not a table")
 
     levels(data["supplies"], "[supplies]")
     levels(data["static"], "[static]")
@@ -147,10 +154,15 @@ def pad_config(path=None):
     if len(set(names)) != len(names):
         raise ConfigError(f"{path}: a model name is used twice")
     trip = data["trip"]
-    if trip.get("configuration") not in data["configuration"] or trip.get("rising") not in STATES \
-            or trip.get("falling") not in STATES or trip["rising"] == trip["falling"]:
+    if not all(isinstance(trip.get(key), str) for key in ("configuration", "rising", "falling")) \
+            or trip["configuration"] not in data["configuration"] or trip["rising"] not in STATES \
+            or trip["falling"] not in STATES or trip["rising"] == trip["falling"]:
         raise ConfigError(f"{path}: [trip] must name a configuration and two states, rising and falling")
-    if data["c_comp"].get("configuration") not in data["configuration"]:
+    for state in (trip["rising"], trip["falling"]):
+        if data["state"][state]["INP_DIS"] != "0":
+            raise ConfigError(f"{path}: [trip] state {state} turns the input buffer off")
+    if not isinstance(data["c_comp"].get("configuration"), str) or \
+            data["c_comp"]["configuration"] not in data["configuration"]:
         raise ConfigError(f"{path}: [c_comp] must name a configuration")
     return data
 

@@ -38,6 +38,13 @@ SHOULDER_MV  = 1600                # above VDDIO, end of the coarse stretch past
 # attempt never converges and dynamic gmin stepping takes about 500
 # iterations.
 RATE_V_PER_S = 0.005e6              # coarse stretch between the knees
+
+# The three-stated sweeps are split into clamps, and their two pad currents
+# must agree within 10 uA at 1.3 A, so they run at reltol=1e-5. At that
+# tolerance a 4 us step in the enabled-low state at tt 25 C took 20 Newton
+# iterations a point and 7.6 CPU minutes a ramp, against 3 and 27 s at
+# 1e-4, so the enabled sweeps run at 1e-4 as the bench does.
+RELTOL = {"three_stated": 1e-5, "three_stated_inp_dis": 1e-5, "enabled_low": 1e-4, "enabled_high": 1e-4}
 HOLD_S       = 200e-9
 CCOMP_RAMP_S = 10e-9
 
@@ -182,6 +189,7 @@ def ramp_runs(config, corner, ramps, legs):
     for configuration, state in ramps:
         leg = legs[configuration, state]
         lines.append(f"* {configuration} {state}")
+        lines.append(f"option reltol={RELTOL[state]:g}")
         lines += set_pins(config, corner, configuration, state)
         lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
         lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
@@ -198,7 +206,8 @@ def ccomp_runs(config, corner):
     """Driver off, pad ramped from 0 to VDDIO."""
     configuration = config["c_comp"]["configuration"]
     pwl = f"[ 0 0 {CCOMP_RAMP_S:.3e} 0 {2 * CCOMP_RAMP_S:.3e} {corner.vddio:g} {6 * CCOMP_RAMP_S:.3e} {corner.vddio:g} ]"
-    lines = [f"* {configuration} c_comp", *set_pins(config, corner, configuration, "three_stated")]
+    lines = [f"* {configuration} c_comp", f"option reltol={RELTOL['three_stated']:g}",
+             *set_pins(config, corner, configuration, "three_stated")]
     lines.append(f"alter @vpad[pwl] = {pwl}")
     lines.append(f"tran 10p {6 * CCOMP_RAMP_S:.3e} 0 100p")
     lines.append("write ccomp.raw v(pad) i(vpad)")
@@ -258,6 +267,8 @@ def run_seconds(log, names):
     if [name for name, _ in found] != list(names):
         raise ngspice.SpiceError(f"run marks {[name for name, _ in found]} differ from the runs {list(names)}")
     totals = [float(value) for _, value in found]
+    if np.any(np.diff([0.0] + totals) < 0):
+        raise ngspice.SpiceError(f"the running CPU total falls between marks: {totals}")
     return dict(zip(names, np.diff([0.0] + totals).tolist()))
 
 

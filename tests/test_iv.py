@@ -326,3 +326,53 @@ def test_order_rejects_ties_and_bad_sets(case):
     }[case]
     with pytest.raises(IVError):
         iv.order_columns(columns, "tt")
+
+
+# ----------------------------------------------------------------------
+# Pull-up resistance
+# ----------------------------------------------------------------------
+
+def pulled_up(pullup, vcc=3.3):
+    """Column whose enabled-high sweep adds a pull-up current given by pad voltage."""
+    v = ramp_grid(vcc)
+    sweeps = sweeps_of(vcc, v, r_up=np.inf)
+    high, current = sweeps["enabled_high"], pullup(v)
+    sweeps["enabled_high"] = Sweep(v, high.i_pad + current, high.i_ground, high.i_power + current)
+    return iv.split_corner("tt_025C_3v30", vcc, 25.0, sweeps)
+
+
+def hand_resistance(column, span=0.02):
+    at_zero = column.pullup[column.v == 0.0][0]
+    middle = column.vcc / 2
+    low, high = np.interp([middle - span, middle + span], column.v, column.pullup)
+    return column.vcc / abs(at_zero), 2 * span / abs(high - low)
+
+
+def test_pullup_resistance_of_ideal_resistors():
+    figures = {}
+    for ohm in (4800.0, 2400.0):
+        column = pulled_up(lambda v: (v - 3.3) / ohm)
+        figures[ohm] = iv.pullup_resistance(column)
+        assert figures[ohm] == pytest.approx(hand_resistance(column), rel=1e-6)
+        assert figures[ohm] == pytest.approx((ohm, ohm), rel=1e-6)
+    assert [low / high for low, high in zip(figures[2400.0], figures[4800.0])] == pytest.approx([0.5, 0.5], rel=1e-6)
+
+
+def test_pullup_resistance_at_zero_and_at_half_supply_differ():
+    # A 4.8 kOhm resistor that conducts only below VDDIO - 0.5 V
+    column = pulled_up(lambda v: np.minimum(v - 2.8, 0.0) / 4800.0)
+    at_zero, slope = iv.pullup_resistance(column)
+    assert (at_zero, slope) == pytest.approx(hand_resistance(column), rel=1e-6)
+    assert at_zero == pytest.approx(3.3 / (2.8 / 4800.0), rel=1e-6)
+    assert slope == pytest.approx(4800.0, rel=1e-6)
+
+
+def test_pullup_resistance_without_pullup_is_infinite():
+    assert iv.pullup_resistance(pulled_up(np.zeros_like)) == (np.inf, np.inf)
+
+
+def test_pullup_resistance_rejects_garbled_column():
+    column = pulled_up(lambda v: (v - 3.3) / 4800.0)
+    column.pullup[5] = np.nan
+    with pytest.raises(IVError):
+        iv.pullup_resistance(column)

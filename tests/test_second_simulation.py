@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erpadcurves import ibis, iv, netlist, ngspice, sweep
+from erpadcurves import ibis, iv, netlist, ngspice, pad, sweep, trip
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "ibis" / "gpiov2.ibs"
@@ -16,20 +16,30 @@ CORNER = "tt_025C_3v30"
 PULLDOWN_AT_V = 1.65
 AC_BIASES = 7
 SLOW_RAMP_S = 100e-9
+TRIP_RATE_V_PER_S = 0.5e6
+TRIP_STEP_S = 20e-9
+
+
+def built_model(name):
+    if not BUILT.is_file() or not NETLIST.is_file():
+        pytest.fail(f"{BUILT} or {NETLIST} is missing: build the models first (make models)")
+    model = next((each for each in ibis.read(BUILT).models if each.name == name), None)
+    if model is None or model.corners.typ != CORNER:
+        pytest.fail(f"{BUILT} has no model {name} whose typ column is {CORNER}")
+    return model
 
 
 @pytest.fixture(scope="module")
 def written():
-    if not BUILT.is_file() or not NETLIST.is_file():
-        pytest.fail(f"{BUILT} or {NETLIST} is missing: build the models first (make models)")
-    model = ibis.read(BUILT).models[0]
-    if model.corners.typ != CORNER:
-        pytest.fail(f"the typ column of {BUILT} is {model.corners.typ}, not {CORNER}")
-    return model
+    return built_model("gpiov2_strong")
+
+
+def pins(configuration, state):
+    return sweep.set_pins(pad.pad_config(), pad.corner(CORNER), configuration, state)
 
 
 def deck(folder, corner, body):
-    config = sweep.pad_config()
+    config = pad.pad_config()
     dut = sweep.copy_dut(NETLIST, folder)
     lines = [
         f"* second simulation at {corner.name}",
@@ -37,7 +47,7 @@ def deck(folder, corner, body):
         f'.include "{dut.name}"',
         f".temp {corner.temperature:g}",
         ".options noinit",
-        sweep.sources(config, "strong", corner),
+        sweep.sources(config, corner),
         "Vpad pad 0 dc 0 ac 1",
         sweep.instance(sweep.subckt_ports(dut)),
         ".control",
@@ -69,8 +79,7 @@ def test_pulldown_matches_operating_points(written, tmp_path):
     folder = ngspice.prepare_folder(tmp_path)
     body = [f"alter vpad dc={PULLDOWN_AT_V}"]
     for state in ("enabled_low", "three_stated"):
-        body += [f"alter voe_n dc={corner.vccd if state == 'three_stated' else 0}", "alter vout dc=0", "op",
-                 f"print i(vpad) > {state}.txt", "destroy all"]
+        body += [*pins("strong", state), "op", f"print i(vpad) > {state}.txt", "destroy all"]
     ngspice.run(deck(folder, corner, body), folder, expect=["enabled_low.txt", "three_stated.txt"])
 
     low = -printed(folder / "enabled_low.txt")["i(vpad)"]
@@ -94,7 +103,7 @@ def test_ccomp_matches_ac_admittance(written, tmp_path):
     corner = sweep.corner(CORNER)
     folder = ngspice.prepare_folder(tmp_path)
     biases = np.linspace(0, corner.vddio, AC_BIASES)
-    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0"]
+    body = pins("strong", "three_stated")
     for index, bias in enumerate(biases):
         body += [f"alter vpad dc={bias:.4f}", "ac lin 1 1meg 1meg",
                  "let capacitance = -imag(i(vpad)) / (2 * pi * 1e6)",
@@ -117,7 +126,7 @@ def test_ccomp_matches_slower_ramp(written, tmp_path):
     corner = sweep.corner(CORNER)
     folder = ngspice.prepare_folder(tmp_path)
     start, rise, end = 20e-9, SLOW_RAMP_S, 2 * SLOW_RAMP_S
-    body = [f"alter voe_n dc={corner.vccd:g}", "alter vout dc=0",
+    body = [*pins("strong", "three_stated"),
             f"alter @vpad[pwl] = [ 0 0 {start:.3e} 0 {start + rise:.3e} {corner.vddio:g} {end:.3e} {corner.vddio:g} ]",
             f"tran 100p {end:.3e} 0 500p", "write slow.raw v(pad) i(vpad)"]
     path = deck(folder, corner, body)
@@ -132,3 +141,56 @@ def test_ccomp_matches_slower_ramp(written, tmp_path):
 
     print(f"C_comp: written {written.c_comp.typ * 1e12:.4f} pF, {rise * 1e9:g} ns ramp {capacitance * 1e12:.4f} pF")
     assert capacitance == pytest.approx(written.c_comp.typ, rel=0.02, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Pull-up resistance against one operating point
+# ----------------------------------------------------------------------
+
+def test_pullup_matches_operating_points(tmp_path):
+    corner = sweep.corner(CORNER)
+    model = built_model("gpiov2_pullup")
+    folder = ngspice.prepare_folder(tmp_path)
+    body = ["alter vpad dc=0"]
+    for state in ("enabled_high", "three_stated"):
+        body += [*pins("pullup", state), "op", f"print i(vpad) > {state}.txt", "destroy all"]
+    ngspice.run(deck(folder, corner, body), folder, expect=["enabled_high.txt", "three_stated.txt"])
+
+    # The pull-up sources current out of the pad, so the current into the pad is negative
+    high = -printed(folder / "enabled_high.txt")["i(vpad)"]
+    three = -printed(folder / "three_stated.txt")["i(vpad)"]
+    hand = corner.vddio / (three - high)
+    table = corner.vddio / -iv.interpolate(model.pullup.voltage, model.pullup.typ, corner.vddio)
+
+    print(f"pull-up at 0 V: table {table / 1e3:.4f} kOhm, operating points {hand / 1e3:.4f} kOhm")
+    assert 1e3 < hand < 1e5
+    assert table == pytest.approx(hand, rel=0.02, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Input trip points against a faster ramp
+# ----------------------------------------------------------------------
+
+def test_trip_points_match_faster_ramp(tmp_path):
+    corner = sweep.corner(CORNER)
+    model = built_model("gpiov2_in_pullup")
+    folder = ngspice.prepare_folder(tmp_path)
+    rise = corner.vddio / TRIP_RATE_V_PER_S
+    pwl = f"[ 0 0 {rise:.4e} {corner.vddio:g} {rise + 1e-7:.4e} {corner.vddio:g} {2 * rise + 1e-7:.4e} 0 ]"
+    body = [*pins("pullup", "three_stated"), f"alter @vpad[pwl] = {pwl}",
+            f"tran {TRIP_STEP_S:.2e} {2 * rise + 1e-7:.4e} 0 {TRIP_STEP_S:.2e}", "write trip.raw v(pad) v(in)"]
+    path = deck(folder, corner, body)
+    path.write_text(path.read_text().replace("Vpad pad 0 dc 0 ac 1", "Vpad pad 0 dc 0 pwl(0 0 1n 0)"))
+    ngspice.run(path, folder, expect=["trip.raw"])
+
+    raw = ngspice.read_raw(folder / "trip.raw")
+    peak = int(np.argmax(raw["v(pad)"]))
+    up = [raw[name][:peak + 1] for name in ("time", "v(pad)", "v(in)")]
+    down = [raw[name][peak:] for name in ("time", "v(pad)", "v(in)")]
+    found = trip.figures(up, down, corner.vccd / 2)
+
+    print(f"Vinh: written {model.vinh.typ:.4f} V, faster ramp {found['vinh_v']:.4f} V; "
+          f"Vinl: written {model.vinl.typ:.4f} V, faster ramp {found['vinl_v']:.4f} V")
+    assert found["vinh_v"] - found["vinl_v"] > 0.05
+    assert model.vinh.typ == pytest.approx(found["vinh_v"], abs=0.01)
+    assert model.vinl.typ == pytest.approx(found["vinl_v"], abs=0.01)

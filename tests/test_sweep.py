@@ -1,21 +1,34 @@
 # ----------------------------------------------------------------------
-# test_sweep.py    Ramp lattice, legs and resampling
+# test_sweep.py    Ramp lattice, ramp, resampling and session deck
 # ----------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
 
-from erpadcurves import sweep
+from erpadcurves import netlist, ngspice, pad, sweep
 from erpadcurves.ngspice import SpiceError
 
 VDDIO = 3.3
-GRID = sweep.grid_mv(VDDIO)
+GRID  = sweep.grid_mv(VDDIO)
 HOLDS = set(sweep.hold_points_mv(VDDIO, GRID))
-RAMP = sweep.legs(VDDIO, HOLDS)
+LEG   = sweep.ramp(VDDIO, HOLDS)
+
+# Stretches of the architecture, mV, the upper two from VDDIO
+STEPS_MV        = [40, 4, 20, 4, 20, 40]
+KNEE_LOW_MV     = (-1200, -200)
+KNEE_HIGH_MV    = (200, 1200)
+SHOULDER_MV     = 1600
+FASTEST_V_PER_S = 0.01e6
 
 # Current drop over each pause, A, with both signs
 DROPS = dict(zip(sorted(HOLDS), [4e-6, -3e-6, 7e-6, -5e-6, 2e-6]))
 
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
 
 def static(volts):
     """Pad current, A, rising with the pad voltage so that every value differs."""
@@ -27,61 +40,77 @@ def pauses(leg):
             for index in range(1, len(leg.times) - 1) if leg.volts[index] == leg.volts[index + 1]]
 
 
-def raw_of(leg, spacing=0.7, gap=0.0):
-    """Samples of one leg, current into the pad falling by DROPS over each pause."""
-    samples = np.arange(0.0, leg.times[-1], spacing * leg.step)
+def raw_of(leg, spacing=0.7, gap=0.0, stop=None):
+    """Samples of one ramp up to stop, current into the pad falling by DROPS over each pause."""
+    stop = leg.times[-1] if stop is None else stop
+    samples = np.arange(0.0, stop, spacing * leg.step)
     samples = samples[samples < leg.times[-1] - gap * leg.step]
-    time = np.unique(np.concatenate([leg.times, samples]))
-    pad = np.interp(time, leg.times, leg.volts)
-    current = static(pad)
+    time = np.unique(np.concatenate([leg.times[leg.times < stop], samples, [stop]]))
+    pad_volts = np.interp(time, leg.times, leg.volts)
+    current = static(pad_volts)
     for start, end, volts in pauses(leg):
         inside = (time >= start) & (time <= end)
-        current[inside] -= DROPS[int(round(volts * 1000))] * (time[inside] - start) / (end - start)
-    return {"time": time, "v(pad)": pad, "i(vpad)": -current, "i(vvddio)": 0.25 * current}
+        current[inside] -= DROPS.get(int(round(volts * 1000)), 0.0) * (time[inside] - start) / (end - start)
+    return {"time": time, "v(pad)": pad_volts, "i(vpad)": -current, "i(vvddio)": 0.25 * current}
 
 
-def raws_of(ramp, gap=0.0):
-    return [raw_of(leg, gap=gap if leg is ramp[-1] else 0.0) for leg in ramp]
+def reorder(raw, order):
+    return {name: values[order] for name, values in raw.items()}
+
+
+def step_at(zones, volts_mv):
+    for first, last, step in zones:
+        if first <= volts_mv <= last:
+            return step
+    raise AssertionError(f"{volts_mv} mV lies in no stretch")
 
 
 # ----------------------------------------------------------------------
 # Zones and lattice
 # ----------------------------------------------------------------------
 
-# Knee ranges to be swept at 2 mV by the architecture, from 0 V and from VDDIO
-KNEE_LOW_MV = (-1200, -200)
-KNEE_HIGH_MV = (200, 1200)
-
-
 @pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])
 def test_zones_alternate(vddio):
     zones = sweep.zones_mv(vddio)
     vcc = round(vddio * 1000)
 
-    assert [step for _, _, step in zones] == [20, 2, 20, 2, 20]
+    assert [step for _, _, step in zones] == STEPS_MV
     assert zones[0][0] == -4200 and zones[-1][1] == 7200
-    assert all(zones[index][1] == zones[index + 1][0] for index in range(4))
-    assert zones[1][1] < 0 and vcc < zones[3][0]
+    assert all(zones[index][1] == zones[index + 1][0] for index in range(len(zones) - 1))
+    assert zones[1][:2] == KNEE_LOW_MV
+    assert zones[3][:2] == (vcc + KNEE_HIGH_MV[0], vcc + KNEE_HIGH_MV[1])
+    assert zones[4][:2] == (vcc + KNEE_HIGH_MV[1], vcc + SHOULDER_MV)
 
 
 @pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])
 def test_fine_zones_cover_architecture_knees(vddio):
-    zones = sweep.zones_mv(vddio)
     grid = set(sweep.grid_mv(vddio).tolist())
     vcc = round(vddio * 1000)
 
-    assert zones[1][0] <= KNEE_LOW_MV[0] and zones[1][1] >= KNEE_LOW_MV[1]
-    assert zones[3][0] <= vcc + KNEE_HIGH_MV[0] and zones[3][1] >= vcc + KNEE_HIGH_MV[1]
-    assert set(range(KNEE_LOW_MV[0], KNEE_LOW_MV[1] + 1, 2)) <= grid
-    assert set(range(vcc + KNEE_HIGH_MV[0], vcc + KNEE_HIGH_MV[1] + 1, 2)) <= grid
+    assert set(range(KNEE_LOW_MV[0], KNEE_LOW_MV[1] + 1, 4)) <= grid
+    assert set(range(vcc + KNEE_HIGH_MV[0], vcc + KNEE_HIGH_MV[1] + 1, 4)) <= grid
+    assert set(range(vcc + KNEE_HIGH_MV[1], vcc + SHOULDER_MV + 1, 20)) <= grid
 
 
-def test_upper_knee_follows_vddio():
+def test_upper_knee_and_shoulder_follow_vddio():
     low, typical, high = (sweep.zones_mv(vddio) for vddio in (3.0, 3.3, 3.6))
 
-    assert low[1] == typical[1] == high[1]
-    assert (low[3][0] + 300, low[3][1] + 300) == typical[3][:2]
-    assert (typical[3][0] + 300, typical[3][1] + 300) == high[3][:2]
+    assert low[:2] == typical[:2] == high[:2]
+    assert low[2][0] == typical[2][0] == high[2][0]
+    for lower, upper in ((low, typical), (typical, high)):
+        assert upper[2][1] == lower[2][1] + 300
+        assert upper[3][:2] == (lower[3][0] + 300, lower[3][1] + 300)
+        assert upper[4][:2] == (lower[4][0] + 300, lower[4][1] + 300)
+        assert upper[5] == (lower[5][0] + 300, 7200, 40)
+
+
+@pytest.mark.parametrize("vddio, last", [(5.58, (7180, 7200, 40)), (5.60, (6800, 7200, 20)),
+                                          (5.62, (6820, 7200, 20))])
+def test_shoulder_stops_at_the_end_of_the_sweep(vddio, last):
+    zones = sweep.zones_mv(vddio)
+
+    assert zones[-1] == last
+    assert len(zones) == (6 if last[2] == 40 else 5)
 
 
 @pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])
@@ -97,7 +126,14 @@ def test_grid_steps_by_zone(vddio):
         assert np.all(steps[:-1] == step) and 0 < steps[-1] <= step
 
 
-@pytest.mark.parametrize("vddio", [3.31, 3.302, 3.298])
+def test_grid_ends_on_a_partial_outer_step():
+    # 2300 mV from the shoulder at 3.3 V is 57.5 outer steps
+    grid = sweep.grid_mv(3.3)
+
+    assert grid[-3:].tolist() == [7140, 7180, 7200]
+
+
+@pytest.mark.parametrize("vddio", [3.31, 3.302, 3.298, 3.29])
 def test_vddio_off_lattice(vddio):
     with pytest.raises(ValueError, match="lattice"):
         sweep.zones_mv(vddio)
@@ -105,101 +141,142 @@ def test_vddio_off_lattice(vddio):
         sweep.grid_mv(vddio)
 
 
+@pytest.mark.parametrize("vddio", [3.28, 3.32])
+def test_vddio_on_neighbouring_lattice_points(vddio):
+    assert [step for _, _, step in sweep.zones_mv(vddio)] == STEPS_MV
+
+
 def test_offset_and_bounds():
+    # Offset and bounds of the sign-off bench
     bounds = (-3307, 6607)
     zones = sweep.zones_mv(3.3)
     shifted = sweep.zones_mv(3.3, 7, bounds)
     grid = sweep.grid_mv(3.3, 7, bounds)
     distance = np.min(abs(grid[:, None] - GRID[None, :]), axis=1)
 
-    assert shifted[0] == (-3307, zones[0][1] + 7, 20)
+    assert shifted[0] == (-3307, zones[0][1] + 7, 40)
     assert shifted[1:-1] == [(first + 7, last + 7, step) for first, last, step in zones[1:-1]]
-    assert shifted[-1] == (zones[-1][0] + 7, 6607, 20)
+    assert shifted[-1] == (zones[-1][0] + 7, 6607, 40)
     assert grid[0] == bounds[0] and grid[-1] == bounds[1]
-    assert np.all(np.diff(grid) > 0) and np.max(np.diff(grid)) == 20
+    assert np.all(np.diff(grid) > 0) and np.max(np.diff(grid)) == 40
     assert np.all(distance >= 1)
-    coarse = np.zeros(grid.size, dtype=bool)
-    for first, last, step in shifted:
-        if step == 20:
-            coarse |= (grid > first) & (grid < last)
-    assert np.all(distance[coarse] == 7)
+
+    # Coarse stretches that start on a shifted edge keep their points 7 mV off
+    for first, last, step in shifted[1:]:
+        if step >= 20:
+            assert np.all(distance[(grid > first) & (grid < last)] == 7)
 
 
 def test_bounds_drop_outer_zones():
     zones = sweep.zones_mv(3.3)
     bounds = (zones[1][0] + 200, zones[3][1] - 200)
 
-    assert sweep.zones_mv(3.3, 0, bounds) == [(bounds[0], zones[1][1], 2), zones[2], (zones[3][0], bounds[1], 2)]
+    assert sweep.zones_mv(3.3, 0, bounds) == [(bounds[0], zones[1][1], 4), zones[2], (zones[3][0], bounds[1], 4)]
     assert sweep.grid_mv(3.3, 0, bounds)[[0, -1]].tolist() == list(bounds)
 
 
+@pytest.mark.parametrize("bounds, first, last", [
+    ((-1200, 4900), (-1200, -200, 4), (4500, 4900, 20)),
+    ((-1201, 4901), (-1201, -1200, 40), (4900, 4901, 40)),
+])
+def test_bounds_at_the_outer_edges(bounds, first, last):
+    zones = sweep.zones_mv(3.3, 0, bounds)
+
+    assert zones[0] == first and zones[-1] == last
+    assert len(zones) == (6 if first[2] == 40 else 4)
+
+
 # ----------------------------------------------------------------------
-# Legs
+# Ramp
 # ----------------------------------------------------------------------
 
-def check_legs(ramp, zones, holds, rate, descending):
+def check_ramp(leg, zones, holds, rate, descending):
     sign = -1 if descending else 1
-    assert len(ramp) == len(zones)
+    start, end = (zones[-1][1], zones[0][0]) if descending else (zones[0][0], zones[-1][1])
+
+    assert leg.volts[[0, -1]] == pytest.approx([start / 1000, end / 1000])
+    assert leg.step == pytest.approx(sweep.COARSE_MV / 1000 / rate, rel=1e-12)
+    assert np.all(np.diff(leg.times) > 0)
+    assert np.all(sign * np.diff(leg.volts) >= 0)
+    assert leg.volts[1] == leg.volts[0]
+    assert leg.times[1] - leg.times[0] == pytest.approx(sweep.HOLD_S)
+
     paused = []
-    for leg, (first, last, step) in zip(ramp, zones[::-1] if descending else zones):
-        start, end = (last, first) if descending else (first, last)
-        assert leg.volts[0] == pytest.approx(start / 1000) and leg.volts[-1] == pytest.approx(end / 1000)
-        assert leg.step == pytest.approx(step / 1000 / rate, rel=1e-12)
-        assert np.all(np.diff(leg.times) > 0)
-        assert leg.times[1] - leg.times[0] == pytest.approx(sweep.HOLD_S)
-        assert leg.volts[1] == leg.volts[0]
-        assert np.all(sign * np.diff(leg.volts) >= 0)
-        for begin, finish, volts in pauses(leg):
-            assert finish - begin == pytest.approx(sweep.HOLD_S)
-            paused.append(int(round(volts * 1000)))
-    assert sorted(paused) == sorted(holds)
+    for begin, finish, volts in pauses(leg):
+        assert finish - begin == pytest.approx(sweep.HOLD_S)
+        paused.append(int(round(volts * 1000)))
+    low, high = sorted((start, end))
+    assert sorted(paused) == sorted(hold for hold in holds if low < hold < high)
+
+    # Every stretch moves one lattice step per largest step
+    edges = {first for first, _, _ in zones[1:]}
+    assert edges <= {int(round(volts * 1000)) for volts in leg.volts}
+    moving = np.diff(leg.volts) != 0
+    slopes = np.diff(leg.volts)[moving] / np.diff(leg.times)[moving]
+    middles = ((leg.volts[:-1] + leg.volts[1:]) / 2 * 1000)[moving]
+    wanted = [sign * step_at(zones, middle) / 1000 / leg.step for middle in middles]
+    np.testing.assert_allclose(slopes, wanted, rtol=1e-9)
+    moving_time = leg.times[-1] - sweep.HOLD_S * (1 + len(paused))
+    lattice_steps = sum((last - first) / step for first, last, step in zones)
+    assert moving_time / leg.step == pytest.approx(lattice_steps, rel=1e-9)
 
 
-def test_legs_rise_through_each_zone():
-    check_legs(RAMP, sweep.zones_mv(VDDIO), HOLDS, sweep.RATE_V_PER_S, False)
+def test_ramp_rises_through_each_zone():
+    check_ramp(LEG, sweep.zones_mv(VDDIO), HOLDS, sweep.RATE_V_PER_S, False)
 
 
-def test_legs_descend_through_each_zone():
-    ramp = sweep.legs(VDDIO, HOLDS, rate=0.3e6, descending=True)
+def test_ramp_descends_through_each_zone():
+    leg = sweep.ramp(VDDIO, HOLDS, rate=0.3e6, descending=True)
 
-    assert ramp[0].volts[0] == pytest.approx(7.2) and ramp[-1].volts[-1] == pytest.approx(-4.2)
-    check_legs(ramp, sweep.zones_mv(VDDIO), HOLDS, 0.3e6, True)
-
-
-def test_legs_without_holds_only_start_pause():
-    ramp = sweep.legs(VDDIO)
-
-    assert all(len(leg.times) == 3 for leg in ramp)
-    check_legs(ramp, sweep.zones_mv(VDDIO), set(), sweep.RATE_V_PER_S, False)
+    assert leg.volts[0] == pytest.approx(7.2) and leg.volts[-1] == pytest.approx(-4.2)
+    check_ramp(leg, sweep.zones_mv(VDDIO), HOLDS, 0.3e6, True)
 
 
-def check_rate(ramp, rate, descending):
-    for leg in ramp:
-        slopes = np.diff(leg.volts) / np.diff(leg.times)
-        moving = np.diff(leg.volts) != 0
-        np.testing.assert_allclose(slopes[moving], (-1 if descending else 1) * rate, rtol=1e-9)
+def test_ramp_without_holds_pauses_only_at_start():
+    leg = sweep.ramp(VDDIO)
+    zones = sweep.zones_mv(VDDIO)
 
-
-@pytest.mark.parametrize("descending", [False, True])
-def test_ramp_rate_on_whole_steps(descending):
-    # The top bound sits on a whole coarse step above the upper knee
-    ramp = sweep.legs(VDDIO, HOLDS, descending=descending, bounds_mv=(sweep.START_MV, 7190))
-
-    check_rate(ramp, sweep.RATE_V_PER_S, descending)
+    assert len(leg.times) == 2 + len(zones)
+    check_ramp(leg, zones, set(), sweep.RATE_V_PER_S, False)
 
 
 @pytest.mark.parametrize("descending", [False, True])
-def test_ramp_rate(descending):
-    check_rate(sweep.legs(VDDIO, HOLDS, descending=descending), sweep.RATE_V_PER_S, descending)
+def test_holds_at_the_ends_and_on_a_zone_edge(descending):
+    holds = {-4200, -200, 7200}
+    leg = sweep.ramp(VDDIO, holds, descending=descending)
+
+    assert [int(round(volts * 1000)) for _, _, volts in pauses(leg)] == [-200]
+    check_ramp(leg, sweep.zones_mv(VDDIO), holds, sweep.RATE_V_PER_S, descending)
 
 
-def test_offset_legs_span_their_zones():
+@pytest.mark.parametrize("descending", [False, True])
+@pytest.mark.parametrize("stop", [7180, 7200])
+def test_ramp_rate_with_whole_and_partial_outer_steps(stop, descending):
+    bounds = (sweep.START_MV, stop)
+    leg = sweep.ramp(VDDIO, HOLDS, descending=descending, bounds_mv=bounds)
+
+    check_ramp(leg, sweep.zones_mv(VDDIO, 0, bounds), HOLDS, sweep.RATE_V_PER_S, descending)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+@pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])
+def test_no_stretch_faster_than_the_limit(vddio, descending):
+    grid = sweep.grid_mv(vddio)
+    leg = sweep.ramp(vddio, set(sweep.hold_points_mv(vddio, grid)), descending=descending)
+    moving = np.diff(leg.volts) != 0
+    rates = abs(np.diff(leg.volts)[moving] / np.diff(leg.times)[moving])
+
+    assert np.max(rates) == pytest.approx(FASTEST_V_PER_S, rel=1e-9)
+    assert np.all(rates <= FASTEST_V_PER_S * (1 + 1e-9))
+
+
+def test_offset_ramp_spans_its_zones():
     bounds = (-3307, 6607)
     zones = sweep.zones_mv(VDDIO, 7, bounds)
-    ramp = sweep.legs(VDDIO, descending=True, offset_mv=7, bounds_mv=bounds)
+    leg = sweep.ramp(VDDIO, descending=True, offset_mv=7, bounds_mv=bounds)
 
-    for leg, (first, last, _) in zip(ramp, zones[::-1]):
-        assert leg.volts[[0, -1]] == pytest.approx([last / 1000, first / 1000])
+    assert leg.volts[[0, -1]] == pytest.approx([6.607, -3.307])
+    check_ramp(leg, zones, set(), sweep.RATE_V_PER_S, True)
 
 
 # ----------------------------------------------------------------------
@@ -207,25 +284,28 @@ def test_offset_legs_span_their_zones():
 # ----------------------------------------------------------------------
 
 def test_on_lattice_recovers_current():
-    raws = raws_of(RAMP, gap=2.5)
-    samples = sweep.on_lattice(raws, GRID, RAMP)
+    raw = raw_of(LEG, gap=2.5)
+    samples = sweep.on_lattice(raw, GRID, LEG)
     volts = GRID / 1000
 
-    # The last leg has no samples over its final 2.5 lattice steps
-    before, after = raws[-1]["v(pad)"][-2], raws[-1]["v(pad)"][-1]
+    # No samples over the final 2.5 lattice steps but the end of the ramp
+    before, after = raw["v(pad)"][-2], raw["v(pad)"][-1]
     last = (volts > before) & (volts < after)
     assert last.sum() >= 2
 
     current = -samples["i(vpad)"]
     np.testing.assert_array_equal(samples["v(pad)"], volts)
-    np.testing.assert_allclose(current[~last], static(volts[~last]), rtol=0, atol=2e-7)
+    np.testing.assert_allclose(current[~last], static(volts[~last]), rtol=0, atol=1e-6)
     line = static(before) + (static(after) - static(before)) * (volts[last] - before) / (after - before)
     np.testing.assert_allclose(current[last], line, rtol=1e-12)
     np.testing.assert_allclose(samples["i(vvddio)"], 0.25 * current, rtol=1e-12)
+    assert "time" not in samples
 
 
-def test_on_lattice_keeps_arrival_at_pauses():
-    samples = sweep.on_lattice(raws_of(RAMP), GRID, RAMP)
+@pytest.mark.parametrize("descending", [False, True])
+def test_on_lattice_keeps_arrival_at_pauses(descending):
+    leg = sweep.ramp(VDDIO, HOLDS, descending=descending)
+    samples = sweep.on_lattice(raw_of(leg), GRID, leg)
 
     for hold in HOLDS:
         index = int(np.flatnonzero(GRID == hold)[0])
@@ -233,77 +313,167 @@ def test_on_lattice_keeps_arrival_at_pauses():
 
 
 def test_on_lattice_descending():
-    ramp = sweep.legs(VDDIO, HOLDS, descending=True)
-    samples = sweep.on_lattice(raws_of(ramp), GRID, ramp)
+    leg = sweep.ramp(VDDIO, HOLDS, descending=True)
+    samples = sweep.on_lattice(raw_of(leg), GRID, leg)
 
-    np.testing.assert_allclose(-samples["i(vpad)"], static(GRID / 1000), rtol=0, atol=2e-7)
+    np.testing.assert_array_equal(samples["v(pad)"], GRID / 1000)
+    np.testing.assert_allclose(-samples["i(vpad)"], static(GRID / 1000), rtol=0, atol=1e-6)
 
 
-@pytest.mark.parametrize("error, fails", [(0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
+def moving_index(raw, volts):
+    """A sample on the coarse stretch between the knees, away from any pause."""
+    return int(np.argmin(abs(raw["v(pad)"] - volts)))
+
+
+@pytest.mark.parametrize("error, fails", [(0.9e-6, False), (-0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
 def test_on_lattice_departure_limit(error, fails):
-    raws = raws_of(RAMP)
-    raws[2]["v(pad)"][40] += error
+    raw = raw_of(LEG)
+    raw["v(pad)"][moving_index(raw, 1.0)] += error
 
     if fails:
         with pytest.raises(SpiceError, match="departs"):
-            sweep.on_lattice(raws, GRID, RAMP)
+            sweep.on_lattice(raw, GRID, LEG)
     else:
-        sweep.on_lattice(raws, GRID, RAMP)
+        sweep.on_lattice(raw, GRID, LEG)
 
 
 def test_on_lattice_pad_stepping_back_departs():
-    raws = raws_of(RAMP)
-    raws[2]["v(pad)"][40] = raws[2]["v(pad)"][38]
+    raw = raw_of(LEG)
+    index = moving_index(raw, 1.0)
+    raw["v(pad)"][index] = raw["v(pad)"][index - 2]
 
     with pytest.raises(SpiceError, match="departs"):
-        sweep.on_lattice(raws, GRID, RAMP)
-
-
-def reorder(raw, order):
-    return {name: values[order] for name, values in raw.items()}
+        sweep.on_lattice(raw, GRID, LEG)
 
 
 def test_on_lattice_turning_back():
-    raws = raws_of(RAMP)
-    order = np.arange(len(raws[2]["time"]))
-    order[40:45] = [40, 43, 41, 42, 44]
-    raws[2] = reorder(raws[2], order)
+    raw = raw_of(LEG)
+    index = moving_index(raw, 1.0)
+    order = np.arange(len(raw["time"]))
+    order[index:index + 5] = order[[index, index + 3, index + 1, index + 2, index + 4]]
 
     with pytest.raises(SpiceError, match="turns back"):
-        sweep.on_lattice(raws, GRID, RAMP)
+        sweep.on_lattice(reorder(raw, order), GRID, LEG)
 
 
 def test_on_lattice_single_step_back():
-    raws = raws_of(RAMP)
-    order = np.arange(len(raws[2]["time"]))
-    order[40:42] = [41, 40]
-    raws[2] = reorder(raws[2], order)
+    raw = raw_of(LEG)
+    index = moving_index(raw, 1.0)
+    order = np.arange(len(raw["time"]))
+    order[index:index + 2] = [index + 1, index]
 
-    with pytest.raises(SpiceError):
-        sweep.on_lattice(raws, GRID, RAMP)
+    with pytest.raises(SpiceError, match="turns back"):
+        sweep.on_lattice(reorder(raw, order), GRID, LEG)
 
 
 @pytest.mark.parametrize("grid", [np.append(GRID, 7201), np.insert(GRID, 0, -4201)])
 def test_on_lattice_grid_past_ramp(grid):
     with pytest.raises(SpiceError, match="span"):
-        sweep.on_lattice(raws_of(RAMP), grid, RAMP)
+        sweep.on_lattice(raw_of(LEG), grid, LEG)
 
 
-def test_on_lattice_missing_last_leg():
-    with pytest.raises(SpiceError, match="span"):
-        sweep.on_lattice(raws_of(RAMP)[:-1], GRID, RAMP)
+@pytest.mark.parametrize("share", [0.5, 0.999])
+def test_on_lattice_ramp_stopping_short(share):
+    raw = raw_of(LEG, stop=share * LEG.times[-1])
+
+    with pytest.raises(SpiceError, match="stops short"):
+        sweep.on_lattice(raw, GRID, LEG)
+
+
+@pytest.mark.parametrize("short, fails", [(0.9e-3, False), (1.1e-3, True)])
+def test_on_lattice_stop_time_limit(short, fails):
+    # The lattice ends well before the ramp, so that only the stop time is judged
+    raw = raw_of(LEG, stop=LEG.times[-1] - short * LEG.step)
+    grid = GRID[GRID <= 7000]
+
+    if fails:
+        with pytest.raises(SpiceError, match="stops short"):
+            sweep.on_lattice(raw, grid, LEG)
+    else:
+        assert sweep.on_lattice(raw, grid, LEG)["v(pad)"].size == grid.size
 
 
 # ----------------------------------------------------------------------
 # Displacement at pauses
 # ----------------------------------------------------------------------
 
-def test_hold_displacement_with_sign():
-    found = sweep.hold_displacement(raws_of(RAMP), RAMP)
+@pytest.mark.parametrize("descending", [False, True])
+def test_hold_displacement_with_sign(descending):
+    leg = sweep.ramp(VDDIO, HOLDS, descending=descending)
+    found = sweep.hold_displacement(raw_of(leg), leg)
 
     assert sorted(found) == sorted(f"{hold / 1000:g}" for hold in DROPS)
     for hold, drop in DROPS.items():
         assert found[f"{hold / 1000:g}"] == pytest.approx(drop, rel=1e-6)
+
+
+def test_hold_displacement_skips_the_start_pause():
+    assert sweep.hold_displacement(raw_of(sweep.ramp(VDDIO)), sweep.ramp(VDDIO)) == {}
+
+
+# ----------------------------------------------------------------------
+# Reduction of one ramp
+# ----------------------------------------------------------------------
+
+GROUND_SHARES = {"VSSIO": 0.4, "VSSIO_Q": 0.3, "VSSD": 0.2, "VSSA": 0.1}
+POWER_SHARES  = {"VDDIO": 0.3, "VDDIO_Q": 0.2, "VDDA": 0.15, "VSWITCH": 0.15, "VCCD": 0.12, "VCCHIB": 0.08}
+
+
+def ground_current(volts):
+    return -2e-3 * volts + 1e-4
+
+
+def power_current(volts):
+    return 3e-3 * volts - 4e-4
+
+
+def split_raw(leg, unassigned):
+    """A ramp whose pad current leaves by both supply groups, less unassigned(volts)."""
+    raw = raw_of(leg)
+    volts = raw["v(pad)"]
+    drop = -raw["i(vpad)"] - static(volts)
+    pad_current = ground_current(volts) + power_current(volts) + unassigned(volts) + drop
+    split = {"time": raw["time"], "v(pad)": volts, "i(vpad)": -pad_current}
+    for shares, group in ((GROUND_SHARES, ground_current), (POWER_SHARES, power_current)):
+        for pin, share in shares.items():
+            split[f"i(v{pin.lower()})"] = share * group(volts)
+    return split
+
+
+@pytest.mark.parametrize("low, high", [(-5e-6, 3e-6), (3e-6, -5e-6), (5e-6, -3e-6), (-3e-6, 5e-6)])
+def test_reduce_ramp_splits_by_supply_group(low, high):
+    config = pad.pad_config()
+    volts = GRID / 1000
+
+    def unassigned(pad_volts):
+        return low + (high - low) * (pad_volts + 4.2) / 11.4
+
+    raw = split_raw(LEG, unassigned)
+    arrays = {"kept": np.zeros(1)}
+    figures = sweep.reduce_ramp(raw, GRID, LEG, config, "strong.enabled_low", arrays)
+
+    assert figures["points"] == raw["time"].size
+    assert figures["unassigned_current_a"] == pytest.approx(5e-6, rel=1e-9)
+    assert figures["displacement_a"] == pytest.approx({f"{hold / 1000:g}": drop for hold, drop in DROPS.items()})
+    np.testing.assert_allclose(arrays["strong.enabled_low.i_ground"], ground_current(volts), rtol=1e-9, atol=1e-15)
+    np.testing.assert_allclose(arrays["strong.enabled_low.i_power"], power_current(volts), rtol=1e-9, atol=1e-15)
+    np.testing.assert_allclose(arrays["strong.enabled_low.i_pad"],
+                               ground_current(volts) + power_current(volts) + unassigned(volts), rtol=1e-9, atol=1e-15)
+    for pin, share in {**GROUND_SHARES, **POWER_SHARES}.items():
+        group = ground_current if pin in GROUND_SHARES else power_current
+        np.testing.assert_allclose(arrays[f"strong.enabled_low.supply.{pin.lower()}"], share * group(volts),
+                                   rtol=1e-9, atol=1e-15)
+    assert set(arrays) == {"kept", "strong.enabled_low.i_pad", "strong.enabled_low.i_ground",
+                           "strong.enabled_low.i_power",
+                           *(f"strong.enabled_low.supply.{pin.lower()}" for pin in config["supplies"])}
+
+
+def test_reduce_ramp_refuses_a_ramp_off_its_leg():
+    raw = split_raw(LEG, lambda volts: 0.0 * volts)
+    raw["v(pad)"][moving_index(raw, 1.0)] += 1.1e-6
+
+    with pytest.raises(SpiceError, match="departs"):
+        sweep.reduce_ramp(raw, GRID, LEG, pad.pad_config(), "strong.enabled_low", {})
 
 
 # ----------------------------------------------------------------------
@@ -336,3 +506,254 @@ def test_ccomp_static_current_matters():
 def test_ccomp_ramp_short_of_vddio(top, bottom):
     with pytest.raises(SpiceError, match="span"):
         sweep.ccomp(ccomp_raw(1e-12, top, bottom), GRID / 1000, static(GRID / 1000), VDDIO)
+
+
+@pytest.mark.parametrize("top, bottom", [(VDDIO + 0.9e-6, 0.0), (VDDIO, -0.9e-6)])
+def test_ccomp_ramp_within_the_span_limit(top, bottom):
+    found = sweep.ccomp(ccomp_raw(1e-12, top, bottom), GRID / 1000, static(GRID / 1000), VDDIO)
+
+    assert found == pytest.approx(1e-12, rel=0.005)
+
+
+# ----------------------------------------------------------------------
+# CPU seconds of each run
+# ----------------------------------------------------------------------
+
+def session_log(marks):
+    """ngspice output with each run's mark and the running total after it."""
+    lines = ["Circuit: * erpadcurves I-V session", "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"]
+    for name, total in marks:
+        lines += ["No. of Data Rows : 1201", f"erpadcurves run {name} done", "",
+                  f"Total analysis time (seconds) = {total}", "", "Total elapsed time (seconds) = 500.1 "]
+    return "\n".join(lines) + "\n"
+
+
+MARKS = [("strong.three_stated", 41.5), ("pullup.enabled_high", 80.25), ("c_comp", 81.0)]
+NAMES = [name for name, _ in MARKS]
+
+
+def test_run_seconds_from_running_total():
+    seconds = sweep.run_seconds(session_log(MARKS), NAMES)
+
+    assert list(seconds) == NAMES
+    assert seconds == pytest.approx({"strong.three_stated": 41.5, "pullup.enabled_high": 38.75, "c_comp": 0.75})
+
+
+@pytest.mark.parametrize("marks, names", [
+    (MARKS[:2], NAMES),
+    (MARKS, NAMES[:2]),
+    (MARKS, [NAMES[1], NAMES[0], NAMES[2]]),
+    ([MARKS[1], MARKS[0], MARKS[2]], NAMES),
+    (MARKS, []),
+], ids=["missing", "extra", "reordered names", "reordered marks", "none expected"])
+def test_run_seconds_marks_must_match_the_runs(marks, names):
+    with pytest.raises(SpiceError, match="run marks"):
+        sweep.run_seconds(session_log(marks), names)
+
+
+def test_run_seconds_mark_without_total():
+    log = session_log(MARKS) + "erpadcurves run trip done\n"
+
+    with pytest.raises(SpiceError, match="run marks"):
+        sweep.run_seconds(log, NAMES + ["trip"])
+
+
+def test_run_seconds_empty_log():
+    with pytest.raises(SpiceError, match="run marks"):
+        sweep.run_seconds("", NAMES)
+
+
+def test_run_seconds_total_falling_back():
+    with pytest.raises(SpiceError, match="falls"):
+        sweep.run_seconds(session_log([("strong.three_stated", 41.5), ("pullup.enabled_high", 12.0)]),
+                          ["strong.three_stated", "pullup.enabled_high"])
+
+
+# ----------------------------------------------------------------------
+# Session deck
+# ----------------------------------------------------------------------
+
+CORNER   = {each.name: each for each in pad.corners()}["ss_125C_3v00"]
+PORTS    = ["PAD", "IN", "OUT", "OE_N", "DM[2]", "DM[1]", "DM[0]", "SLOW", "INP_DIS", "VDDIO", "VSSIO", "VCCD"]
+SWITCHED = {"dm2", "dm1", "dm0", "slow", "oe_n", "out", "inp_dis"}
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A stand-in model library under PDK_ROOT and a small pad netlist."""
+    library = tmp_path / "pdk" / ngspice.LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text("* model library stand-in\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    dut = tmp_path / "dut.spice"
+    dut.write_text(f"* pad netlist stand-in\n.subckt {netlist.TOP} {' '.join(PORTS[:9])}\n+ {' '.join(PORTS[9:])}\n"
+                   "R1 PAD VSSIO 1k\n.ends\n")
+    return library, dut
+
+
+def node_of(pin):
+    return pin.lower().replace("[", "").replace("]", "")
+
+
+def expected_levels(config, corner, configuration, state):
+    volts = {"vddio": corner.vddio, "vccd": corner.vccd, "0": 0.0}
+    pins = {**config["configuration"][configuration], **config["state"][state]}
+    return {node_of(pin): volts[value] for pin, value in pins.items()}
+
+
+def runs_of(text):
+    """(title, lines) of each run in the control section, in deck order."""
+    control = text.split("\n.control\n", 1)[1].split("\n.endc", 1)[0].splitlines()
+    runs = []
+    for line in control:
+        if line.startswith("* "):
+            runs.append((line[2:], []))
+        elif runs:
+            runs[-1][1].append(line)
+    return runs
+
+
+def altered(lines):
+    found = [re.fullmatch(r"alter v(\S+) dc=(\S+)", line) for line in lines]
+    return {match[1]: float(match[2]) for match in found if match}
+
+
+def pwl_of(lines):
+    line = next(line for line in lines if line.startswith("alter @vpad[pwl] = "))
+    values = [float(word) for word in line.split("[ ", 1)[1].rstrip(" ]").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def tran_of(lines):
+    return [float(word) for word in next(line for line in lines if line.startswith("tran ")).split()[1:]]
+
+
+def check_mark(lines, name):
+    index = next(index for index, line in enumerate(lines) if line.startswith("write "))
+    assert lines[index + 1:index + 4] == ["destroy all", f"echo erpadcurves run {name} done", "rusage time"]
+    assert lines[index + 4:] in ([], ["quit"])
+
+
+def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
+    _, dut = kit
+    config = pad.pad_config()
+    ramps = sweep.all_ramps(config)
+    path, grid, legs = sweep.session_deck(CORNER, dut, tmp_path, config, ramps, True)
+    text = path.read_text()
+    runs = runs_of(text)
+
+    assert path == tmp_path / "session.sp"
+    assert len(ramps) == 12 and len(set(ramps)) == 12
+    assert [title for title, _ in runs] == [f"{configuration} {state}" for configuration, state in ramps] + \
+        [f"{config['c_comp']['configuration']} c_comp"]
+    np.testing.assert_array_equal(grid, sweep.grid_mv(CORNER.vddio))
+    for each in ramps:
+        assert text.count(f"\nwrite {sweep.raw_name(*each)} ") == 1
+
+    for (configuration, state), (_, lines) in zip(ramps, runs):
+        leg = legs[configuration, state]
+        times, volts = pwl_of(lines)
+        tstep, tstop, tstart, tmax = tran_of(lines)
+        assert altered(lines) == expected_levels(config, CORNER, configuration, state)
+        assert set(altered(lines)) == SWITCHED
+        np.testing.assert_allclose(times, leg.times, rtol=1e-6, atol=1e-12)
+        np.testing.assert_allclose(volts, leg.volts, rtol=0, atol=1e-4)
+        assert tstep == tmax == pytest.approx(leg.step, rel=1e-3) and tstart == 0
+        assert tstop == pytest.approx(leg.times[-1], rel=1e-6)
+        write = next(line for line in lines if line.startswith("write ")).split()
+        assert write[1] == sweep.raw_name(configuration, state)
+        assert {"v(pad)", "i(vpad)", "v(in)", *(f"i(v{node_of(pin)})" for pin in config["supplies"])} == \
+            set(write[2:])
+        check_mark(lines, f"{configuration}.{state}")
+
+
+def test_session_deck_trip_ramps(kit, tmp_path):
+    _, dut = kit
+    config = pad.pad_config()
+    _, grid, legs = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
+    falling = (config["trip"]["configuration"], config["trip"]["falling"])
+    holds = set(sweep.hold_points_mv(CORNER.vddio, grid))
+
+    assert "trip.raw" not in (tmp_path / "session.sp").read_text()
+    for each, leg in legs.items():
+        descending = each == falling
+        assert (leg.volts[0] > leg.volts[-1]) == descending
+        expected = sweep.ramp(CORNER.vddio, holds, descending=descending)
+        np.testing.assert_array_equal(leg.times, expected.times)
+        np.testing.assert_array_equal(leg.volts, expected.volts)
+
+
+def test_session_deck_ccomp_run(kit, tmp_path):
+    _, dut = kit
+    config = pad.pad_config()
+    path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
+    text = path.read_text()
+    title, lines = runs_of(text)[-1]
+    times, volts = pwl_of(lines)
+
+    assert text.count("write ccomp.raw") == 1
+    assert title == f"{config['c_comp']['configuration']} c_comp"
+    assert altered(lines) == expected_levels(config, CORNER, config["c_comp"]["configuration"], "three_stated")
+    assert volts[0] == 0 and volts[-1] == CORNER.vddio and np.all(np.diff(volts) >= 0)
+    check_mark(lines, "c_comp")
+
+
+def test_session_deck_marks_agree_with_run_seconds(kit, tmp_path):
+    _, dut = kit
+    config = pad.pad_config()
+    ramps = sweep.all_ramps(config)
+    path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, ramps, True)
+    echoes = re.findall(r"^echo (.*)$", path.read_text(), re.M)
+    log = "".join(f"{echo}\nTotal analysis time (seconds) = {index + 1}.5\n" for index, echo in enumerate(echoes))
+    names = [f"{configuration}.{state}" for configuration, state in ramps] + ["c_comp"]
+
+    assert list(sweep.run_seconds(log, names)) == names
+
+
+def test_session_deck_of_some_ramps(kit, tmp_path):
+    _, dut = kit
+    config = pad.pad_config()
+    ramps = [("pullup", "enabled_high"), ("strong", "three_stated")]
+    path, _, legs = sweep.session_deck(CORNER, dut, tmp_path, config, ramps, False, "resweep.sp")
+    text = path.read_text()
+    runs = runs_of(text)
+
+    assert path == tmp_path / "resweep.sp"
+    assert [title for title, _ in runs] == ["pullup enabled_high", "strong three_stated"]
+    assert list(legs) == ramps
+    assert "c_comp" not in text and "ccomp.raw" not in text and "trip.raw" not in text
+    assert re.findall(r"^echo erpadcurves run (\S+) done$", text, re.M) == ["pullup.enabled_high",
+                                                                             "strong.three_stated"]
+    for (configuration, state), (_, lines) in zip(ramps, runs):
+        assert altered(lines) == expected_levels(config, CORNER, configuration, state)
+        check_mark(lines, f"{configuration}.{state}")
+
+
+def test_session_deck_header_sources_and_instance(kit, tmp_path):
+    library, dut = kit
+    config = pad.pad_config()
+    path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, [("strong", "enabled_low")], False)
+    text = path.read_text()
+    volts = {"vddio": CORNER.vddio, "vccd": CORNER.vccd, "0": 0.0}
+    declared = {match[1]: float(match[2]) for match in re.finditer(r"^V(\S+)\s+\1\s+0\s+(\S+)$", text, re.M)}
+    instance = re.search(r"^Xdut\n((?:\+ .*\n)+)", text, re.M)[1].replace("+ ", "").split()
+
+    assert text.startswith("* erpadcurves I-V session")
+    assert f'.lib "{library}" ss\n' in text
+    assert '.include "dut.spice"\n' in text
+    assert ".temp 125\n" in text and ".param vccd=1.6 vddio=3\n" in text
+    for section in ("supplies", "static"):
+        for pin, value in config[section].items():
+            assert declared[node_of(pin)] == volts[value]
+    assert all(declared[pin] == 0 for pin in SWITCHED)
+    assert instance == [node_of(port) for port in PORTS] + [netlist.TOP]
+    assert re.search(r"^\.save .*\bv\(in\)", text, re.M)
+
+
+def test_session_deck_without_pdk_root(kit, tmp_path, monkeypatch):
+    _, dut = kit
+    config = pad.pad_config()
+    monkeypatch.delenv("PDK_ROOT")
+
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)

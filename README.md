@@ -1,6 +1,13 @@
 # erpadcurves
 
-erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. The strong push-pull configuration (DM[2:0] = 110, SLOW = 0) is built now at nine corners. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
+erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised, and each file holds four models, listed below. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
+
+| Model | Model_type | Configuration |
+|---|---|---|
+| gpiov2_strong | 3-state | strong push-pull, DM[2:0] = 110, SLOW = 0, enabled by OE_N low |
+| gpiov2_slow | 3-state | slow-slew push-pull, DM[2:0] = 110, SLOW = 1, enabled by OE_N low |
+| gpiov2_pullup | I/O | DM[2:0] = 010: strong pull-down while OUT = 0, resistive pull-up while OUT = 1 |
+| gpiov2_in_pullup | Input | DM[2:0] = 010 with OE_N = 0 and OUT = 1: input with the weak pull-up, held in [POWER Clamp] |
 
 ## 1. Building and testing
 
@@ -8,7 +15,7 @@ On a fresh machine two commands do all the set-up and the work. Both are run fro
 
 | Command | Result |
 |---|---|
-| `make models` | builds the models: a Python environment in build/venv from pyproject.toml, the netlist, one ngspice session per corner and the IBIS files |
+| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one ngspice session for each of the three corners of gpiov2.ibs, and gpiov2.ibs |
 | `make check` | runs the tests (pytest), which read the built models |
 
 The Makefile also has the targets below.
@@ -16,11 +23,13 @@ The Makefile also has the targets below.
 | Target | Action |
 |---|---|
 | `netlist` | writes build/netlist/sky130_fd_io__top_gpiov2.spice from the kit under $PDK_ROOT |
-| `sweeps` | runs the nine corner sessions into build/runs/strong/CORNER/ |
-| `signoff` | runs `signoff run signoff/gpiov2.toml` |
+| `sweeps` | runs the corner sessions of the CI sample into build/runs/CORNER/ |
+| `release` | sweeps all nine corners and writes the four files |
+| `signoff` | runs `signoff run signoff/gpiov2.toml` on the CI sample |
+| `signoff-release` | builds the release and runs `signoff run signoff/gpiov2_release.toml` |
 | `clean` | removes build/ |
 
-The corner sessions run in parallel, one single-threaded ngspice process each, and all nine start at once. JOBS sets a smaller count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv.
+Each corner session is one single-threaded ngspice process that sweeps every configuration, and all sessions start at once. JOBS sets a smaller count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv. The sweep command prints each session's start and end with its CPU minutes and the count of sessions left.
 
 ## 2. Machine requirements
 
@@ -38,14 +47,14 @@ The Python packages are installed by the Makefile. The tools in the next table c
 
 The models are written to build/ibis/. Vcc of every table is the pad supply VDDIO of the corner. The files and the corners of their columns are listed below.
 
-| File | Temperature | typ | min and max |
-|---|---|---|---|
-| gpiov2.ibs | per column | tt_025C_3v30 | ss_125C_3v00, ff_n40C_3v60 |
-| gpiov2_n40c.ibs | -40 C | tt_n40C_3v30 | ss_n40C_3v00, ff_n40C_3v60 |
-| gpiov2_025c.ibs | 25 C | tt_025C_3v30 | ss_025C_3v00, ff_025C_3v60 |
-| gpiov2_125c.ibs | 125 C | tt_125C_3v30 | ss_125C_3v00, ff_125C_3v60 |
+| File | Temperature | typ | min and max | Built by |
+|---|---|---|---|---|
+| gpiov2.ibs | per column | tt_025C_3v30 | ss_125C_3v00, ff_n40C_3v60 | `make models` (CI) and `make release` |
+| gpiov2_n40c.ibs | -40 C | tt_n40C_3v30 | ss_n40C_3v00, ff_n40C_3v60 | `make release` |
+| gpiov2_025c.ibs | 25 C | tt_025C_3v30 | ss_025C_3v00, ff_025C_3v60 | `make release` |
+| gpiov2_125c.ibs | 125 C | tt_125C_3v30 | ss_125C_3v00, ff_125C_3v60 | `make release` |
 
-The min and max columns of a file are assigned by measured drive strength rather than by corner name, and the weaker corner is min. The per-temperature files serve boards that are analysed at one temperature. File names are lower case, because the IBIS specification requires it for the name given in [File Name] (I/O Buffer Information Specification, Section 3, General Syntax Rules and Guidelines, and Section 4, File Header Information).
+The min and max columns of a file are assigned by the measured drive strength of the strong configuration rather than by corner name, and the weaker corner is min. The order holds for every model of the file. A configuration that would rank the corners the other way is named in the build report. Vinl and Vinh of the I/O and Input models are the input buffer's trip points in the CMOS mode, measured at each corner. The per-temperature files serve boards that are analysed at one temperature. File names are lower case, because the IBIS specification requires it for the name given in [File Name] (I/O Buffer Information Specification, Section 3, General Syntax Rules and Guidelines, and Section 4, File Header Information).
 
 The build also writes a report of each configuration to build/reports/ and plots of the tables to build/plots/.
 
@@ -55,13 +64,13 @@ Each model is judged against a fresh sweep of the transistor netlist, taken at v
 
     r = max over V of |Isum(V) - Isweep(V)| / max(0.02 |Isweep(V)|, 100 uA)
 
-where Isum is the sum of the four I-V tables read back from the written file. A model passes when r <= 1 at every corner. The ratio reached at each corner is given in reports/iv_strong.md.
+where Isum is the sum of the I-V tables read back from the written file. A model passes when r <= 1 at every corner. The benches iv_strong, iv_slow and iv_pullup judge every enabled sweep of their configuration against every model that must reproduce it. The ratios reached are given in reports/iv.md.
 
 ## 5. Sign-off and CI
 
-The sign-off is run with `make signoff` and judges the built models against the specification in signoff/gpiov2.limits.toml. Its last line is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
+The sign-off command `signoff` is a tool that the project needs, installed on the machine. `make signoff` judges the CI sample against the specification in signoff/gpiov2.limits.toml and signoff/gpiov2_iv.limits.toml. `make signoff-release` builds the release and judges all nine corners and four files, with signoff/gpiov2_release.limits.toml added. The last line of either run is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
 
-CI runs .ci/run in a fresh clone. The script installs what is missing (make, python3-venv and the Python environment), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
+CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, python3-venv and the Python environment), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
 
 ## 6. Method
 
