@@ -41,7 +41,10 @@ def load_corner(build, corner, config):
     columns = {}
     for configuration in config["configuration"]:
         sweeps = sweep.load_sweeps(folder, configuration, iv.STATES)
-        columns[configuration] = iv.split_corner(corner.name, corner.vddio, corner.temperature, sweeps)
+        try:
+            columns[configuration] = iv.split_corner(corner.name, corner.vddio, corner.temperature, sweeps)
+        except iv.IVError as error:
+            raise iv.IVError(f"{folder}/sweeps.npz, {configuration} configuration: {error}") from None
     return columns, report
 
 
@@ -244,6 +247,11 @@ def build(build_folder="build", release=False):
     config["ibis"] = ibis_config()
     if config["ibis"].get("ranked_by") not in config["configuration"]:
         raise KeyError(f"{IBIS_CONFIG.name}: ranked_by must name a configuration of the pad")
+    known = {corner.name for corner in pad.corners(release=True)}
+    named = {name for entry in config["ibis"]["file"] for name in [entry["typical"], *entry["others"]]}
+    if named - known:
+        raise KeyError(f"{', '.join(sorted(named - known))} of {IBIS_CONFIG.name} are not corners of "
+                       f"{pad.LIMITS.name} or {pad.RELEASE_LIMITS.name}")
     chosen = pad.corners(release)
     entries = files_of(config, chosen)
     wanted = {name for entry in entries for name in [entry["typical"], *entry["others"]]}

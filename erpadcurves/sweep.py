@@ -6,6 +6,7 @@ import json
 import re
 import shutil
 import string
+import zipfile
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -419,8 +420,12 @@ def ccomp(raw, grid_v, static_current, vddio):
 
 
 def load_sweeps(folder, configuration, states):
-    data = np.load(Path(folder) / "sweeps.npz")
-    missing = [state for state in states if f"{configuration}.{state}.i_pad" not in data.files]
+    path = Path(folder) / "sweeps.npz"
+    try:
+        data = dict(np.load(path))
+    except (OSError, ValueError, zipfile.BadZipFile) as error:
+        raise ValueError(f"{path} cannot be read ({error})") from None
+    missing = [state for state in states if f"{configuration}.{state}.i_pad" not in data]
     if missing:
         raise KeyError(f"{folder}/sweeps.npz has no {configuration} sweep of {', '.join(missing)}")
     return {

@@ -127,7 +127,7 @@ def trip(index, corner):
     vinh = 0.5 * corner.vccd + 0.25 + 0.0004 * corner.temperature + 0.003 * index
     hysteresis = 0.21 + 0.002 * index
     return {"vinh_v": vinh, "vinl_v": vinh - hysteresis, "hysteresis_v": hysteresis, "level_v": corner.vccd / 2,
-            "configuration": "pullup", "state": "three_stated"}
+            "configuration": "pullup", "rising": "three_stated", "falling": "enabled_high"}
 
 
 def report(index, corner):
@@ -137,6 +137,7 @@ def report(index, corner):
             ramps[f"{configuration}.{state}"] = {
                 "configuration": configuration, "state": state,
                 "cpu_s": ramp_seconds(index, position, order), "points": 1800 + 10 * order,
+                "descending": (configuration, state) == ("pullup", "enabled_high"),
                 "displacement_a": displacement(index, position, order, corner), "unassigned_current_a": 2e-12,
             }
     return {

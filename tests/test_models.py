@@ -238,7 +238,7 @@ def test_every_model_holds_its_own_configuration(which, request):
                 assert getattr(model.voltage_range, column) == pytest.approx(corner.vddio, abs=1e-9)
                 assert getattr(model.temperature_range, column) == pytest.approx(corner.temperature, abs=1e-9)
                 assert getattr(model.c_comp, column) == pytest.approx(
-                    synthetic.report(index, corner)["c_comp_f"], rel=DIGITS)
+                    synthetic.report(index, corner)["c_comp_f"], rel=DIGITS, abs=0)
                 for attribute, dense in expected_tables(arrays, setting).items():
                     table = getattr(model, attribute)
                     where = corner.vddio - table.voltage if attribute in ("pullup", "power_clamp") else table.voltage
@@ -262,11 +262,9 @@ def test_input_clamps_sum_to_enabled_high_at_every_breakpoint(built):
             for table, pads, other in ((model.gnd_clamp, model.gnd_clamp.voltage, high - gnd),
                                        (model.power_clamp, vcc - model.power_clamp.voltage, gnd)):
                 rows = getattr(table, column)
-                inside = (pads >= v[0]) & (pads <= v[-1])
-                assert inside.sum() >= len(rows) - 1
-                total = rows[inside] + np.interp(pads[inside], v, other)
-                error = np.abs(total - np.interp(pads[inside], v, high))
-                assert np.all(error <= DIGITS * np.abs(rows[inside]) + 1e-14), f"{written['file']} {column}"
+                assert pads.min() >= v[0] and pads.max() <= v[-1]
+                error = np.abs(rows + np.interp(pads, v, other) - np.interp(pads, v, high))
+                assert np.all(error <= DIGITS * np.abs(rows) + 1e-14), f"{written['file']} {column}"
 
 
 def test_io_and_input_models_reproduce_their_sweeps(built):
@@ -276,7 +274,7 @@ def test_io_and_input_models_reproduce_their_sweeps(built):
         for column, name in written["columns"].items():
             arrays, inside = judged(name)
             v, vcc = arrays["v"][inside], CORNERS[name][1].vddio
-            sweeps = swept(arrays, "pullup")
+            sweeps = swept(arrays, SETTINGS["gpiov2_pullup"].configuration)
             for model_name, states in (("gpiov2_pullup", ("enabled_low", "enabled_high", "three_stated")),
                                        ("gpiov2_in_pullup", ("enabled_high",))):
                 sums = hand_sums(found[model_name], column, vcc, v)
@@ -286,9 +284,9 @@ def test_io_and_input_models_reproduce_their_sweeps(built):
 
             # Without the pull-up current the input model would miss the sweep at 0 V.
             clamps_only = expected_tables(arrays, SETTINGS["gpiov2_pullup"])
-            low = np.searchsorted(arrays["v"], 0.0)
-            missing = clamps_only["gnd_clamp"][low] + clamps_only["power_clamp"][low]
-            assert hand_ratio(missing, sweeps["enabled_high"][low]) > 1
+            zero = np.searchsorted(arrays["v"], 0.0)
+            missing = clamps_only["gnd_clamp"][zero] + clamps_only["power_clamp"][zero]
+            assert hand_ratio(missing, sweeps["enabled_high"][zero]) > 1
 
 
 def test_pullup_table_is_the_resistor_current(built):
@@ -360,10 +358,9 @@ def test_pullup_ranked_otherwise_keeps_the_strong_order(differs):
     strengths = written["strength_a"]["pullup"]
     assert strengths[written["columns"]["min"]] > strengths[written["columns"]["max"]]
 
-    # The weaker pull-down sits in the max column, as the strong order puts it.
+    # The strong order places this configuration's weaker pull-down in the max column.
     model = read_models(build, "gpiov2.ibs")["gpiov2_pullup"]
-    middle = 1.5
-    assert abs(column_value(model.pulldown, "max", middle)) < abs(column_value(model.pulldown, "min", middle))
+    assert abs(column_value(model.pulldown, "max", 1.5)) < abs(column_value(model.pulldown, "min", 1.5))
 
 
 # ----------------------------------------------------------------------
@@ -515,6 +512,13 @@ def test_garbled_report_fails(copied):
         models.build(copied, release=True)
 
 
+def test_report_without_a_configuration_ramps_fails(copied):
+    edit_report(copied, "ss_125C_3v00", lambda data: [data["ramps"].pop(key) for key in list(data["ramps"])
+                                                      if key.startswith("slow.")])
+    with pytest.raises(iv.IVError, match="slow"):
+        models.build(copied)
+
+
 @pytest.mark.parametrize("damage, message", [("state", "pullup sweep of enabled_high"), ("nan", "non-finite"),
                                              ("lattice", "points")])
 def test_garbled_sweeps_fail(copied, damage, message):
@@ -528,6 +532,13 @@ def test_garbled_sweeps_fail(copied, damage, message):
         arrays["v"] = arrays["v"][:-1]
     np.savez_compressed(path, **arrays)
     with pytest.raises((KeyError, iv.IVError), match=message):
+        models.build(copied)
+
+
+def test_truncated_sweeps_fail_naming_the_corner_folder(copied):
+    path = copied / "runs" / "ss_125C_3v00" / "sweeps.npz"
+    path.write_bytes(path.read_bytes()[:4096])
+    with pytest.raises((KeyError, ValueError, OSError, iv.IVError), match=re.escape(str(path.parent))):
         models.build(copied)
 
 
@@ -547,14 +558,8 @@ def test_ci_build_without_its_file_fails(copied, tmp_path, monkeypatch):
         models.build(copied)
 
 
-@pytest.mark.parametrize("typical, release", [
-    pytest.param("tt_025C_3v30", False, marks=pytest.mark.xfail(strict=True, reason=(
-        "models.files_of reports that no file has all its corners among the chosen ones, naming the chosen "
-        "corners but never the configured corner that is in neither limits file"))),
-    pytest.param("tt_125C_3v30", True, marks=pytest.mark.xfail(strict=True, reason=(
-        "models.files_of drops a file whose corner is in neither limits file, so the release build writes "
-        "three files and passes"))),
-])
+@pytest.mark.parametrize("typical, release", [("tt_025C_3v30", False), ("tt_125C_3v30", True),
+                                              ("tt_125C_3v30", False)])
 def test_config_corner_missing_from_limits_fails(copied, tmp_path, monkeypatch, typical, release):
     monkeypatch.setattr(models, "IBIS_CONFIG", patched_config(tmp_path, f'typical = "{typical}"',
                                                               f'typical = "{UNKNOWN}"'))
@@ -591,7 +596,7 @@ def test_summary_corner_figures(built):
             arrays = arrays_of(name)
             v = arrays["v"]
             split = synthetic.split_nanoamps(index, position) * 1e-9 * np.max(np.abs(np.tanh(v)))
-            assert own["split_difference_a"] == pytest.approx(split, rel=1e-6)
+            assert own["split_difference_a"] == pytest.approx(split, rel=1e-6, abs=0)
 
             pullup = current(arrays, configuration, "enabled_high") - current(arrays, configuration, "three_stated")
             chord = np.interp(corner.vddio / 2 + np.array([-0.02, 0.02]), v, pullup)
@@ -632,26 +637,35 @@ def test_report_has_a_row_per_file_and_model(which, title, request, tmp_path):
     text = report.write(summary, tmp_path / "reports" / "iv.md").read_text()
     assert text.startswith(f"# I-V build, {title}\n")
 
-    models_table, ranking = tables(text, "Files")
-    assert [row[:2] for row in models_table] == [[entry["file"], model] for entry in summary["files"]
-                                                 for model in SETTINGS]
-    for row, (entry, model) in zip(models_table, [(entry, model) for entry in summary["files"] for model in SETTINGS]):
+    # files
+    rows, ranking = tables(text, "Files")
+    pairs = [(entry, model) for entry in summary["files"] for model in SETTINGS]
+    assert [row[:2] for row in rows] == [[entry["file"], model] for entry, model in pairs]
+    for row, (entry, model) in zip(rows, pairs):
         figures = entry["models"][model]
         assert row[2:5] == [entry["columns"][key] for key in COLUMNS]
         assert row[5] == f"{figures['rows']['v_axis']} / {figures['rows']['vcc_axis']}"
         assert float(row[7]) == pytest.approx(max(figures["readback_r"].values()), abs=5e-4)
     assert ranking == [[entry["file"], RANKED_BY, "none"] for entry in summary["files"]]
 
-    figures, corners = tables(text, "Corners")
+    # corners
+    sweeps, corners = tables(text, "Corners")
     names = sorted(summary["corners"])
-    assert [row[:2] for row in figures] == [[name, configuration] for name in names for configuration in CONFIGURATIONS]
+    assert [row[:2] for row in sweeps] == [[name, configuration] for name in names for configuration in CONFIGURATIONS]
+    for row in sweeps:
+        own = summary["corners"][row[0]]["configurations"][row[1]]
+        keys = ("split_difference_a", "three_stated_displacement_a", "enabled_displacement_a")
+        assert row[2:] == [f"{own[key] * 1e6:.2f}" for key in keys] + [f"{own['cpu_s'] / 60:.2f}"]
+
     assert [row[0] for row in corners] == names
     for row in corners:
         index, corner = CORNERS[row[0]]
-        trip = synthetic.trip(index, corner)
-        assert float(row[1]) == pytest.approx(synthetic.report(index, corner)["c_comp_f"] * 1e12, abs=5e-5)
+        session = synthetic.report(index, corner)
+        assert float(row[1]) == pytest.approx(session["c_comp_f"] * 1e12, abs=5e-5)
         assert float(row[2]) == float(row[3]) == pytest.approx(synthetic.pullup_ohm(corner) / 1e3, abs=5e-4)
-        assert (float(row[4]), float(row[5])) == pytest.approx((trip["vinh_v"], trip["vinl_v"]), abs=5e-5)
+        assert (float(row[4]), float(row[5])) == pytest.approx((session["trip"]["vinh_v"], session["trip"]["vinl_v"]),
+                                                               abs=5e-5)
+        assert row[6] == f"{session['cpu_s'] / 60:.2f}"
         assert row[7] == f"sky130.lib.spice {corner.process}, {corner.temperature:g} C"
 
 
