@@ -105,6 +105,7 @@ def bench_deck(corner, settings, config, folder, state, kind):
                  f"write {state}.raw {' '.join(sweep.saved_vectors(config))}"]
     else:
         runs += dc_runs(corner, state)
+    runs += sweep.mark(f"{state}.{kind}")[1:]
     text = string.Template(resources.files("erpadcurves").joinpath("decks", "iv_bench.sp").read_text()).substitute(
         configuration=settings["configuration"], corner=corner.name, header=settings["header"],
         netlist=settings["netlist"], sources=sweep.sources(config, corner),
@@ -181,11 +182,14 @@ def simulate(corner, settings, config, states):
         log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
         if ngspice.temperatures(log) != [corner.temperature]:
             raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
-        return usage["cpu_s"]
+        analysis = sum(sweep.run_seconds(log, [deck.parent.name]).values())
+        return usage["cpu_s"], analysis
 
     with ThreadPoolExecutor(len(jobs)) as pool:
-        cpu = sum(pool.map(one, jobs))
-    return [deck.parent for deck, _ in jobs], cpu
+        seconds = list(pool.map(one, jobs))
+    for (deck, _), (cpu, analysis) in zip(jobs, seconds):
+        print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {cpu - analysis:.1f} of them reading the netlist and models")
+    return [deck.parent for deck, _ in jobs], sum(cpu for cpu, _ in seconds)
 
 
 def run(configuration, release):

@@ -118,7 +118,7 @@ def ramp(vddio, holds=(), rate=RATE_V_PER_S, hold=HOLD_S, descending=False, offs
 
 
 def pwl_vector(leg):
-    return "[ " + " ".join(f"{time:.6e} {volt:.4f}" for time, volt in zip(leg.times, leg.volts)) + " ]"
+    return "[ " + " ".join(f"{time:.12e} {volt:.4f}" for time, volt in zip(leg.times, leg.volts)) + " ]"
 
 
 # ----------------------------------------------------------------------
