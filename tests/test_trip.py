@@ -74,26 +74,18 @@ def test_pause_in_the_ramp_is_taken():
 # Hysteresis window
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("stop, found", [(HIGH - 0.01, False), (HIGH + 0.01, True)])
-def test_rising_ramp_inside_and_past_the_window(stop, found):
-    ramp = buffer_ramp(0.0, stop)
+@pytest.mark.parametrize("start, stop, trip_at, found", [
+    (0.0, HIGH - 0.01, HIGH, False), (0.0, HIGH + 0.01, HIGH, True),
+    (3.3, LOW + 0.01, LOW, False), (3.3, LOW - 0.01, LOW, True),
+], ids=["rising inside", "rising past", "falling inside", "falling past"])
+def test_ramp_inside_and_past_the_window(start, stop, trip_at, found):
+    ramp, rising = buffer_ramp(start, stop), stop > start
 
     if found:
-        assert trip.trip_point(*ramp, LEVEL, True) == pytest.approx(HIGH, abs=3e-3)
+        assert trip.trip_point(*ramp, LEVEL, rising) == pytest.approx(trip_at, abs=3e-3)
     else:
-        with pytest.raises(TripError, match="0 times in the rising sense"):
-            trip.trip_point(*ramp, LEVEL, True)
-
-
-@pytest.mark.parametrize("stop, found", [(LOW + 0.01, False), (LOW - 0.01, True)])
-def test_falling_ramp_inside_and_past_the_window(stop, found):
-    ramp = buffer_ramp(3.3, stop)
-
-    if found:
-        assert trip.trip_point(*ramp, LEVEL, False) == pytest.approx(LOW, abs=3e-3)
-    else:
-        with pytest.raises(TripError, match="0 times in the falling sense"):
-            trip.trip_point(*ramp, LEVEL, False)
+        with pytest.raises(TripError, match=f"0 times in the {'rising' if rising else 'falling'} sense"):
+            trip.trip_point(*ramp, LEVEL, rising)
 
 
 # ----------------------------------------------------------------------
