@@ -210,13 +210,16 @@ its first 4 V at 1e-4.
 
 Vinl and Vinh of the models that receive are the pad voltages where IN
 crosses VCCD/2 in the CMOS mode (IB_MODE_SEL = VTRIP_SEL = 0), measured at
-each corner on two of the pullup configuration's own ramps. The three-stated
-ramp rises through the buffer's upper trip point and gives Vinh. The
-enabled-high ramp runs downward and gives Vinl. Both have the input buffer
-on, and the pad source sets the pad voltage whatever the driver does. A ramp
-must cross once in its own sense and never against it, so a ramp that stops
-inside the hysteresis window, or a glitch, stops the build. The figures are
-the buffer's measured trip points, not guaranteed input levels.
+each corner in the pullup configuration's three-stated state. The
+three-stated sweep rises through the buffer's upper trip point and gives
+Vinh. A run of its own takes the pad down from VDDIO + 0.2 V to -0.2 V at the
+same rate (0.005 V/us, 4 us largest step) and gives Vinl. Both run at
+``reltol=1e-5``. The falling trip was first taken from the enabled-high
+sweep run downward at ``reltol=1e-4``, where the crossing fell between two
+points 20 mV apart and read 14 mV above a second simulation at tt 25 C. A
+ramp must cross once in its own sense and never against it, so a ramp that
+stops inside the hysteresis window, or a glitch, stops the build. The figures
+are the buffer's measured trip points, not guaranteed input levels.
 
 4.4 Clamp split and full subtraction
 ------------------------------------

@@ -43,7 +43,8 @@ def command_sweep(arguments):
     def one(corner):
         folder = Path(arguments.build) / "runs" / corner.name
         begun = time.time()
-        print(f"{corner.name}: started, {len(ramps) if ramps else len(sweep.all_ramps(config))} ramps", flush=True)
+        with lock:
+            print(f"{corner.name}: started, {len(ramps) if ramps else len(sweep.all_ramps(config))} ramps", flush=True)
         report = sweep.run_corner(corner, NETLIST, folder, config, ramps)
         with lock:
             left[0] -= 1

@@ -156,7 +156,7 @@ def pad_config(path=None):
     trip = data["trip"]
     if not all(isinstance(trip.get(key), str) for key in ("configuration", "rising", "falling")) \
             or trip["configuration"] not in data["configuration"] or trip["rising"] not in STATES \
-            or trip["falling"] not in STATES or trip["rising"] == trip["falling"]:
+            or trip["falling"] not in STATES:
         raise ConfigError(f"{path}: [trip] must name a configuration and two states, rising and falling")
     for state in (trip["rising"], trip["falling"]):
         if data["state"][state]["INP_DIS"] != "0":

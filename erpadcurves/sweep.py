@@ -165,9 +165,6 @@ def saved_vectors(config):
     return ["v(pad)", "i(vpad)", *supplies]
 
 
-def descending(config, configuration, state):
-    """The falling trip ramp runs downward, every other ramp upward."""
-    return (configuration, state) == (config["trip"]["configuration"], config["trip"]["falling"])
 
 
 def set_pins(config, corner, configuration, state):
@@ -182,8 +179,8 @@ def raw_name(configuration, state):
 def ramp_runs(config, corner, ramps, legs):
     """Deck lines of each (configuration, state) ramp, each followed by its CPU mark.
 
-    legs maps each ramp to its Leg. IN is kept, since two of the ramps give
-    the input trip points.
+    legs maps each ramp to its Leg. IN is kept, since one of the ramps gives
+    the rising trip point.
     """
     lines = []
     vectors = " ".join(saved_vectors(config) + ["v(in)"])
@@ -215,6 +212,30 @@ def ccomp_runs(config, corner):
     return lines + mark("c_comp")
 
 
+def trip_leg(corner):
+    """Downward over the stretch between the knees, at that stretch's rate."""
+    vcc_mv = int(round(corner.vddio * 1000))
+    top, bottom = vcc_mv + KNEE_HIGH_MV[0], KNEE_LOW_MV[1]
+    step = COARSE_MV / 1000 / RATE_V_PER_S
+    times = np.array([0.0, HOLD_S, HOLD_S + (top - bottom) / 1000 / RATE_V_PER_S])
+    return Leg(times, np.array([top, top, bottom]) / 1000, step)
+
+
+def trip_runs(config, corner):
+    """The pad falls through the input buffer's lower trip point, IN recorded.
+
+    The run keeps the three-stated sweeps' reltol. At 1e-4 an enabled-state
+    ramp put the crossing up to one 20 mV step off.
+    """
+    setting = config["trip"]
+    leg = trip_leg(corner)
+    lines = [f"* {setting['configuration']} falling trip point", f"option reltol={RELTOL['three_stated']:g}",
+             *set_pins(config, corner, setting["configuration"], setting["falling"]),
+             f"alter @vpad[pwl] = {pwl_vector(leg)}", f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}",
+             "write trip.raw v(pad) v(in)"]
+    return lines + mark("trip")
+
+
 def render(template, **fields):
     text = resources.files("erpadcurves").joinpath("decks", template).read_text()
     return string.Template(text).substitute(fields)
@@ -243,10 +264,10 @@ def all_ramps(config):
 def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.sp"):
     grid = grid_mv(corner.vddio)
     holds = set(hold_points_mv(corner.vddio, grid))
-    legs = {each: ramp(corner.vddio, holds, descending=descending(config, *each)) for each in ramps}
+    legs = {each: ramp(corner.vddio, holds) for each in ramps}
     runs = ramp_runs(config, corner, ramps, legs)
     if whole:
-        runs += ccomp_runs(config, corner)
+        runs += ccomp_runs(config, corner) + trip_runs(config, corner)
     deck = render(
         "iv_session.sp",
         corner=corner.name, library=ngspice.library_path(), section=corner.process, dut=Path(dut).name,
@@ -353,8 +374,8 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
     names = [f"{configuration}.{state}" for configuration, state in ramps]
     expect = [raw_name(*each) for each in ramps]
     if whole:
-        names += ["c_comp"]
-        expect += ["ccomp.raw"]
+        names += ["c_comp", "trip"]
+        expect += ["ccomp.raw", "trip.raw"]
     usage = {}
     log = ngspice.run(deck, folder, expect=expect, usage=usage)
     seconds = run_seconds(log, names)
@@ -371,10 +392,9 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
         key = f"{configuration}.{state}"
         raw = ngspice.read_raw(folder / raw_name(configuration, state))
         figures = reduce_ramp(raw, grid, legs[configuration, state], config, key, arrays)
-        report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key],
-                                "descending": descending(config, configuration, state), **figures}
-        if configuration == setting["configuration"] and state in (setting["rising"], setting["falling"]):
-            records[state] = (raw["time"], raw["v(pad)"], raw["v(in)"])
+        report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key], **figures}
+        if (configuration, state) == (setting["configuration"], setting["rising"]):
+            records["rising"] = (raw["time"], raw["v(pad)"], raw["v(in)"])
         (folder / raw_name(configuration, state)).unlink()
 
     if whole:
@@ -385,9 +405,12 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
                                    arrays[f"{configuration}.three_stated_inp_dis.i_pad"], corner.vddio)
         report["c_comp"] = {"configuration": configuration, "state": "three_stated", "cpu_s": seconds["c_comp"]}
         (folder / "ccomp.raw").unlink()
-        report["trip"] = {**trip.figures(records[setting["rising"]], records[setting["falling"]], corner.vccd / 2),
+        raw = ngspice.read_raw(folder / "trip.raw")
+        falling = (raw["time"], raw["v(pad)"], raw["v(in)"])
+        report["trip"] = {**trip.figures(records["rising"], falling, corner.vccd / 2),
                           "configuration": setting["configuration"], "rising": setting["rising"],
-                          "falling": setting["falling"]}
+                          "falling": setting["falling"], "cpu_s": seconds["trip"]}
+        (folder / "trip.raw").unlink()
     else:
         report.setdefault("resweeps", []).append({"ramps": names, "cpu_s": usage["cpu_s"]})
     np.savez_compressed(folder / "sweeps.npz", **arrays)

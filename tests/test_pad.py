@@ -103,7 +103,7 @@ def test_models_in_selector_order():
 def test_trip_and_ccomp():
     config = pad.pad_config()
 
-    assert config["trip"] == {"configuration": "pullup", "rising": "three_stated", "falling": "enabled_high"}
+    assert config["trip"] == {"configuration": "pullup", "rising": "three_stated", "falling": "three_stated"}
     assert config["c_comp"] == {"configuration": "strong"}
     for state in (config["trip"]["rising"], config["trip"]["falling"]):
         assert config["state"][state]["INP_DIS"] == "0"
@@ -200,11 +200,11 @@ def test_model_entry(tmp_path, old, new, match):
 @pytest.mark.parametrize("old, new, section", [
     ('configuration = "pullup"\nrising', 'configuration = "fast"\nrising', "trip"),
     ('rising        = "three_stated"', 'rising        = "three_state"', "trip"),
-    ('falling       = "enabled_high"\n', "", "trip"),
-    ('falling       = "enabled_high"', 'falling       = "three_stated"', "trip"),
-    ('rising        = "three_stated"\nfalling       = "enabled_high"', 'state         = "three_stated"', "trip"),
+    ('falling       = "three_stated"\n', "", "trip"),
+    ('falling       = "three_stated"', 'falling       = "three_staged"', "trip"),
+    ('rising        = "three_stated"\nfalling       = "three_stated"', 'state         = "three_stated"', "trip"),
     ('[c_comp]\nconfiguration = "strong"', '[c_comp]\nconfiguration = "weak"', "c_comp"),
-], ids=["unknown trip configuration", "unknown rising state", "no falling state", "rising equal to falling",
+], ids=["unknown trip configuration", "unknown rising state", "no falling state", "unknown falling state",
         "single trip state", "unknown c_comp configuration"])
 def test_trip_and_ccomp_entries(tmp_path, old, new, section):
     with pytest.raises(ConfigError, match=re.escape(f"[{section}] must name")):
@@ -213,7 +213,7 @@ def test_trip_and_ccomp_entries(tmp_path, old, new, section):
 
 @pytest.mark.parametrize("old, new", [
     ('configuration = "pullup"\nrising', 'configuration = "slow"\nrising'),
-    ('falling       = "enabled_high"', 'falling       = "enabled_low"'),
+    ('falling       = "three_stated"', 'falling       = "enabled_low"'),
     ('[c_comp]\nconfiguration = "strong"', '[c_comp]\nconfiguration = "pullup"'),
     ('description   = "Input with weak pull-up', 'enable        = ""\ndescription   = "Input with weak pull-up'),
 ], ids=["trip on slow", "falling on enabled low", "c_comp on pullup", "input model with empty enable"])
@@ -251,7 +251,7 @@ def test_entry_of_the_wrong_toml_type(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new", [
     ('rising        = "three_stated"', 'rising        = "three_stated_inp_dis"'),
-    ('falling       = "enabled_high"', 'falling       = "three_stated_inp_dis"'),
+    ('falling       = "three_stated"', 'falling       = "three_stated_inp_dis"'),
 ], ids=["rising", "falling"])
 def test_trip_state_with_the_input_buffer_off(tmp_path, old, new):
     with pytest.raises(ConfigError):

@@ -16,8 +16,8 @@ CORNER = "tt_025C_3v30"
 PULLDOWN_AT_V = 1.65
 AC_BIASES = 7
 SLOW_RAMP_S = 100e-9
-TRIP_RATE_V_PER_S = 0.5e6
-TRIP_STEP_S = 20e-9
+TRIP_RATE_V_PER_S = 0.05e6
+TRIP_STEP_S = 200e-9
 
 
 def built_model(name):

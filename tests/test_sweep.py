@@ -645,7 +645,7 @@ def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
     assert path == tmp_path / "session.sp"
     assert len(ramps) == 12 and len(set(ramps)) == 12
     assert [title for title, _ in runs] == [f"{configuration} {state}" for configuration, state in ramps] + \
-        [f"{config['c_comp']['configuration']} c_comp"]
+        [f"{config['c_comp']['configuration']} c_comp", f"{config['trip']['configuration']} falling trip point"]
     np.testing.assert_array_equal(grid, sweep.grid_mv(CORNER.vddio))
     for each in ramps:
         assert text.count(f"\nwrite {sweep.raw_name(*each)} ") == 1
@@ -667,20 +667,30 @@ def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
         check_mark(lines, f"{configuration}.{state}")
 
 
-def test_session_deck_trip_ramps(kit, tmp_path):
+def test_session_deck_trip_run(kit, tmp_path):
     _, dut = kit
     config = pad.pad_config()
-    _, grid, legs = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
-    falling = (config["trip"]["configuration"], config["trip"]["falling"])
+    path, grid, legs = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
+    text = path.read_text()
+    title, lines = runs_of(text)[-1]
+    times, volts = pwl_of(lines)
     holds = set(sweep.hold_points_mv(CORNER.vddio, grid))
+    vcc_mv = round(CORNER.vddio * 1000)
 
-    assert "trip.raw" not in (tmp_path / "session.sp").read_text()
+    # Every sweep rises, and the trip run falls between the knees
     for each, leg in legs.items():
-        descending = each == falling
-        assert (leg.volts[0] > leg.volts[-1]) == descending
-        expected = sweep.ramp(CORNER.vddio, holds, descending=descending)
+        expected = sweep.ramp(CORNER.vddio, holds)
         np.testing.assert_array_equal(leg.times, expected.times)
         np.testing.assert_array_equal(leg.volts, expected.volts)
+    assert text.count("write trip.raw v(pad) v(in)") == 1
+    assert title == f"{config['trip']['configuration']} falling trip point"
+    assert altered(lines) == expected_levels(config, CORNER, config["trip"]["configuration"],
+                                             config["trip"]["falling"])
+    np.testing.assert_allclose(volts, [(vcc_mv + 200) / 1000, (vcc_mv + 200) / 1000, -0.2], atol=1e-4)
+    slope = (volts[-1] - volts[1]) / (times[-1] - times[1])
+    assert slope == pytest.approx(-sweep.RATE_V_PER_S, rel=1e-6)
+    assert "option reltol=1e-05" in lines
+    check_mark(lines, "trip")
 
 
 def test_session_deck_ccomp_run(kit, tmp_path):
@@ -688,7 +698,7 @@ def test_session_deck_ccomp_run(kit, tmp_path):
     config = pad.pad_config()
     path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
     text = path.read_text()
-    title, lines = runs_of(text)[-1]
+    title, lines = runs_of(text)[-2]
     times, volts = pwl_of(lines)
 
     assert text.count("write ccomp.raw") == 1
@@ -705,7 +715,7 @@ def test_session_deck_marks_agree_with_run_seconds(kit, tmp_path):
     path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, ramps, True)
     echoes = re.findall(r"^echo (.*)$", path.read_text(), re.M)
     log = "".join(f"{echo}\nTotal analysis time (seconds) = {index + 1}.5\n" for index, echo in enumerate(echoes))
-    names = [f"{configuration}.{state}" for configuration, state in ramps] + ["c_comp"]
+    names = [f"{configuration}.{state}" for configuration, state in ramps] + ["c_comp", "trip"]
 
     assert list(sweep.run_seconds(log, names)) == names
 
