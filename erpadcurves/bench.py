@@ -98,14 +98,14 @@ def bench_deck(corner, settings, config, folder, state, kind):
     if not ports:
         raise BenchError(f"{settings['netlist']} defines no {sweep.netlist.TOP}")
     grid, leg = bench_ramp(corner)
-    runs = sweep.set_pins(config, corner, settings["configuration"], state)
+    runs = ngspice.mark("loaded") + sweep.set_pins(config, corner, settings["configuration"], state)
     if kind == "ramp":
         runs += [f"alter @vpad[pwl] = {sweep.pwl_vector(leg)}",
                  f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}",
                  f"write {state}.raw {' '.join(sweep.saved_vectors(config))}"]
     else:
         runs += dc_runs(corner, state)
-    runs += sweep.mark(f"{state}.{kind}")[1:]
+    runs += ngspice.mark(f"{state}.{kind}")
     text = string.Template(resources.files("erpadcurves").joinpath("decks", "iv_bench.sp").read_text()).substitute(
         configuration=settings["configuration"], corner=corner.name, header=settings["header"],
         netlist=settings["netlist"], sources=sweep.sources(config, corner),
@@ -182,13 +182,12 @@ def simulate(corner, settings, config, states):
         log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
         if ngspice.temperatures(log) != [corner.temperature]:
             raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
-        analysis = sum(sweep.run_seconds(log, [deck.parent.name]).values())
-        return usage["cpu_s"], analysis
+        return usage["cpu_s"], ngspice.run_seconds(deck.parent, [deck.parent.name])["loaded"]
 
     with ThreadPoolExecutor(len(jobs)) as pool:
         seconds = list(pool.map(one, jobs))
-    for (deck, _), (cpu, analysis) in zip(jobs, seconds):
-        print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {cpu - analysis:.1f} of them reading the netlist and models")
+    for (deck, _), (cpu, loaded) in zip(jobs, seconds):
+        print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {loaded:.1f} of them reading the netlist and models")
     return [deck.parent for deck, _ in jobs], sum(cpu for cpu, _ in seconds)
 
 

@@ -20,6 +20,18 @@ set ngbehavior=hsa
 set norefvalue
 """
 
+# ngspice's own "Total analysis time" is wall time, so a deck marks its
+# runs with this script, which reads the process's CPU time from /proc.
+MARKS = "marks.txt"
+CPU_SCRIPT = """\
+# Appends a mark and the CPU seconds of the calling ngspice process
+pid=$PPID
+while [ "$(cat /proc/$pid/comm)" != ngspice ]; do
+    pid=$(awk '{print $4}' /proc/$pid/stat)
+done
+awk -v name="$1" -v tick="$(getconf CLK_TCK)" '{print name, ($14 + $15) / tick}' /proc/$pid/stat >> marks.txt
+"""
+
 # Lines that void a run. The kit's resistor models raise "unrecognized
 # parameter (tref)" warnings under hsa, which are harmless and not listed.
 FATAL = re.compile(
@@ -68,7 +80,30 @@ def prepare_folder(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "cpu.sh").write_text(CPU_SCRIPT)
     return folder
+
+
+def mark(name):
+    """Deck line that records the CPU seconds spent so far under a name."""
+    return [f"shell sh cpu.sh {name}"]
+
+
+def run_seconds(folder, names):
+    """CPU seconds of reading the deck ("loaded") and of each marked run after it."""
+    path = Path(folder) / MARKS
+    try:
+        found = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        values = [float(words[1]) for words in found if len(words) == 2]
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"{path}: CPU marks cannot be read ({error})") from None
+    expected = ["loaded", *names]
+    if len(values) != len(found) or [words[0] for words in found] != expected:
+        raise SpiceError(f"{path}: marks {[words[0] for words in found]} differ from the runs {expected}")
+    steps = np.diff(values)
+    if values[0] < 0 or np.any(steps < 0):
+        raise SpiceError(f"{path}: the CPU total falls between marks: {values}")
+    return dict(zip(expected, [values[0], *steps.tolist()]))
 
 
 def run(deck, folder, expect=(), usage=None):
@@ -79,7 +114,7 @@ def run(deck, folder, expect=(), usage=None):
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (deck.stem + ".log")
-    for name in expect:
+    for name in [*expect, MARKS]:
         (folder / name).unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     with open(log, "w") as stream:

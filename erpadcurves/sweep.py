@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import json
-import re
 import shutil
 import string
 import zipfile
@@ -197,7 +196,7 @@ def ramp_runs(config, corner, ramps, legs):
 
 
 def mark(name):
-    return ["destroy all", f"echo erpadcurves run {name} done", "rusage time"]
+    return ["destroy all", *ngspice.mark(name)]
 
 
 def ccomp_runs(config, corner):
@@ -265,7 +264,7 @@ def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.s
     grid = grid_mv(corner.vddio)
     holds = set(hold_points_mv(corner.vddio, grid))
     legs = {each: ramp(corner.vddio, holds) for each in ramps}
-    runs = ramp_runs(config, corner, ramps, legs)
+    runs = ngspice.mark("loaded") + ramp_runs(config, corner, ramps, legs)
     if whole:
         runs += ccomp_runs(config, corner) + trip_runs(config, corner)
     deck = render(
@@ -278,20 +277,6 @@ def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.s
     path = Path(folder) / name
     path.write_text(deck)
     return path, grid, legs
-
-
-MARK = re.compile(r"^erpadcurves run (\S+) done\s*\n(?:.*\n)*?Total analysis time \(seconds\) = (\S+)", re.M)
-
-
-def run_seconds(log, names):
-    """CPU seconds of each marked run, from the session's running total."""
-    found = MARK.findall(log)
-    if [name for name, _ in found] != list(names):
-        raise ngspice.SpiceError(f"run marks {[name for name, _ in found]} differ from the runs {list(names)}")
-    totals = [float(value) for _, value in found]
-    if np.any(np.diff([0.0] + totals) < 0):
-        raise ngspice.SpiceError(f"the running CPU total falls between marks: {totals}")
-    return dict(zip(names, np.diff([0.0] + totals).tolist()))
 
 
 def on_lattice(raw, grid, leg):
@@ -378,7 +363,7 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
         expect += ["ccomp.raw", "trip.raw"]
     usage = {}
     log = ngspice.run(deck, folder, expect=expect, usage=usage)
-    seconds = run_seconds(log, names)
+    seconds = ngspice.run_seconds(folder, names)
 
     seen = ngspice.temperatures(log)
     if seen != [corner.temperature]:
@@ -427,7 +412,7 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
     })
     if whole:
         report["cpu_s"] = usage["cpu_s"]
-        report["load_cpu_s"] = usage["cpu_s"] - sum(seconds.values())
+        report["load_cpu_s"] = seconds["loaded"]
     (folder / "report.json").write_text(json.dumps(report, indent=1) + "\n")
     return report
 

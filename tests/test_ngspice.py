@@ -126,6 +126,34 @@ def test_divider_run_and_raw(tmp_path):
         ngspice.read_raw(folder / "short.raw")
 
 
+def test_cpu_marks_of_a_real_run(tmp_path):
+    folder = ngspice.prepare_folder(tmp_path)
+    lines = ["* cpu marks", "r1 a 0 1k", "c1 a 0 1n", "v1 a 0 pwl(0 0 1u 1)", ".control",
+             *ngspice.mark("loaded"), "tran 1n 1m", *ngspice.mark("long"), "op", *ngspice.mark("short"),
+             "quit", ".endc", ".end"]
+    deck = folder / "marks.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    usage = {}
+    ngspice.run(deck, folder, usage=usage)
+    seconds = ngspice.run_seconds(folder, ["long", "short"])
+
+    # A million steps take longer than one operating point, and the marks
+    # add up to no more than the process's own CPU time
+    assert seconds["long"] > 0.2 and seconds["long"] > seconds["short"] >= 0
+    assert sum(seconds.values()) <= usage["cpu_s"] + 0.02
+
+
+def test_stale_marks_are_removed(tmp_path):
+    folder = ngspice.prepare_folder(tmp_path)
+    (folder / ngspice.MARKS).write_text("loaded 1\nold 2\n")
+    deck = folder / "divider.sp"
+    deck.write_text(DIVIDER)
+    ngspice.run(deck, folder, expect=["divider.raw"])
+
+    with pytest.raises(SpiceError, match="cannot be read"):
+        ngspice.run_seconds(folder, ["old"])
+
+
 # ----------------------------------------------------------------------
 # Run failures
 # ----------------------------------------------------------------------

@@ -519,24 +519,23 @@ def test_ccomp_ramp_within_the_span_limit(top, bottom):
 # CPU seconds of each run
 # ----------------------------------------------------------------------
 
-def session_log(marks):
-    """ngspice output with each run's mark and the running total after it."""
-    lines = ["Circuit: * erpadcurves I-V session", "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"]
-    for name, total in marks:
-        lines += ["No. of Data Rows : 1201", f"erpadcurves run {name} done", "",
-                  f"Total analysis time (seconds) = {total}", "", "Total elapsed time (seconds) = 500.1 "]
-    return "\n".join(lines) + "\n"
+def marks_file(folder, marks, loaded=10.25):
+    """A run folder's CPU marks: the load first, then each run's running total."""
+    lines = [f"loaded {loaded}"] + [f"{name} {total}" for name, total in marks]
+    (folder / ngspice.MARKS).write_text("\n".join(lines) + "\n")
+    return folder
 
 
 MARKS = [("strong.three_stated", 41.5), ("pullup.enabled_high", 80.25), ("c_comp", 81.0)]
 NAMES = [name for name, _ in MARKS]
 
 
-def test_run_seconds_from_running_total():
-    seconds = sweep.run_seconds(session_log(MARKS), NAMES)
+def test_run_seconds_from_running_total(tmp_path):
+    seconds = ngspice.run_seconds(marks_file(tmp_path, MARKS), NAMES)
 
-    assert list(seconds) == NAMES
-    assert seconds == pytest.approx({"strong.three_stated": 41.5, "pullup.enabled_high": 38.75, "c_comp": 0.75})
+    assert list(seconds) == ["loaded", *NAMES]
+    assert seconds == pytest.approx({"loaded": 10.25, "strong.three_stated": 31.25, "pullup.enabled_high": 38.75,
+                                     "c_comp": 0.75})
 
 
 @pytest.mark.parametrize("marks, names", [
@@ -546,27 +545,34 @@ def test_run_seconds_from_running_total():
     ([MARKS[1], MARKS[0], MARKS[2]], NAMES),
     (MARKS, []),
 ], ids=["missing", "extra", "reordered names", "reordered marks", "none expected"])
-def test_run_seconds_marks_must_match_the_runs(marks, names):
-    with pytest.raises(SpiceError, match="run marks"):
-        sweep.run_seconds(session_log(marks), names)
+def test_run_seconds_marks_must_match_the_runs(tmp_path, marks, names):
+    with pytest.raises(SpiceError, match="differ from the runs"):
+        ngspice.run_seconds(marks_file(tmp_path, marks), names)
 
 
-def test_run_seconds_mark_without_total():
-    log = session_log(MARKS) + "erpadcurves run trip done\n"
+@pytest.mark.parametrize("text", ["loaded 1.5\nstrong.three_stated\n", "loaded 1.5\nstrong.three_stated x\n",
+                                  "", "strong.three_stated 2.0\n"],
+                         ids=["no total", "garbled total", "empty", "no load mark"])
+def test_run_seconds_garbled_marks(tmp_path, text):
+    (tmp_path / ngspice.MARKS).write_text(text)
 
-    with pytest.raises(SpiceError, match="run marks"):
-        sweep.run_seconds(log, NAMES + ["trip"])
-
-
-def test_run_seconds_empty_log():
-    with pytest.raises(SpiceError, match="run marks"):
-        sweep.run_seconds("", NAMES)
+    with pytest.raises(SpiceError):
+        ngspice.run_seconds(tmp_path, ["strong.three_stated"])
 
 
-def test_run_seconds_total_falling_back():
-    with pytest.raises(SpiceError, match="falls"):
-        sweep.run_seconds(session_log([("strong.three_stated", 41.5), ("pullup.enabled_high", 12.0)]),
-                          ["strong.three_stated", "pullup.enabled_high"])
+def test_run_seconds_without_marks_file(tmp_path):
+    with pytest.raises(SpiceError, match="cannot be read"):
+        ngspice.run_seconds(tmp_path, NAMES)
+
+
+@pytest.mark.parametrize("totals, fails", [((41.5, 41.5), False), ((41.5, 41.49), True)])
+def test_run_seconds_total_falling_back(tmp_path, totals, fails):
+    marks = list(zip(["strong.three_stated", "pullup.enabled_high"], totals))
+    if fails:
+        with pytest.raises(SpiceError, match="falls"):
+            ngspice.run_seconds(marks_file(tmp_path, marks), NAMES[:2])
+    else:
+        assert ngspice.run_seconds(marks_file(tmp_path, marks), NAMES[:2])["pullup.enabled_high"] == 0
 
 
 # ----------------------------------------------------------------------
@@ -630,8 +636,8 @@ def tran_of(lines):
 
 def check_mark(lines, name):
     index = next(index for index, line in enumerate(lines) if line.startswith("write "))
-    assert lines[index + 1:index + 4] == ["destroy all", f"echo erpadcurves run {name} done", "rusage time"]
-    assert lines[index + 4:] in ([], ["quit"])
+    assert lines[index + 1:index + 3] == ["destroy all", f"shell sh cpu.sh {name}"]
+    assert lines[index + 3:] in ([], ["quit"])
 
 
 def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
@@ -713,11 +719,12 @@ def test_session_deck_marks_agree_with_run_seconds(kit, tmp_path):
     config = pad.pad_config()
     ramps = sweep.all_ramps(config)
     path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, ramps, True)
-    echoes = re.findall(r"^echo (.*)$", path.read_text(), re.M)
-    log = "".join(f"{echo}\nTotal analysis time (seconds) = {index + 1}.5\n" for index, echo in enumerate(echoes))
+    marked = re.findall(r"^shell sh cpu\.sh (\S+)$", path.read_text(), re.M)
     names = [f"{configuration}.{state}" for configuration, state in ramps] + ["c_comp", "trip"]
+    marks_file(tmp_path, [(name, index + 11.5) for index, name in enumerate(marked[1:])])
 
-    assert list(sweep.run_seconds(log, names)) == names
+    assert marked[0] == "loaded"
+    assert list(ngspice.run_seconds(tmp_path, names)) == ["loaded", *names]
 
 
 def test_session_deck_of_some_ramps(kit, tmp_path):
@@ -732,8 +739,8 @@ def test_session_deck_of_some_ramps(kit, tmp_path):
     assert [title for title, _ in runs] == ["pullup enabled_high", "strong three_stated"]
     assert list(legs) == ramps
     assert "c_comp" not in text and "ccomp.raw" not in text and "trip.raw" not in text
-    assert re.findall(r"^echo erpadcurves run (\S+) done$", text, re.M) == ["pullup.enabled_high",
-                                                                             "strong.three_stated"]
+    assert re.findall(r"^shell sh cpu\.sh (\S+)$", text, re.M) == ["loaded", "pullup.enabled_high",
+                                                                    "strong.three_stated"]
     for (configuration, state), (_, lines) in zip(ramps, runs):
         assert altered(lines) == expected_levels(config, CORNER, configuration, state)
         check_mark(lines, f"{configuration}.{state}")
