@@ -72,6 +72,15 @@ temperature that ngspice reported, so that a 125 C run says which models it
 used. The .ibs notes carry the same library, section and temperature for each
 column.
 
+The report also lists every ramp with its configuration, state, simulated
+points, displacement figures and CPU seconds, and the CPU seconds of reading
+the netlist and models, of the C_comp run and of the trip run. ngspice's own
+"Total analysis time" is wall time, so each deck marks the end of every run
+with ``shell sh cpu.sh NAME``, a short script written into the run folder
+that appends the process's user and system time from /proc to
+``marks.txt``. The marks must appear in the order of the runs and never
+fall, or the build stops.
+
 4. Sweeps
 =========
 

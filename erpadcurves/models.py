@@ -203,7 +203,8 @@ def readback_ratio(path, model_name, column, states):
 def findings(summary):
     """Corners whose sweeps break the method's own limits, one line each."""
     found = []
-    limits = (("split_difference_a", SPLIT_LIMIT_A, "three-stated pad currents with and without the input buffer differ"),
+    limits = (("split_difference_a", SPLIT_LIMIT_A,
+               "three-stated pad currents with and without the input buffer differ"),
               ("three_stated_displacement_a", DISPLACEMENT_LIMIT_A, "three-stated ramp displacement current"),
               ("enabled_displacement_a", DISPLACEMENT_LIMIT_A, "enabled ramp displacement current"))
     for name, corner in sorted(summary["corners"].items()):

@@ -8,7 +8,8 @@ from .models import DISPLACEMENT_LIMIT_A, SPLIT_LIMIT_A
 
 
 def files_section(summary):
-    lines = ["## Files", "", "Each model's rows and the worst r of its read-back tables against the build's own sweeps.", ""]
+    lines = ["## Files", "",
+             "Each model's rows and the worst r of its read-back tables against the build's own sweeps.", ""]
     lines += ["| File | Model | typ | min | max | Rows V / Vcc-V | Reduction r | Worst read-back r | Where |",
               "|---|---|---|---|---|---|---|---|---|"]
     for entry in summary["files"]:
@@ -17,7 +18,8 @@ def files_section(summary):
             corner, ratio = max(figures["readback_r"].items(), key=lambda item: item[1])
             where = figures["readback_worst"][corner]
             lines.append(f"| {entry['file']} | {model} | {columns['typ']} | {columns['min']} | {columns['max']} | "
-                         f"{figures['rows']['v_axis']} / {figures['rows']['vcc_axis']} | {figures['reduction_r']:.3f} | "
+                         f"{figures['rows']['v_axis']} / {figures['rows']['vcc_axis']} | "
+                         f"{figures['reduction_r']:.3f} | "
                          f"{ratio:.3f} | {corner} {where[0]} {where[1]:.3f} V |")
     lines += ["", "Min and max are ranked by the drive strength of one configuration. A configuration that would "
               "rank its corners otherwise is named here.", ""]
@@ -40,14 +42,16 @@ def corners_section(summary):
 
     lines += ["", "Pad capacitance, pull-up and input trip points. The pull-up resistance is VDDIO over the [Pullup] "
               "current at 0 V and the slope dV/dI at VDDIO/2, pullup configuration.", ""]
-    lines += ["| Corner | C_comp (pF) | Pull-up at 0 V (kOhm) | Pull-up slope at VDDIO/2 (kOhm) | Vinh (V) | Vinl (V) | "
+    lines += ["| Corner | C_comp (pF) | Pull-up at 0 V (kOhm) | Pull-up slope at VDDIO/2 (kOhm) | Vinh (V) | "
+              "Vinl (V) | "
               "Session CPU (min) | Models |", "|---|---|---|---|---|---|---|---|"]
     for name, corner in sorted(summary["corners"].items()):
         pullup = corner["configurations"]["pullup"]
         library = corner["library"]
         session = f"{corner['cpu_s'] / 60:.2f}" if corner.get("cpu_s") is not None else "not recorded"
         lines.append(f"| {name} | {corner['c_comp_f'] * 1e12:.4f} | {pullup['pullup_ohm_at_0v'] / 1e3:.3f} | "
-                     f"{pullup['pullup_ohm_at_half'] / 1e3:.3f} | {corner['trip']['vinh_v']:.4f} | {corner['trip']['vinl_v']:.4f} | {session} | "
+                     f"{pullup['pullup_ohm_at_half'] / 1e3:.3f} | {corner['trip']['vinh_v']:.4f} | "
+                     f"{corner['trip']['vinl_v']:.4f} | {session} | "
                      f"{Path(library.split()[0]).name} {library.split()[-1]}, {corner['temperature_c']:g} C |")
     return lines
 

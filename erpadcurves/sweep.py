@@ -202,7 +202,8 @@ def mark(name):
 def ccomp_runs(config, corner):
     """Driver off, pad ramped from 0 to VDDIO."""
     configuration = config["c_comp"]["configuration"]
-    pwl = f"[ 0 0 {CCOMP_RAMP_S:.3e} 0 {2 * CCOMP_RAMP_S:.3e} {corner.vddio:g} {6 * CCOMP_RAMP_S:.3e} {corner.vddio:g} ]"
+    pwl = (f"[ 0 0 {CCOMP_RAMP_S:.3e} 0 {2 * CCOMP_RAMP_S:.3e} {corner.vddio:g} "
+           f"{6 * CCOMP_RAMP_S:.3e} {corner.vddio:g} ]")
     lines = [f"* {configuration} c_comp", f"option reltol={RELTOL['three_stated']:g}",
              *set_pins(config, corner, configuration, "three_stated")]
     lines.append(f"alter @vpad[pwl] = {pwl}")
