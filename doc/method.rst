@@ -141,10 +141,14 @@ and DM are VCCD-domain levels. The other pins are listed in
 4.2 Ramp
 --------
 
-The pad is ramped from -4.2 V to 7.2 V, which holds -Vcc to 2Vcc of every
-column in a file whose Vcc lies between 3.0 V and 3.6 V. Each ramp is one
-transient with one operating point at its start, on a lattice of six
-stretches, given below.
+The pad is swept from -4.2 V to 7.2 V, which holds -Vcc to 2Vcc of every
+column in a file whose Vcc lies between 3.0 V and 3.6 V. Each sweep is two
+transients that start from one operating point at -1.2 V, the far edge of
+the lower knee: one falls to -4.2 V and the other rises to 7.2 V. A single
+rise from -4.2 V carried the history of the clamps' 3 A into the lower knee,
+where the two three-stated sweeps of the slow configuration then differed by
+7.5 uA at 15 to 57 mA (ff 25 C), against 0.001 uA when the knee started from
+an operating point at -1.2 V. The lattice has six stretches, given below.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +176,8 @@ stretches, given below.
      - 0.01 V/us
 
 The largest time step is 4 us, and each stretch moves one lattice step per
-largest step, so the transient keeps one point per lattice point without
-an operating point per stretch. Under ``ngbehavior=hsa`` every operating
+largest step, so a transient keeps one point per lattice point without an
+operating point per stretch. Under ``ngbehavior=hsa`` every operating
 point of this pad falls back to dynamic gmin stepping, at about 500
 iterations and 5 s a point, and the first Newton attempt never converged, so
 ``noopiter`` skips it.

@@ -116,6 +116,19 @@ def ramp(vddio, holds=(), rate=RATE_V_PER_S, hold=HOLD_S, descending=False, offs
     return Leg(np.array(times), np.array(volts), step)
 
 
+def session_legs(vddio, holds=()):
+    """The two transients of a sweep, each from its own operating point at the lower knee's far edge.
+
+    One falls to -4.2 V and the other rises to 7.2 V. A single rise from
+    -4.2 V carried the clamps' 3 A history into the lower knee, where the
+    two three-stated sweeps then differed by 7.5 uA at 15 to 57 mA
+    (ff 25 C), against 0.001 uA from an operating point at -1.2 V.
+    """
+    edge = KNEE_LOW_MV[0]
+    return [ramp(vddio, holds, descending=True, bounds_mv=(START_MV, edge)),
+            ramp(vddio, holds, bounds_mv=(edge, STOP_MV))]
+
+
 def pwl_vector(leg):
     return "[ " + " ".join(f"{time:.12e} {volt:.4f}" for time, volt in zip(leg.times, leg.volts)) + " ]"
 
@@ -171,27 +184,28 @@ def set_pins(config, corner, configuration, state):
     return [f"alter v{node(pin)} dc={level(value, corner):g}" for pin, value in pins.items()]
 
 
-def raw_name(configuration, state):
-    return f"{configuration}.{state}.raw"
+def raw_name(configuration, state, index=0):
+    return f"{configuration}.{state}.{index}.raw"
 
 
 def ramp_runs(config, corner, ramps, legs):
-    """Deck lines of each (configuration, state) ramp, each followed by its CPU mark.
+    """Deck lines of each (configuration, state) sweep, each followed by its CPU mark.
 
-    legs maps each ramp to its Leg. IN is kept, since one of the ramps gives
-    the rising trip point.
+    legs maps each sweep to its list of transients. IN is kept, since one of
+    the sweeps gives the rising trip point.
     """
     lines = []
     vectors = " ".join(saved_vectors(config) + ["v(in)"])
     for configuration, state in ramps:
-        leg = legs[configuration, state]
         lines.append(f"* {configuration} {state}")
         lines.append(f"option reltol={RELTOL[state]:g}")
         lines += set_pins(config, corner, configuration, state)
-        lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
-        lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
-        lines.append(f"write {raw_name(configuration, state)} {vectors}")
-        lines += mark(f"{configuration}.{state}")
+        for index, leg in enumerate(legs[configuration, state]):
+            lines.append(f"alter @vpad[pwl] = {pwl_vector(leg)}")
+            lines.append(f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}")
+            lines.append(f"write {raw_name(configuration, state, index)} {vectors}")
+            lines.append("destroy all")
+        lines += ngspice.mark(f"{configuration}.{state}")
     return lines
 
 
@@ -264,7 +278,7 @@ def all_ramps(config):
 def session_deck(corner, dut, folder, config, ramps, whole=True, name="session.sp"):
     grid = grid_mv(corner.vddio)
     holds = set(hold_points_mv(corner.vddio, grid))
-    legs = {each: ramp(corner.vddio, holds) for each in ramps}
+    legs = {each: session_legs(corner.vddio, holds) for each in ramps}
     runs = ngspice.mark("loaded") + ramp_runs(config, corner, ramps, legs)
     if whole:
         runs += ccomp_runs(config, corner) + trip_runs(config, corner)
@@ -323,14 +337,40 @@ def currents(samples, config):
     return pad, ground, power
 
 
-def reduce_ramp(raw, grid, leg, config, key, arrays):
-    """Lattice arrays of one ramp into arrays under key; its figures back."""
-    samples = on_lattice(raw, grid, leg)
+def joined_lattice(raws, grid, legs):
+    """Samples of a sweep's transients on the lattice, each taking the lattice points of its own span.
+
+    A point where two spans meet is taken from the later transient.
+    """
+    pieces = []
+    for raw, leg in zip(raws, legs):
+        low, high = sorted(leg.volts[[0, -1]] * 1000)
+        inside = (grid >= round(low)) & (grid <= round(high))
+        pieces.append((inside, on_lattice(raw, grid[inside], leg)))
+    names = set(pieces[0][1])
+    if any(set(samples) != names for _, samples in pieces):
+        raise ngspice.SpiceError("the transients of a sweep recorded different vectors")
+    joined, covered = {name: np.empty(grid.size) for name in names}, np.zeros(grid.size, dtype=bool)
+    for inside, samples in pieces:
+        for name in names:
+            joined[name][inside] = samples[name]
+        covered |= inside
+    if not covered.all():
+        raise ngspice.SpiceError("the transients of a sweep leave lattice points out")
+    return joined
+
+
+def reduce_ramp(raws, grid, legs, config, key, arrays):
+    """Lattice arrays of one sweep into arrays under key; its figures back."""
+    samples = joined_lattice(raws, grid, legs)
     pad, ground, power = currents(samples, config)
     for pin in config["supplies"]:
         arrays[f"{key}.supply.{node(pin)}"] = samples[f"i(v{node(pin)})"]
     arrays[f"{key}.i_pad"], arrays[f"{key}.i_ground"], arrays[f"{key}.i_power"] = pad, ground, power
-    return {"points": int(len(raw["time"])), "displacement_a": hold_displacement(raw, leg),
+    displacement = {}
+    for raw, leg in zip(raws, legs):
+        displacement.update(hold_displacement(raw, leg))
+    return {"points": int(sum(len(raw["time"]) for raw in raws)), "displacement_a": displacement,
             "unassigned_current_a": float(np.max(abs(pad - ground - power)))}
 
 
@@ -358,7 +398,7 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
     dut = copy_dut(netlist_path, folder)
     deck, grid, legs = session_deck(corner, dut, folder, config, ramps, whole, "session.sp" if whole else "resweep.sp")
     names = [f"{configuration}.{state}" for configuration, state in ramps]
-    expect = [raw_name(*each) for each in ramps]
+    expect = [raw_name(*each, index) for each in ramps for index in range(len(legs[each]))]
     if whole:
         names += ["c_comp", "trip"]
         expect += ["ccomp.raw", "trip.raw"]
@@ -375,13 +415,14 @@ def run_corner(corner, netlist_path, folder, config=None, ramps=None):
 
     setting, records = config["trip"], {}
     for configuration, state in ramps:
-        key = f"{configuration}.{state}"
-        raw = ngspice.read_raw(folder / raw_name(configuration, state))
-        figures = reduce_ramp(raw, grid, legs[configuration, state], config, key, arrays)
+        key, each = f"{configuration}.{state}", (configuration, state)
+        raws = [ngspice.read_raw(folder / raw_name(*each, index)) for index in range(len(legs[each]))]
+        figures = reduce_ramp(raws, grid, legs[each], config, key, arrays)
         report["ramps"][key] = {"configuration": configuration, "state": state, "cpu_s": seconds[key], **figures}
-        if (configuration, state) == (setting["configuration"], setting["rising"]):
-            records["rising"] = (raw["time"], raw["v(pad)"], raw["v(in)"])
-        (folder / raw_name(configuration, state)).unlink()
+        if each == (setting["configuration"], setting["rising"]):
+            records["rising"] = (raws[-1]["time"], raws[-1]["v(pad)"], raws[-1]["v(in)"])
+        for index in range(len(legs[each])):
+            (folder / raw_name(*each, index)).unlink()
 
     if whole:
         # The static current is taken with the input buffer off, whose sweep

@@ -450,7 +450,7 @@ def test_reduce_ramp_splits_by_supply_group(low, high):
 
     raw = split_raw(LEG, unassigned)
     arrays = {"kept": np.zeros(1)}
-    figures = sweep.reduce_ramp(raw, GRID, LEG, config, "strong.enabled_low", arrays)
+    figures = sweep.reduce_ramp([raw], GRID, [LEG], config, "strong.enabled_low", arrays)
 
     assert figures["points"] == raw["time"].size
     assert figures["unassigned_current_a"] == pytest.approx(5e-6, rel=1e-9)
@@ -473,7 +473,45 @@ def test_reduce_ramp_refuses_a_ramp_off_its_leg():
     raw["v(pad)"][moving_index(raw, 1.0)] += 1.1e-6
 
     with pytest.raises(SpiceError, match="departs"):
-        sweep.reduce_ramp(raw, GRID, LEG, pad.pad_config(), "strong.enabled_low", {})
+        sweep.reduce_ramp([raw], GRID, [LEG], pad.pad_config(), "strong.enabled_low", {})
+
+
+def test_session_legs_meet_at_the_lower_knee():
+    down, up = sweep.session_legs(VDDIO, HOLDS)
+    edge = sweep.KNEE_LOW_MV[0] / 1000
+
+    assert down.volts[0] == up.volts[0] == pytest.approx(edge)
+    assert down.volts[-1] == pytest.approx(sweep.START_MV / 1000) and up.volts[-1] == pytest.approx(sweep.STOP_MV / 1000)
+    assert down.step == up.step == pytest.approx(sweep.COARSE_MV / 1000 / sweep.RATE_V_PER_S)
+
+
+def test_joined_lattice_takes_each_span():
+    legs = sweep.session_legs(VDDIO, HOLDS)
+    raws = [raw_of(leg, spacing=0.1) for leg in legs]
+    samples = sweep.joined_lattice(raws, GRID, legs)
+
+    np.testing.assert_allclose(-samples["i(vpad)"], static(GRID / 1000), rtol=0, atol=2e-7)
+    np.testing.assert_array_equal(samples["v(pad)"], GRID / 1000)
+
+
+def test_joined_lattice_fails_on_a_missing_span():
+    legs = sweep.session_legs(VDDIO, HOLDS)
+    raws = [raw_of(leg) for leg in legs]
+
+    with pytest.raises(SpiceError, match="leave lattice points out"):
+        sweep.joined_lattice(raws[1:], GRID, legs[1:])
+
+
+def test_reduce_ramp_joins_both_transients():
+    legs = sweep.session_legs(VDDIO, HOLDS)
+    raws = [split_raw(leg, lambda volts: 0.0 * volts) for leg in legs]
+    arrays = {}
+    figures = sweep.reduce_ramp(raws, GRID, legs, pad.pad_config(), "strong.three_stated", arrays)
+
+    np.testing.assert_allclose(arrays["strong.three_stated.i_ground"], ground_current(GRID / 1000), rtol=1e-9,
+                               atol=1e-15)
+    assert figures["points"] == sum(raw["time"].size for raw in raws)
+    assert sorted(figures["displacement_a"]) == sorted(f"{hold / 1000:g}" for hold in HOLDS)
 
 
 # ----------------------------------------------------------------------
@@ -635,7 +673,7 @@ def tran_of(lines):
 
 
 def check_mark(lines, name):
-    index = next(index for index, line in enumerate(lines) if line.startswith("write "))
+    index = max(index for index, line in enumerate(lines) if line.startswith("write "))
     assert lines[index + 1:index + 3] == ["destroy all", f"shell sh cpu.sh {name}"]
     assert lines[index + 3:] in ([], ["quit"])
 
@@ -654,22 +692,26 @@ def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
         [f"{config['c_comp']['configuration']} c_comp", f"{config['trip']['configuration']} falling trip point"]
     np.testing.assert_array_equal(grid, sweep.grid_mv(CORNER.vddio))
     for each in ramps:
-        assert text.count(f"\nwrite {sweep.raw_name(*each)} ") == 1
+        for index in range(2):
+            assert text.count(f"\nwrite {sweep.raw_name(*each, index)} ") == 1
 
     for (configuration, state), (_, lines) in zip(ramps, runs):
-        leg = legs[configuration, state]
-        times, volts = pwl_of(lines)
-        tstep, tstop, tstart, tmax = tran_of(lines)
         assert altered(lines) == expected_levels(config, CORNER, configuration, state)
         assert set(altered(lines)) == SWITCHED
-        np.testing.assert_allclose(times, leg.times, rtol=1e-6, atol=1e-12)
-        np.testing.assert_allclose(volts, leg.volts, rtol=0, atol=1e-4)
-        assert tstep == tmax == pytest.approx(leg.step, rel=1e-3) and tstart == 0
-        assert tstop == pytest.approx(leg.times[-1], rel=1e-6)
-        write = next(line for line in lines if line.startswith("write ")).split()
-        assert write[1] == sweep.raw_name(configuration, state)
-        assert {"v(pad)", "i(vpad)", "v(in)", *(f"i(v{node_of(pin)})" for pin in config["supplies"])} == \
-            set(write[2:])
+        pwls = [line for line in lines if line.startswith("alter @vpad[pwl] = ")]
+        trans = [line for line in lines if line.startswith("tran ")]
+        writes = [line.split() for line in lines if line.startswith("write ")]
+        assert len(pwls) == len(trans) == len(writes) == len(legs[configuration, state]) == 2
+        for index, leg in enumerate(legs[configuration, state]):
+            times, volts = pwl_of([pwls[index]])
+            tstep, tstop, tstart, tmax = tran_of([trans[index]])
+            np.testing.assert_allclose(times, leg.times, rtol=1e-6, atol=1e-12)
+            np.testing.assert_allclose(volts, leg.volts, rtol=0, atol=1e-4)
+            assert tstep == tmax == pytest.approx(leg.step, rel=1e-3) and tstart == 0
+            assert tstop == pytest.approx(leg.times[-1], rel=1e-6)
+            assert writes[index][1] == sweep.raw_name(configuration, state, index)
+            assert {"v(pad)", "i(vpad)", "v(in)", *(f"i(v{node_of(pin)})" for pin in config["supplies"])} == \
+                set(writes[index][2:])
         check_mark(lines, f"{configuration}.{state}")
 
 
@@ -683,11 +725,11 @@ def test_session_deck_trip_run(kit, tmp_path):
     holds = set(sweep.hold_points_mv(CORNER.vddio, grid))
     vcc_mv = round(CORNER.vddio * 1000)
 
-    # Every sweep rises, and the trip run falls between the knees
-    for each, leg in legs.items():
-        expected = sweep.ramp(CORNER.vddio, holds)
-        np.testing.assert_array_equal(leg.times, expected.times)
-        np.testing.assert_array_equal(leg.volts, expected.volts)
+    # Every sweep falls and then rises from the lower knee, and the trip run falls between the knees
+    for each, pair in legs.items():
+        for leg, expected in zip(pair, sweep.session_legs(CORNER.vddio, holds)):
+            np.testing.assert_array_equal(leg.times, expected.times)
+            np.testing.assert_array_equal(leg.volts, expected.volts)
     assert text.count("write trip.raw v(pad) v(in)") == 1
     assert title == f"{config['trip']['configuration']} falling trip point"
     assert altered(lines) == expected_levels(config, CORNER, config["trip"]["configuration"],
