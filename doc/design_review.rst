@@ -112,9 +112,9 @@ Each was checked against the build as it stands.
 3. Review of the revision after the strong configuration
 =========================================================
 
-The plan was revised once the strong configuration had been measured, and
-the revision was reviewed the same way. The findings, their fixes and what
-covers each are listed below.
+The plan was revised once the strong configuration had been measured. The
+findings of the revision's review, their fixes and what covers each are
+listed below.
 
 .. list-table::
    :header-rows: 1

@@ -715,13 +715,17 @@ def test_session_deck_runs_every_ramp_once_in_order(kit, tmp_path):
         check_mark(lines, f"{configuration}.{state}")
 
 
-def test_session_deck_trip_run(kit, tmp_path):
-    _, dut = kit
+def whole_session_run(kit, folder, position):
+    """The configuration, lattice, sweeps' transients, deck text and one run of a whole session deck."""
     config = pad.pad_config()
-    path, grid, legs = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
+    path, grid, legs = sweep.session_deck(CORNER, kit[1], folder, config, sweep.all_ramps(config), True)
     text = path.read_text()
-    title, lines = runs_of(text)[-1]
-    times, volts = pwl_of(lines)
+    title, lines = runs_of(text)[position]
+    return config, grid, legs, text, title, lines, *pwl_of(lines)
+
+
+def test_session_deck_trip_run(kit, tmp_path):
+    config, grid, legs, text, title, lines, times, volts = whole_session_run(kit, tmp_path, -1)
     holds = set(sweep.hold_points_mv(CORNER.vddio, grid))
     vcc_mv = round(CORNER.vddio * 1000)
 
@@ -742,12 +746,7 @@ def test_session_deck_trip_run(kit, tmp_path):
 
 
 def test_session_deck_ccomp_run(kit, tmp_path):
-    _, dut = kit
-    config = pad.pad_config()
-    path, _, _ = sweep.session_deck(CORNER, dut, tmp_path, config, sweep.all_ramps(config), True)
-    text = path.read_text()
-    title, lines = runs_of(text)[-2]
-    times, volts = pwl_of(lines)
+    config, _, _, text, title, lines, times, volts = whole_session_run(kit, tmp_path, -2)
 
     assert text.count("write ccomp.raw") == 1
     assert title == f"{config['c_comp']['configuration']} c_comp"
