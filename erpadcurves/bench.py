@@ -90,32 +90,26 @@ def dc_runs(corner, state):
     return runs
 
 
-def bench_deck(corner, settings, config, folder, state, kind):
-    """One run folder and deck: the downward ramp or the DC points of one state."""
-    if kind not in ("ramp", "dc"):
-        raise BenchError(f"unknown bench run {kind!r}")
+def bench_deck(corner, settings, config, folder, state):
+    """One run folder and deck for one state: the downward ramp, then the DC points."""
     ports = netlist_ports(settings["netlist"])
     if not ports:
         raise BenchError(f"{settings['netlist']} defines no {sweep.netlist.TOP}")
     grid, leg = bench_ramp(corner)
     runs = ngspice.mark("loaded") + sweep.set_pins(config, corner, settings["configuration"], state)
-    if kind == "ramp":
-        runs += [f"alter @vpad[pwl] = {sweep.pwl_vector(leg)}",
-                 f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}",
-                 f"write {state}.raw {' '.join(sweep.saved_vectors(config))}"]
-    else:
-        runs += dc_runs(corner, state)
-    runs += ngspice.mark(f"{state}.{kind}")
+    runs += [f"alter @vpad[pwl] = {sweep.pwl_vector(leg)}",
+             f"tran {leg.step:.3e} {leg.times[-1]:.6e} 0 {leg.step:.3e}",
+             f"write {state}.raw {' '.join(sweep.saved_vectors(config))}", "destroy all", *ngspice.mark("ramp")]
+    runs += dc_runs(corner, state) + ngspice.mark("dc")
     text = string.Template(resources.files("erpadcurves").joinpath("decks", "iv_bench.sp").read_text()).substitute(
         configuration=settings["configuration"], corner=corner.name, header=settings["header"],
         netlist=settings["netlist"], sources=sweep.sources(config, corner),
         instance=sweep.instance(ports), saved=" ".join(sweep.saved_vectors(config)), runs="\n".join(runs),
     )
-    folder = ngspice.prepare_folder(Path(folder) / f"{state}.{kind}")
+    folder = ngspice.prepare_folder(Path(folder) / state)
     path = folder / "iv_bench.sp"
     path.write_text(text)
-    expect = [f"{state}.raw"] if kind == "ramp" else [f"dc.{state}.{point}.txt" for point in dc_points_mv(corner)]
-    return path, expect
+    return path, [f"{state}.raw", *(f"dc.{state}.{point}.txt" for point in dc_points_mv(corner))]
 
 
 def read_print(path):
@@ -172,9 +166,12 @@ def judge(columns, corner, points):
 
 
 def simulate(corner, settings, config, states):
-    """Ramps and DC points of every state as parallel single-thread runs."""
-    jobs = [bench_deck(corner, settings, config, settings["dir"], state, kind)
-            for state in states for kind in ("ramp", "dc")]
+    """One single-thread run per state, the states in parallel.
+
+    A run holds about 0.55 GB. The sign-off starts the benches of several
+    corners at once, and four runs a bench ran the machine out of memory.
+    """
+    jobs = [bench_deck(corner, settings, config, settings["dir"], state) for state in states]
 
     def one(job):
         deck, expect = job
@@ -182,12 +179,13 @@ def simulate(corner, settings, config, states):
         log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
         if ngspice.temperatures(log) != [corner.temperature]:
             raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
-        return usage["cpu_s"], ngspice.run_seconds(deck.parent, [deck.parent.name])["loaded"]
+        return usage["cpu_s"], ngspice.run_seconds(deck.parent, ["ramp", "dc"])
 
     with ThreadPoolExecutor(len(jobs)) as pool:
         seconds = list(pool.map(one, jobs))
-    for (deck, _), (cpu, loaded) in zip(jobs, seconds):
-        print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {loaded:.1f} of them reading the netlist and models")
+    for (deck, _), (cpu, parts) in zip(jobs, seconds):
+        print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {parts['loaded']:.1f} reading the netlist and models, "
+              f"{parts['ramp']:.1f} the ramp, {parts['dc']:.1f} the DC points")
     return [deck.parent for deck, _ in jobs], sum(cpu for cpu, _ in seconds)
 
 
@@ -205,13 +203,12 @@ def run(configuration, release):
 
     ramp_points, dc_points, displacement, dc_difference = {}, {}, 0.0, 0.0
     for state in states:
-        folder = Path(settings["dir"]) / f"{state}.ramp"
+        folder = Path(settings["dir"]) / state
         raw = ngspice.read_raw(folder / f"{state}.raw")
         samples = sweep.on_lattice(raw, grid, leg)
         current = -samples["i(vpad)"]
         ramp_points[state] = (grid / 1000, current)
         displacement = max([displacement, *map(abs, sweep.hold_displacement(raw, leg).values())])
-        folder = Path(settings["dir"]) / f"{state}.dc"
         volts, dc_current = np.array([read_print(folder / f"dc.{state}.{point}.txt")
                                       for point in dc_points_mv(corner)]).T
         dc_points[state] = (volts, dc_current)

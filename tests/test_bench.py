@@ -542,14 +542,15 @@ def deck_lines(path, start):
     return [line for line in path.read_text().splitlines() if line.startswith(start)]
 
 
-def test_bench_deck_ramp(deck_settings):
+def test_bench_deck_of_one_state(deck_settings):
     settings = {**deck_settings, "configuration": "pullup"}
-    path, expect = bench.bench_deck(SS_125C, settings, pad.pad_config(), settings["dir"], "enabled_high", "ramp")
+    path, expect = bench.bench_deck(SS_125C, settings, pad.pad_config(), settings["dir"], "enabled_high")
     text = path.read_text()
+    lines = deck_lines(path, "")
 
-    assert path == Path(settings["dir"]) / "enabled_high.ramp" / "iv_bench.sp"
-    assert (path.parent / ".spiceinit").is_file()
-    assert expect == ["enabled_high.raw"]
+    assert path == Path(settings["dir"]) / "enabled_high" / "iv_bench.sp"
+    assert (path.parent / ".spiceinit").is_file() and (path.parent / "cpu.sh").is_file()
+    assert expect == ["enabled_high.raw", *(f"dc.enabled_high.{point}.txt" for point in SS_125C_POINTS)]
     assert text.splitlines()[0] == "* erpadcurves I-V bench, pullup configuration, corner ss_125C_3v00"
     assert "$" not in text
     assert f'.include "{settings["header"]}"' in text and f'.include "{settings["netlist"]}"' in text
@@ -561,42 +562,29 @@ def test_bench_deck_ramp(deck_settings):
     assert "+ pad vddio vssio vccd oe_n out inp_dis dm2" in text and "+ dm1 dm0 slow" in text
 
     # One downward ramp from 2 Vcc + 7 mV to -Vcc - 7 mV
-    pwl = deck_lines(path, "alter @vpad[pwl]")
+    pwl = deck_lines(path, "alter @vpad[pwl] = [ 0.0")
     assert len(pwl) == 1
     volts = [float(value) for value in pwl[0].split("[")[2].strip(" ]").split()[1::2]]
     assert (volts[0], volts[-1]) == (6.007, -3.007)
     assert len(deck_lines(path, "tran ")) == 1
     assert deck_lines(path, "write ") == ["write enabled_high.raw " + " ".join(sweep.saved_vectors(pad.pad_config()))]
-    assert not deck_lines(path, "op") and not deck_lines(path, "print")
 
-
-def test_bench_deck_dc(deck_settings):
-    settings = {**deck_settings, "configuration": "slow"}
-    path, expect = bench.bench_deck(SS_125C, settings, pad.pad_config(), settings["dir"], "enabled_low", "dc")
-
-    assert path == Path(settings["dir"]) / "enabled_low.dc" / "iv_bench.sp"
-    assert (path.parent / ".spiceinit").is_file()
-    assert deck_lines(path, "alter v") == ["alter vdm2 dc=1.6", "alter vdm1 dc=1.6", "alter vdm0 dc=0",
-                                           "alter vslow dc=1.6", "alter voe_n dc=0", "alter vout dc=0",
-                                           "alter vinp_dis dc=0"]
-
-    # Five operating points, each printed to its own file
-    assert expect == [f"dc.enabled_low.{point}.txt" for point in SS_125C_POINTS]
-    assert deck_lines(path, "print") == [f"print v(pad) i(vpad) > {name}" for name in expect]
+    # Then five operating points, each printed to its own file
+    assert deck_lines(path, "print") == [f"print v(pad) i(vpad) > {name}" for name in expect[1:]]
     assert deck_lines(path, "alter @vpad[dc]") == [f"alter @vpad[dc] = {point / 1000:.4f}" for point in SS_125C_POINTS]
     assert len(deck_lines(path, "op")) == 5
-    assert not deck_lines(path, "tran") and not deck_lines(path, "write")
+    marks = [line for line in lines if line.startswith("shell sh cpu.sh")]
+    assert marks == ["shell sh cpu.sh loaded", "shell sh cpu.sh ramp", "shell sh cpu.sh dc"]
+    assert lines.index("shell sh cpu.sh ramp") < lines.index("op") < lines.index("shell sh cpu.sh dc")
 
 
 def test_bench_decks_run_in_own_folders(deck_settings):
     settings = {**deck_settings, "configuration": "pullup"}
     config = pad.pad_config()
-    decks = {(state, kind): bench.bench_deck(TT_025C, settings, config, settings["dir"], state, kind)
-             for state in bench.ENABLED for kind in ("ramp", "dc")}
+    decks = {state: bench.bench_deck(TT_025C, settings, config, settings["dir"], state) for state in bench.ENABLED}
 
-    assert sorted(path.parent.name for path, _ in decks.values()) == \
-        ["enabled_high.dc", "enabled_high.ramp", "enabled_low.dc", "enabled_low.ramp"]
-    for (state, kind), (path, expect) in decks.items():
+    assert sorted(path.parent.name for path, _ in decks.values()) == ["enabled_high", "enabled_low"]
+    for state, (path, expect) in decks.items():
         assert path.parent.parent == Path(settings["dir"])
         assert all(name.startswith(("dc." + state + ".", state + ".raw")) for name in expect)
         assert deck_lines(path, "alter vout")[0] == f"alter vout dc={1.8 if state == 'enabled_high' else 0:g}"
@@ -607,19 +595,17 @@ def test_bench_deck_bad_inputs(deck_settings, tmp_path):
     config = pad.pad_config()
 
     with pytest.raises(KeyError):
-        bench.bench_deck(TT_025C, settings, config, settings["dir"], "enabled_middle", "ramp")
+        bench.bench_deck(TT_025C, settings, config, settings["dir"], "enabled_middle")
     with pytest.raises(KeyError):
-        bench.bench_deck(TT_025C, {**settings, "configuration": "fast"}, config, settings["dir"], "enabled_low", "dc")
+        bench.bench_deck(TT_025C, {**settings, "configuration": "fast"}, config, settings["dir"], "enabled_low")
 
     other = tmp_path / "other.spice"
     other.write_text(".subckt sky130_fd_io__top_gpio_ovtv2 PAD VDDIO\n.ends\n")
     with pytest.raises(BenchError, match=f"defines no {sweep.netlist.TOP}"):
-        bench.bench_deck(TT_025C, {**settings, "netlist": str(other)}, config, settings["dir"], "enabled_low", "dc")
+        bench.bench_deck(TT_025C, {**settings, "netlist": str(other)}, config, settings["dir"], "enabled_low")
     with pytest.raises(FileNotFoundError):
         bench.bench_deck(TT_025C, {**settings, "netlist": str(tmp_path / "absent.spice")}, config, settings["dir"],
-                         "enabled_low", "dc")
-    with pytest.raises(BenchError, match="unknown bench run"):
-        bench.bench_deck(TT_025C, settings, config, settings["dir"], "enabled_low", "Ramp")
+                         "enabled_low")
 
 
 # ----------------------------------------------------------------------
