@@ -131,8 +131,8 @@ listed below.
        session.
      - high
      - Every corner session starts at once and the sessions share the cores.
-       Each ramp is one transient with a single operating point, and the
-       lattice is 4 mV through the knees and 40 mV far outside the rails.
+       Each sweep is two transients from one operating point at -1.2 V, and
+       the lattice is 4 mV through the knees and 40 mV far outside the rails.
      - ``reports/budget.md`` (session CPU minutes at every CI corner and the
        CI wall time)
    * - R2
@@ -192,10 +192,10 @@ nine. The findings of that review are listed below.
    * - S2
      - At the measured rates the CI projection reaches the hour.
      - high
-     - The sessions and benches were measured and cut (one transient a
-       ramp, a coarser lattice away from the knees, one C_comp run a
-       corner, trip points from the sweeps' own ramps), and each bench runs
-       its ngspice runs as parallel processes.
+     - The sessions and benches were measured and cut (two transients a
+       sweep instead of five, a coarser lattice away from the knees, one
+       C_comp run a corner, the rising trip point from a sweep), and each
+       bench runs one process per state, the states in parallel.
      - ``reports/budget.md``
    * - S3
      - No gate reads the QA findings of the temperature files.

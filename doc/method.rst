@@ -232,7 +232,10 @@ sweep run downward at ``reltol=1e-4``, where the crossing fell between two
 points 20 mV apart and read 14 mV above a second simulation at tt 25 C. A
 ramp must cross once in its own sense and never against it, so a ramp that
 stops inside the hysteresis window, or a glitch, stops the build. The figures
-are the buffer's measured trip points, not guaranteed input levels.
+are the buffer's measured trip points, not guaranteed input levels. The
+crossing is read between time points up to 20 mV of pad apart, so a figure
+can be up to 10 mV off, which is the tests' bound against a second run at
+0.05 V/us.
 
 4.4 Clamp split and full subtraction
 ------------------------------------
@@ -371,9 +374,11 @@ of the sign-off under its model header and netlist, one for each
 configuration, so that a fault re-simulates only the configuration it
 touches. Each ramps the pad downward at 0.0075 V/us on a lattice offset by
 7 mV from the build's, so that no bench voltage is a swept or tabulated one,
-and takes five operating points per enabled state. The ramp and the
-operating points of each state are four ngspice runs, started together as
-one-thread processes. For every model made from its configuration, and for
+and takes five operating points per enabled state. Each state is one
+ngspice run, the ramp and then the operating points, and the states run
+together as one-thread processes. A run holds about 0.55 GB, and four runs a
+bench ran the machine out of memory when the sign-off started the benches
+of several corners at once. For every model made from its configuration, and for
 every written column that holds the corner in every file, the read-back
 tables are summed and compared with both, over -Vcc to 2Vcc.
 ``iv_pullup`` judges the enabled-high sweep against gpiov2_pullup and

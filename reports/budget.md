@@ -1,39 +1,75 @@
 # CI budget
 
-## 1. Run
+## 1. Runs
 
-The figures come from one CI run, `CI=true bash .ci/run` with an empty HOME in a clean clone of commit 919f530, with a read-only copy of the shared folder beside it, on the 8-core machine of this project. CPU minutes are the ngspice processes' own user and system time, read from each run (the sweep command's printout and the bench's `cpu_s` figure). Each run is single-threaded (`num_threads=1`).
+The CI figures come from one run, `CI=true bash .ci/run` with an empty HOME in a clean clone of commit f46f628, with a read-only copy of the shared folder beside it, on the 8-core machine of this project, with nothing else running. The release figures come from `make release` and `signoff run signoff/gpiov2_release.toml` in a clean clone of commit e194dde (sweeps and models) and f46f628 (sign-off, whose benches then ran one process per state), with the shared folder beside it. The release sweeps ran beside another CI run, so their wall times and CPU minutes are inflated, as section 6 shows. CPU minutes are ngspice's own user and system time: a session's from the process, a ramp's from the marks that each deck writes from /proc (ngspice's "Total analysis time" is wall time), and a bench's from its processes.
 
-## 2. Stages
+## 2. CI stages
 
 The wall time of each stage of .ci/run is given below.
 
 | Stage | Wall time (s) |
 |---|---|
-| install | 34 |
-| models (netlist, nine corner sessions, IBIS files) | 607 |
-| tests | 58 |
-| signoff (lock, spec 275 s, faults 982 s) | 1258 |
-| total | 1957 |
+| install | 46 |
+| models (netlist, three corner sessions, gpiov2.ibs) | 1061 |
+| tests (571 and one listed miss, five second simulations among them) | 193 |
+| signoff (lock, spec 352 s, faults 187 s) | 541 |
+| total | 1841 |
 
-## 3. Against the plan
+## 3. Corner session
 
-The next table sets the measured CPU minutes against the plan's estimate for the stages that are built. The stages of the plan that are not built yet are listed in signoff/pending.
+Each CI corner is one single-threaded ngspice session of twelve sweeps (three configurations in four states), one C_comp transient and one falling trip-point run. The target was at most 8 CPU minutes at every corner.
 
-| CI stage | Plan (CPU min) | Measured (CPU min) | Note |
-|---|---|---|---|
-| Build I-V, nine corners | 50 | 56.7 | one session of four ramps and the C_comp transient per corner |
-| Build V-t and C_comp, typ, min, max | 20 | not built | C_comp is measured inside the I-V sessions at all nine corners |
-| Build Liberty sample, typ | 40 | not built | |
-| iv benches, nine corners | 35 | 22.6 | iv_strong only, two downward ramps and ten operating points per corner |
-| vt benches, typ, min, max | 20 | not built | |
-| bergeron bench, typ | 20 | not built | |
-| Liberty sign-off | 60 | not applicable | no Liberty is written yet |
-| Faults | 50 | 95.5 | four faults, each re-running iv_strong at nine corners, and one corner re-simulated for the pull-down fault |
-| Tests | not planned | not read | pytest, with three ngspice runs of the pad, 58 s of wall time |
+| Corner | Session (CPU min) | Netlist and models (s) | strong (s) | slow (s) | pullup (s) | C_comp (s) | Trip run (s) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 15.7 | 15.0 | 267 | 295 | 253 | 60.0 | 50.7 |
+| ss_125C_3v00 | 14.9 | 15.0 | 242 | 282 | 252 | 58.3 | 43.3 |
+| ff_n40C_3v60 | 17.3 | 15.9 | 277 | 323 | 315 | 60.1 | 47.9 |
 
-The built stages took 56.7 + 22.6 + 95.5 = 175 CPU minutes of ngspice, against 135 in the plan for the same stages. The sessions ran from 5.4 to 9.2 CPU minutes each (tt_n40C_3v30 the longest). The sweep's ramp runs at 0.01 V/us, and the number of time steps does not grow as the ramp slows, because each stretch's largest step is one lattice step of the ramp. The faults cost more than planned because each re-runs the bench at all nine corners (22 to 23 CPU minutes a fault), and the pull-down fault re-simulates one corner (5.5 CPU minutes) before its bench.
+The target is missed at every corner, by 7.3 CPU minutes at ff_n40C_3v60. The machine ran slower in this run than earlier in the day. The C_comp transient, whose deck did not change, took 33 to 43 s in the first CI-sample build of the present lattice (commit 0830bc4, three sessions alone on the machine), where the whole single-transient session took 8.1 to 8.8 CPU minutes, and 58 to 60 s here. Side by side on the same machine, a sweep of two transients cost about one operating point (5 s) more than a sweep of one (63 and 55 s against 55 and 59 s for the strong three-stated and enabled-low sweeps at ff_n40C_3v60). The miss stands on signoff/pending as plan:budget_session.
 
-## 4. Margin
+## 4. Where a session's time went
 
-The run took 33 of the 60 minutes that CI allows. The sign-off's fault stage is the largest share, because every fault re-runs the bench at all nine corners. On a 2-core machine the same work would take about three times as long and would not fit, so a move to such a machine must first shrink the CI sample.
+Each step below was measured single-threaded at the corner named, and the figures set the present method. The strong-only session of the previous build took 5.4 to 11 CPU minutes for four sweeps, and a three-configuration session at that rate projected to 22 CPU minutes at ff_n40C_3v60.
+
+| Step | Measured | Outcome |
+|---|---|---|
+| Five transients a sweep, each from its own operating point, 2 mV knees, 20 mV elsewhere (ff_n40C_3v60, strong) | 81 s a sweep | the previous method |
+| Operating point under hsa | about 500 iterations of dynamic gmin stepping, 4.6 to 8.6 s, at every start voltage | the first Newton attempt never converged; `noopiter` saves about 100 iterations (1.2 to 1.5 s); itl1 = 400 and 1000 cost 300 and 1100 more iterations; gminsteps = 1 changed nothing |
+| One transient a sweep, same lattice (ff_n40C_3v60) | 55 s a sweep | 32 % less |
+| 2 mV knee stretches | 1000 of 1471 points | 4 mV through the knees (interpolation r at most 0.117 against the 2 mV curve) and 40 mV far outside the rails |
+| Present lattice, one transient (ff_n40C_3v60, ss_125C_3v00, tt_025C_3v30) | 26 to 55 s a sweep, 8.1 to 8.8 CPU min a session | before the split fix below |
+| Enabled-high stretch from -0.2 V to 3.5 V | 16.3 s against 19.9 s for enabled low (ff_n40C_3v60, per-stretch profile) | the threefold cost was not seen at this corner |
+| reltol 1e-5 against 1e-4 on the enabled sweeps | 2 % at ff_n40C_3v60; at tt_025C_3v30 the strong enabled-low sweep took 7.6 CPU min at 1e-5 (20 Newton iterations a point) | enabled sweeps at 1e-4 |
+| Gear integration | kept | the trapezoidal rule rang after the input buffer switched |
+| C_comp in each configuration | 3 runs of 30 to 43 s, equal within 2e-6 | one run a corner |
+| Trip points from a round trip at 0.1 V/us | 43 to 57 s | the rising point from the sweep, the falling one from a run of 12 to 32 s |
+| Two transients a sweep from an operating point at -1.2 V | about 5 s more a sweep | needed for the 10 uA split limit (section 4.2 of the method) |
+
+## 5. Benches
+
+Each bench runs one ngspice process per enabled state, the ramp and then the five DC points, both states in parallel. The target was 1 CPU minute a configuration and corner.
+
+| Bench and corner | CPU (min) | Netlist and models (s) | Ramps (s) | DC points (s) |
+|---|---|---|---|---|
+| iv_strong tt_025C_3v30 | 2.88 | 5.4, 5.8 | 69.8, 60.9 | 15.1, 15.1 |
+| iv_strong ss_125C_3v00 | 3.33 | 5.0, 5.5 | 90.8, 66.2 | 16.1, 15.2 |
+| iv_strong ff_n40C_3v60 | 4.28 | 5.0, 6.2 | 79.7, 78.2 | 50.9, 36.3 |
+| iv_slow tt_025C_3v30 | 3.33 | 5.3, 5.5 | 68.6, 94.1 | 14.2, 11.2 |
+| iv_slow ss_125C_3v00 | 2.98 | 5.4, 5.7 | 68.3, 67.8 | 16.2, 14.5 |
+| iv_slow ff_n40C_3v60 | 3.66 | 5.3, 5.5 | 70.9, 66.7 | 35.2, 35.4 |
+| iv_pullup tt_025C_3v30 | 2.87 | 5.7, 5.7 | 67.9, 63.1 | 15.1, 14.2 |
+| iv_pullup ss_125C_3v00 | 2.88 | 6.0, 5.7 | 60.8, 67.2 | 18.5, 14.1 |
+| iv_pullup ff_n40C_3v60 | 4.51 | 4.5, 5.3 | 88.9, 73.1 | 63.5, 34.8 |
+
+Each pair gives the enabled-low and the enabled-high run.
+
+The target is missed at every corner, by 1.9 to 3.5 CPU minutes. The downward ramp, about 950 points under the sign-off's model header, takes most of it, at about 20 ms a Newton iteration against 13 to 15 ms in the build's sessions. The five true DC points of a state take 11 to 64 s, because every operating point under hsa falls back to dynamic gmin stepping (about 600 iterations a point). A `.dc` sweep through the same five voltages took the same 2974 iterations as five operating points, and the options tried on the sessions' operating points (itl1, gminsteps) did not help. Four runs a bench, ramp and DC points apart, ended sooner but ran the machine out of memory when the sign-off started several benches at once. The miss stands on signoff/pending as plan:budget_bench.
+
+## 6. Release build
+
+The release build sweeps all nine corners at once on eight cores. Its sessions ran beside a CI run and took 11.0 to 13.0 CPU minutes and 16.6 to 18.7 minutes of wall time, so CPU time itself grows by about a third when twelve sessions share eight cores. The release sign-off ran alone: its spec check took 760 s for 27 bench runs and its faults 217 s. The build has no run besides the corner sessions yet, so no pool of later runs is needed until the V-t tables.
+
+## 7. Margin
+
+The CI run took 30.7 of the 60 minutes that CI allows, within the 40-minute target. The corner sessions (17.7 minutes of wall time) are the critical path, and the sign-off's benches and faults take 9 minutes. At the rates of this run, V-t at three corners (36 CPU minutes in the plan, beside the sessions) and the vt benches would add about 10 minutes, which leaves little room for the Liberty sample and its sign-off. The session and bench targets must therefore be met, or the CI sample shrunk, before those parts join CI.
