@@ -186,7 +186,7 @@ def simulate(corner, settings, config, states):
     for (deck, _), (cpu, parts) in zip(jobs, seconds):
         print(f"* {deck.parent.name}: {cpu:.1f} CPU s, {parts['loaded']:.1f} reading the netlist and models, "
               f"{parts['ramp']:.1f} the ramp, {parts['dc']:.1f} the DC points")
-    return [deck.parent for deck, _ in jobs], sum(cpu for cpu, _ in seconds)
+    return sum(cpu for cpu, _ in seconds)
 
 
 def run(configuration, release):
@@ -198,7 +198,7 @@ def run(configuration, release):
     config = pad.pad_config()
     judged = judged_states(config, configuration)
     states = [state for state in ENABLED if any(state in wanted for wanted in judged.values())]
-    folders, cpu = simulate(corner, settings, config, states)
+    cpu = simulate(corner, settings, config, states)
     grid, leg = bench_ramp(corner)
 
     ramp_points, dc_points, displacement, dc_difference = {}, {}, 0.0, 0.0

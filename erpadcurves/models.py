@@ -178,9 +178,12 @@ def model_named(data, path, model_name):
     return model
 
 
-def readback_ratio(path, model_name, column, states):
-    """Worst r of the file's summed tables against one corner's own dense sweeps."""
-    model = model_named(ibis.read(path), path, model_name)
+def readback_ratio(path, model_name, column, states, data=None):
+    """Worst r of the file's summed tables against one corner's own dense sweeps.
+
+    data is the file already read back, where the caller has it.
+    """
+    model = model_named(data or ibis.read(path), path, model_name)
     name = column_of(model, column.corner)
     vcc = getattr(model.voltage_range, name)
     if abs(vcc - column.vcc) > 1e-9:
@@ -231,8 +234,7 @@ def corner_summary(columns, report):
             "split_difference_a": column.split_difference,
             "three_stated_displacement_a": largest(report, configuration, "three_stated"),
             "enabled_displacement_a": largest(report, configuration, "enabled"),
-            "pullup_ohm_at_0v": iv.pullup_resistance(column)[0],
-            "pullup_ohm_at_half": iv.pullup_resistance(column)[1],
+            **dict(zip(("pullup_ohm_at_0v", "pullup_ohm_at_half"), iv.pullup_resistance(column))),
             "cpu_s": sum(ramp["cpu_s"] for ramp in report["ramps"].values() if ramp["configuration"] == configuration),
         }
     return {
@@ -269,10 +271,10 @@ def build(build_folder="build", release=False):
     summary = {"release": release, "files": [], "corners": {}, "models": [setting.name for setting in config["models"]]}
     for entry in entries:
         path, order, own_orders, reductions = write_file(entry, columns, reports, config, folder)
-        figures = {}
+        figures, data = {}, ibis.read(path)
         for setting in config["models"]:
             states = MODEL_STATES[setting.tables]
-            readback = {name: readback_ratio(path, setting.name, columns[setting.configuration][name], states)
+            readback = {name: readback_ratio(path, setting.name, columns[setting.configuration][name], states, data)
                         for name in order}
             reduction = reductions[setting.name]
             figures[setting.name] = {
