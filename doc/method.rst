@@ -20,7 +20,7 @@ ss_125C_3v00, ff_n40C_3v60), which span both temperature extremes. The
 release build sweeps all nine corners and writes all four files, and
 ``signoff/gpiov2_release.toml`` signs it off.
 
-The flow has four stages.
+The flow has six stages.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,13 @@ The flow has four stages.
      - ``build/runs/CORNER/`` (sweeps.npz, report.json, deck and log)
    * - Models
      - ``python3 -m erpadcurves models [--release]``
-     - ``build/ibis/*.ibs``, ``build/reports/iv.md``, ``build/plots/``
+     - ``build/ibis/*.ibs``, ``build/reports/iv.md``, ``build/reports/qa.md``, ``build/plots/``
+   * - Hybrid
+     - ``python3 -m erpadcurves models --subtraction s2ibis [--release]``
+     - ``build/ibis/s2ibis/*.ibs``, ``build/reports/s2ibis.md``, ``build/plots/s2ibis_*.png``
+   * - QA gate
+     - ``python3 -m erpadcurves qa --gate signoff/pending [--release]``
+     - findings of the written files that the pending list does not hold
    * - Sign-off
      - ``signoff run signoff/gpiov2.toml`` (or ``gpiov2_release.toml``)
      - ``build/signoff/gpiov2/report.json``
@@ -430,3 +436,96 @@ is the one that the patched unit changes. The r that each gave is in
      - ``erpadcurves/ibis/writer.py``
    * - double the length of the transistor in sky130_fd_io__com_pddrvr_unit_2_5
      - the characteriser's copy of the netlist (``erpadcurves/sweep.py``)
+
+8. s2ibis hybrid
+================
+
+The option ``--subtraction s2ibis`` writes the tables of the older
+SPICE-to-IBIS route from the same sweeps, with no new simulation, to
+``build/ibis/s2ibis/``. The scheme is the one that the s2ibis FAQ gives for
+an I/O or 3-state pin, as quoted in "Serious s2ibis problem?" within
+Re: Help, need feedback (IBIS reflector, 1996):
+
+- [Pulldown] below 0 V is the enabled-low sweep less [GND Clamp].
+- From 0 V to Vcc, both ends included, it is the enabled-low sweep as
+  simulated, with the clamp currents left in.
+- Above Vcc it is a straight line through the sweep points at Vcc and five
+  sweep steps below Vcc (20 mV steps, so Vcc - 0.1 V).
+- [Pullup] is made in the same way in Vcc - V, from the enabled-high sweep
+  and [POWER Clamp]: subtracted where Vcc - V < 0, as simulated from
+  Vcc - V = 0 to Vcc, and a line through Vcc - V = Vcc and five steps
+  before it (pad 0 V and 0.1 V) beyond.
+
+Only the driver tables change. The clamp tables, C_comp, the thresholds, the
+Input model and the column order are those of the full-subtraction file, and
+the file's [Notes] name the scheme. Full subtraction stays the default and is
+the only scheme that the sign-off judges.
+
+``build/reports/s2ibis.md`` gives, for every driver configuration, table and
+corner, the largest difference of the hybrid from full subtraction over
+-Vcc to 2Vcc with its voltage, and the r of the hybrid file's summed tables,
+read back, against the enabled sweep, with the pad voltage where it is worst.
+``build/plots/s2ibis_CORNER.png`` overlays both schemes. The figures of the
+CI run are in ``reports/s2ibis.md``.
+
+The tests work a synthetic driver by hand: 50 Ohm to ground or VCC, two
+clamp diodes and 5 Ohm of series resistance from the pad to their shared
+node. The extended [Pulldown] at 2Vcc and the [Pulldown] at -Vcc, where the
+GND clamp behind the series resistance folds the table to 1.6 % of the
+driver's own current, are compared with the hand values to 1e-12, and the
+extensions from four and six steps back differ from them.
+
+9. QA rules
+===========
+
+The QA pass reads an .ibs file with the project's reader and applies the
+rules below to every model and column, each column with its own Vcc from
+[Voltage Range]. Composites are formed as a simulator would form them, on
+the union of the breakpoints of their tables, over -Vcc to 2Vcc and only
+where every table is defined. A clamp table that is absent counts as zero,
+and a 3-state or I/O model without [Pulldown] and [Pullup] cannot be checked
+and is an error. The reader rejects NA, so every row holds a value. The
+bounds are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Bound
+     - Action named in the finding
+   * - Composite monotonic
+     - the enabled-low, enabled-high and three-stated composites never fall
+       by more than 10 uA below an earlier value
+     - Check the clamp split and the sweep convergence at those voltages.
+   * - Current sanity
+     - abs(I) <= 10 A in every table over -Vcc to 2Vcc, and abs(dV/dI) >=
+       0.1 Ohm on every segment that overlaps that range
+     - The diode or ESD device model lacks series resistance.
+   * - Table range
+     - every table reaches -Vcc and 2Vcc (as Vcc - V for [Pullup] and
+       [POWER Clamp]) within 1 mV, in every column
+     - The table stops short, and the simulator's extension rule will
+       decide the curve there.
+   * - Strength order
+     - the corner order by abs([Pulldown]) at VDDIO/2 equals the order by
+       abs([Pullup]) at VDDIO/2, pair by pair, ties excepted
+     - The file's min and max columns are weakest and strongest for one
+       driver only.
+
+A finding names the file, model, column and its corner, table, voltage
+range, the measured value, the bound and the action. ``python3 -m
+erpadcurves qa FILE.ibs...`` prints the findings and exits 1 on a finding
+and 2 on a file that it cannot read, whose error names the line.
+
+The models command runs the pass on every file of both schemes that the
+build holds and writes ``build/reports/qa.md``, and exits 0 on findings,
+because the planted faults rebuild with that command and a build that stops
+would not reach the bench that catches them. The QA gate is its own CI step
+(``make qa-gate``). It fails on a finding of the full-subtraction files that
+``signoff/pending`` does not hold as a row keyed
+``qa:FILE:MODEL:COLUMN:TABLE:RULE`` whose reason contains ``measured`` and
+the finding's measured value as printed, and on such a row that matches no
+finding. ``make release`` runs the same gate on all four files, since the
+temperature files are written only there. The hybrid files are reported and
+never gated.
+

@@ -62,12 +62,46 @@ def command_sweep(arguments):
         raise SystemExit("sweep failed:\n" + "\n".join(failed))
 
 
+def qa_pass(build, release):
+    """QA of every file of both schemes that the build holds, into build/reports/qa.md."""
+    from . import models, qa, report
+
+    # A file the rules cannot read is reported and left to the gate, as a
+    # finding is, so that a planted fault still reaches its bench.
+    checked, unread = [], []
+    for scheme in models.SUBFOLDERS:
+        for path in models.written_files(build, release, scheme):
+            if not path.is_file():
+                continue
+            try:
+                checked.append((scheme, path, qa.check(path)))
+            except (ibis.IbisError, qa.QAError) as error:
+                unread.append((path, str(error)))
+    path = report.write_qa(checked, Path(build) / "reports" / "qa.md", unread)
+    for scheme, file, results in checked:
+        broken = sum(result.broken for result in results)
+        print(f"qa: {scheme} {file}: {broken} finding{'' if broken == 1 else 's'}")
+    for file, error in unread:
+        print(f"qa: unreadable: {error}")
+    print(f"qa: findings do not stop the build, the QA gate judges them ({path})")
+
+
 def command_models(arguments):
     from . import models, plots, report
+
+    if arguments.subtraction == "s2ibis":
+        summary, columns, hybrid = models.build_hybrid(arguments.build, arguments.release)
+        report.write_hybrid(summary, Path(arguments.build) / "reports" / "s2ibis.md")
+        plots.write_hybrid(columns, hybrid, Path(arguments.build) / "plots")
+        for entry in summary["files"]:
+            print(f"s2ibis/{entry['file']}: written")
+        qa_pass(arguments.build, arguments.release)
+        return
 
     summary, columns = models.build(arguments.build, arguments.release)
     report.write(summary, Path(arguments.build) / "reports" / "iv.md")
     plots.write(columns, Path(arguments.build) / "plots")
+    qa_pass(arguments.build, arguments.release)
     for entry in summary["files"]:
         worst = max(value for figures in entry["models"].values() for value in figures["readback_r"].values())
         rows = max(max(figures["rows"].values()) for figures in entry["models"].values())
@@ -77,6 +111,42 @@ def command_models(arguments):
     missed = models.findings(summary)
     if missed:
         raise ValueError("sweeps outside the method's limits:\n" + "\n".join(missed))
+
+
+def command_qa(arguments):
+    from . import models, qa
+
+    files = arguments.files or (models.written_files(arguments.build, arguments.release) if arguments.gate else [])
+    if not files:
+        print("qa: give the .ibs files to check", file=sys.stderr)
+        return 2
+    found, unread = [], 0
+    for path in files:
+        try:
+            results = qa.check(path)
+        except (ibis.IbisError, qa.QAError) as error:
+            print(f"qa: unreadable: {error}")
+            unread += 1
+            continue
+        found += qa.findings(results)
+        print(f"qa: {path}: {len(results)} figures, {len(qa.findings(results))} broken")
+
+    if arguments.gate is None:
+        for finding in found:
+            print(f"finding: {finding.line()}")
+        failed = bool(found)
+    else:
+        unlisted, listed, stale = qa.gate(found, arguments.gate.read_text(), [Path(path).name for path in files])
+        for finding in listed:
+            print(f"listed: {finding.key}: {finding.measured}")
+        for finding in unlisted:
+            print(f"finding: {finding.key}: {finding.line()}")
+        for row in stale:
+            print(f"stale row: {row} (no such finding; remove the row)")
+        failed = bool(unlisted or stale)
+    if unread:
+        return 2
+    return 1 if failed else 0
 
 
 def main(argv=None):
@@ -92,12 +162,20 @@ def main(argv=None):
     sweeping.set_defaults(run=command_sweep)
     modelling = commands.add_parser("models")
     modelling.add_argument("--release", action="store_true", help="the four files of all nine corners")
+    modelling.add_argument("--subtraction", choices=("full", "s2ibis"), default="full",
+                           help="s2ibis writes the hybrid tables to build/ibis/s2ibis")
     modelling.set_defaults(run=command_models)
+    checking = commands.add_parser("qa", help="QA rules over .ibs files")
+    checking.add_argument("files", nargs="*", type=Path)
+    checking.add_argument("--gate", type=Path, metavar="PENDING",
+                          help="fail only on findings that the pending list does not hold with their value")
+    checking.add_argument("--release", action="store_true",
+                          help="with no files, the four files of the release build instead of the CI file")
+    checking.set_defaults(run=command_qa)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, trip.TripError, FileNotFoundError,
             KeyError, ValueError) as error:
         print(f"erpadcurves: {error}", file=sys.stderr)
         return 1
-    return 0

@@ -6,7 +6,7 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import __version__, ibis, iv, pad, sweep
+from . import __version__, ibis, iv, pad, s2ibis, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 IBIS_CONFIG = ROOT / "config" / "ibis.toml"
@@ -16,6 +16,9 @@ COLUMNS = ("typ", "min", "max")
 
 # Enabled sweeps and sums that each kind of model must reproduce
 MODEL_STATES = {"driver": ("enabled_low", "enabled_high", "three_stated"), "input": ("enabled_high",)}
+
+# Folder of each subtraction scheme's files under build/ibis
+SUBFOLDERS = {"full": "", "s2ibis": "s2ibis"}
 
 
 def ibis_config(path=None):
@@ -89,11 +92,20 @@ def model_of(setting, columns, reports, reduction):
     )
 
 
-def file_notes(columns, reports, config):
+SUBTRACTION_NOTES = {
+    "full": ["The pull-down and pull-up tables are the enabled sweeps less both clamps, over the whole range."],
+    "s2ibis": ["Subtraction s2ibis: the pull-down and pull-up tables are the s2ibis-style hybrid, not full subtraction.",
+               "The pull-down table is the enabled-low sweep less the GND clamp below 0 V, as simulated from 0 V to",
+               f"Vcc, and above Vcc a line through the points at Vcc and {s2ibis.STEPS} sweep steps below it. The pull-up",
+               "table is made the same way in Vcc - V, with the POWER clamp."],
+}
+
+
+def file_notes(columns, reports, config, subtraction="full"):
     notes = [
         "Die only, no package. Currents are positive into the pad.",
         "Every value comes from ngspice runs of the kit netlist by erpadcurves.",
-        "The pull-down and pull-up tables are the enabled sweeps less both clamps, over the whole range.",
+        *SUBTRACTION_NOTES[subtraction],
         "The [POWER Clamp] of an Input model holds the pull-up current of its enabled-high sweep.",
         f"Vinl and Vinh are the pad voltages where IN crosses VCCD/2, {config['trip']['configuration']} "
         f"configuration, on a pad ramp down and up.",
@@ -111,8 +123,12 @@ def ranked(columns_by_configuration, entry, configuration):
     return [column.corner for column in iv.order_columns([typical, *others], typical.corner)]
 
 
-def write_file(entry, columns, reports, config, folder):
-    """Write one file. columns[configuration][corner] are the corner columns."""
+def write_file(entry, columns, reports, config, folder, subtraction="full"):
+    """Write one file. columns[configuration][corner] are the corner columns.
+
+    The s2ibis subtraction makes the driver models' tables hybrid and keeps
+    the order of the full-subtraction columns.
+    """
     rank = config["ibis"]["ranked_by"]
     order = ranked(columns, entry, rank)
     own_orders = {configuration: ranked(columns, entry, configuration) for configuration in config["configuration"]}
@@ -120,6 +136,8 @@ def write_file(entry, columns, reports, config, folder):
     models, reductions = [], {}
     for setting in config["models"]:
         chosen = [columns[setting.configuration][name] for name in order]
+        if subtraction == "s2ibis" and setting.tables == "driver":
+            chosen = [s2ibis.hybrid_column(column) for column in chosen]
         if setting.tables == "input":
             chosen = [iv.input_column(column) for column in chosen]
         reduction = iv.reduce(chosen)
@@ -127,7 +145,7 @@ def write_file(entry, columns, reports, config, folder):
         reductions[setting.name] = reduction
     data = ibis.IbisFile(
         file_name=entry["name"], file_rev=__version__, source="erpadcurves " + __version__,
-        notes=file_notes([columns[rank][name] for name in order], reports, config),
+        notes=file_notes([columns[rank][name] for name in order], reports, config, subtraction),
         component=config["ibis"]["component"], manufacturer=config["ibis"]["manufacturer"],
         selector=config["ibis"]["selector"], models=models,
     )
@@ -244,8 +262,7 @@ def corner_summary(columns, report):
     }
 
 
-def build(build_folder="build", release=False):
-    build_folder = Path(build_folder)
+def configured():
     config = pad.pad_config()
     config["ibis"] = ibis_config()
     if config["ibis"].get("ranked_by") not in config["configuration"]:
@@ -255,6 +272,18 @@ def build(build_folder="build", release=False):
     if named - known:
         raise KeyError(f"{', '.join(sorted(named - known))} of {IBIS_CONFIG.name} are not corners of "
                        f"{pad.LIMITS.name} or {pad.RELEASE_LIMITS.name}")
+    return config
+
+
+def written_files(build_folder="build", release=False, subtraction="full"):
+    """Paths of the files that a build of these corners writes."""
+    folder = Path(build_folder) / "ibis" / SUBFOLDERS[subtraction]
+    return [folder / entry["name"] for entry in files_of(configured(), pad.corners(release))]
+
+
+def load(build_folder, release):
+    """(config, file entries, columns[configuration][corner], session reports by corner)"""
+    config = configured()
     chosen = pad.corners(release)
     entries = files_of(config, chosen)
     wanted = {name for entry in entries for name in [entry["typical"], *entry["others"]]}
@@ -265,6 +294,12 @@ def build(build_folder="build", release=False):
             by_configuration, reports[corner.name] = load_corner(build_folder, corner, config)
             for configuration, column in by_configuration.items():
                 columns[configuration][corner.name] = column
+    return config, entries, columns, reports
+
+
+def build(build_folder="build", release=False):
+    build_folder = Path(build_folder)
+    config, entries, columns, reports = load(build_folder, release)
 
     folder = build_folder / "ibis"
     folder.mkdir(parents=True, exist_ok=True)
@@ -300,3 +335,50 @@ def build(build_folder="build", release=False):
     reports_folder.mkdir(parents=True, exist_ok=True)
     (reports_folder / "iv.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary, columns
+
+
+# ----------------------------------------------------------------------
+# s2ibis hybrid
+# ----------------------------------------------------------------------
+
+# Each driver table with the enabled sweep that its composite reproduces
+HYBRID_TABLES = (("pulldown", "enabled_low"), ("pullup", "enabled_high"))
+
+
+def build_hybrid(build_folder="build", release=False):
+    """Hybrid files from the stored sweeps, and their departure from full subtraction."""
+    build_folder = Path(build_folder)
+    config, entries, columns, reports = load(build_folder, release)
+    folder = build_folder / "ibis" / SUBFOLDERS["s2ibis"]
+    folder.mkdir(parents=True, exist_ok=True)
+    drivers = [setting for setting in config["models"] if setting.tables == "driver"]
+
+    hybrid, departures = {}, {}
+    for setting in drivers:
+        for name, column in columns[setting.configuration].items():
+            made = hybrid.setdefault(setting.configuration, {})[name] = s2ibis.hybrid_column(column)
+            found = s2ibis.departure(column, made)
+            for table, (difference, voltage) in found.items():
+                departures.setdefault(setting.configuration, {}).setdefault(table, {})[name] = {
+                    "difference_a": difference, "voltage_v": voltage, "readback": None}
+
+    # A corner in two files is judged in both, and the worse stands.
+    files = []
+    for entry in entries:
+        path, order, _, _ = write_file(entry, columns, reports, config, folder, "s2ibis")
+        data = ibis.read(path)
+        files.append({"file": path.name, "columns": dict(zip(COLUMNS, order))})
+        for setting in drivers:
+            for name in order:
+                for table, state in HYBRID_TABLES:
+                    ratio, (_, voltage) = readback_ratio(path, setting.name, columns[setting.configuration][name],
+                                                         (state,), data)
+                    figure = departures[setting.configuration][table][name]
+                    if figure["readback"] is None or ratio > figure["readback"]["r"]:
+                        figure["readback"] = {"r": ratio, "voltage_v": voltage, "file": path.name,
+                                              "model": setting.name, "state": state}
+    summary = {"release": release, "steps": s2ibis.STEPS, "files": files, "departures": departures}
+    reports_folder = build_folder / "reports"
+    reports_folder.mkdir(parents=True, exist_ok=True)
+    (reports_folder / "s2ibis.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary, columns, hybrid

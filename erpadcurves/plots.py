@@ -45,3 +45,38 @@ def write(columns, folder):
             plt.close(figure)
             written.append(path)
     return written
+
+
+def write_hybrid(columns, hybrid, folder):
+    """One plot a corner: [Pulldown] and [Pullup] of each driver configuration, both schemes.
+
+    columns and hybrid are [configuration][corner] of full and hybrid tables.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    corners = sorted({name for by_corner in hybrid.values() for name in by_corner})
+    for name in corners:
+        configurations = [configuration for configuration in hybrid if name in hybrid[configuration]]
+        figure, axes = plt.subplots(1, len(configurations), figsize=(5.5 * len(configurations), 4.5), squeeze=False)
+        for plot, configuration in zip(axes[0], configurations):
+            full, made = columns[configuration][name], hybrid[configuration][name]
+            for label, attribute, colour in (("[Pulldown]", "pulldown", "tab:blue"), ("[Pullup]", "pullup", "tab:red")):
+                plot.plot(full.v, getattr(full, attribute) * 1e3, color=colour, label=f"{label} full")
+                plot.plot(made.v, getattr(made, attribute) * 1e3, color=colour, linestyle="--",
+                          label=f"{label} s2ibis")
+            plot.set_title(f"{configuration} {name}")
+            plot.set_xlabel("pad voltage (V)")
+            plot.set_ylabel("current into pad (mA)")
+            plot.set_xlim(-full.vcc, 2 * full.vcc)
+            plot.set_ylim(-250, 250)
+            plot.axvline(0, color="grey", linewidth=0.5)
+            plot.axvline(full.vcc, color="grey", linewidth=0.5)
+            plot.grid(True, linewidth=0.3)
+            plot.legend(fontsize=7)
+        figure.tight_layout()
+        path = folder / f"s2ibis_{name}.png"
+        figure.savefig(path, dpi=90)
+        plt.close(figure)
+        written.append(path)
+    return written

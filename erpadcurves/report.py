@@ -62,3 +62,106 @@ def write(summary, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+# ----------------------------------------------------------------------
+# s2ibis departure
+# ----------------------------------------------------------------------
+
+TABLE_TITLES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]"}
+
+
+def write_hybrid(summary, path):
+    kind = "release build, nine corners" if summary["release"] else "CI sample"
+    lines = [f"# s2ibis hybrid against full subtraction, {kind}", "",
+             "The table below gives, for each driver table, the largest difference of the hybrid from full "
+             "subtraction over -Vcc to 2Vcc, hybrid less full, at a voltage in the table's own terms (pad voltage "
+             "for [Pulldown], Vcc - V for [Pullup]). The r is that of the hybrid file's summed tables, read back, "
+             "against the enabled sweep of the table, at the pad voltage given, with the file that gave the worse "
+             "where a corner is in two files.", ""]
+    lines += ["| Configuration | Table | Corner | Largest difference (mA) | At (V) | r of the sums | At pad (V) | File |",
+              "|---|---|---|---|---|---|---|---|"]
+    for configuration, tables in summary["departures"].items():
+        for table, by_corner in tables.items():
+            for name, figure in sorted(by_corner.items()):
+                readback = figure["readback"]
+                lines.append(f"| {configuration} | {TABLE_TITLES[table]} | {name} | "
+                             f"{figure['difference_a'] * 1e3:.3f} | {figure['voltage_v']:.3f} | "
+                             f"{readback['r']:.3f} | {readback['voltage_v']:.3f} | {readback['file']} |")
+    worst = max((figure["readback"]["r"], configuration, table, name)
+                for configuration, tables in summary["departures"].items()
+                for table, by_corner in tables.items() for name, figure in by_corner.items())
+    lines += ["", f"The worst r of the hybrid is {worst[0]:.3f} ({worst[1]} {TABLE_TITLES[worst[2]]}, {worst[3]}), "
+              "against a bound of 1 that only the full-subtraction files are judged by."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------
+# QA pass
+# ----------------------------------------------------------------------
+
+COLUMN_ORDER = {"typ": 0, "min": 1, "max": 2, "all": 3}
+
+
+def worst_figures(results):
+    """Worst result of each rule per (file, model, column), over the tables."""
+    pick = {"monotonic": max, "current": max, "resistance": min, "range_low": max, "range_high": max}
+    worst = {}
+    for result in results:
+        if result.rule not in pick:
+            continue
+        key = (result.file, result.model, result.column, result.rule)
+        if key not in worst or pick[result.rule](result.value, worst[key].value) != worst[key].value:
+            worst[key] = result
+    return worst
+
+
+def figure_cell(result, scale):
+    if result is None:
+        return "no table"
+    return f"{result.value * scale:.3g} ({result.table})"
+
+
+def write_qa(checked, path, unread=()):
+    """checked is [(scheme, path, results)] in the order read."""
+    lines = ["# QA of the written files", "",
+             "The rules and their bounds are given in the method, section 8. Every file that the build wrote was "
+             "read with the project's reader.", ""]
+    lines += ["## Findings", "", "| Scheme | File | Findings |", "|---|---|---|"]
+    for scheme, file, results in checked:
+        broken = [result for result in results if result.broken]
+        lines.append(f"| {scheme} | {Path(file).name} | {len(broken)} |")
+    for file, error in unread:
+        lines.append(f"| | {Path(file).name} | unreadable: {error} |")
+    for scheme, file, results in checked:
+        broken = [result for result in results if result.broken]
+        if broken:
+            lines += ["", f"{scheme} {Path(file).name}:", ""]
+            lines += [f"- {result.line()}" for result in broken]
+
+    lines += ["", "## Worst figures", "",
+              "The worst figure of each rule per model and column, over its tables (dip of the composites, largest "
+              "abs(I) and least abs(dV/dI) over -Vcc to 2Vcc, and the largest shortfall of a table end, negative "
+              "where the table reaches past it).", ""]
+    lines += ["| Scheme | File | Model | Column | Dip (uA) | Largest abs(I) (A) | Least abs(dV/dI) (Ohm) | "
+              "Shortfall at -Vcc (mV) | Shortfall at 2Vcc (mV) | Strength order |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for scheme, file, results in checked:
+        worst = worst_figures(results)
+        orders = {result.model: result for result in results if result.rule == "order"}
+        keys = sorted({(result.model, result.column) for result in results if result.column != "all"},
+                      key=lambda key: (key[0], COLUMN_ORDER[key[1]]))
+        for model, column in keys:
+            def cell(rule, scale):
+                return figure_cell(worst.get((Path(file).name, model, column, rule)), scale)
+            corner = next(result.corner for result in results if (result.model, result.column) == (model, column))
+            order = orders.get(model)
+            lines.append(f"| {scheme} | {Path(file).name} | {model} | {column} {corner} | "
+                         f"{cell('monotonic', 1e6)} | {cell('current', 1)} | {cell('resistance', 1)} | "
+                         f"{cell('range_low', 1e3)} | {cell('range_high', 1e3)} | "
+                         f"{'no driver' if order is None else ('differs' if order.broken else 'agrees')} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

@@ -2,6 +2,7 @@
 # reader.py    Strict reader for the project's IBIS files
 # ----------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -72,9 +73,10 @@ def parse_number(text):
         raise ValueError(f"unknown unit suffix {rest!r} in {text!r}")
 
     mantissa, power = match.group(), POWERS[suffix.group(1)]
-    if "e" in mantissa.lower():
-        return float(mantissa) * 10.0 ** power
-    return float(f"{mantissa}e{power}")
+    value = float(mantissa) * 10.0 ** power if "e" in mantissa.lower() else float(f"{mantissa}e{power}")
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is beyond the range of a number")
+    return value
 
 
 @dataclass
