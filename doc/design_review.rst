@@ -164,7 +164,8 @@ listed below.
      - The models command stops only on the sweep's method limits (split
        difference, displacement). The QA rules are their own gate.
      - faults ``currents_in_ma`` and ``swap_pullup_pulldown`` caught on
-       ``iv_strong_typ``; the QA gate is not built, ``plan:qa``
+       ``iv_strong_typ``, and ``tests/test_cli.py``, where the models command
+       exits 0 on a file with a finding that the qa command fails
 
 4. Review of the CI sample and the release build
 =================================================
@@ -200,8 +201,10 @@ nine. The findings of that review are listed below.
    * - S3
      - No gate reads the QA findings of the temperature files.
      - medium
-     - ``make release`` is to run the QA gate on all four files.
-     - not built, ``plan:qa``
+     - ``make release`` runs the QA gate on all four files and stops on a
+       finding that ``signoff/pending`` does not hold with its value.
+     - ``tests/test_cli.py`` (the gate on a listed and an unlisted finding of
+       the 125 C file, and the release recipe's gate after its models)
    * - S4
      - Shared rows cannot bind at typ in CI and at three corners in the
        release, and nothing forced the release to include its six corners.

@@ -127,7 +127,7 @@ def figure_cell(result, scale):
 def write_qa(checked, path, unread=()):
     """checked is [(scheme, path, results)] in the order read."""
     lines = ["# QA of the written files", "",
-             "The rules and their bounds are given in the method, section 8. Every file that the build wrote was "
+             "The rules and their bounds are given in the method, section 9. Every file that the build wrote was "
              "read with the project's reader.", ""]
     lines += ["## Findings", "", "| Scheme | File | Findings |", "|---|---|---|"]
     for scheme, file, results in checked:

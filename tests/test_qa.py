@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from erpadcurves import ibis, qa
@@ -450,3 +451,50 @@ def test_gate_ignores_other_files_and_rows():
     assert len(unlisted) == 2 and len(listed) == 1 and stale == []
     assert qa.gate([], "# qa:base.ibs:qa_drv:typ:pulldown:current\n\nplan:qa qa:base.ibs:x\n", ["base.ibs"]) == (
         [], [], [])
+
+
+# ----------------------------------------------------------------------
+# Composite interpolation
+# ----------------------------------------------------------------------
+
+def sloped(voltage, typ, low, high):
+    return ibis.IVTable(voltage, typ, low, high)
+
+
+def test_composite_between_rows_of_both_axes():
+    # Tables of unequal rows, every column and table different. Vcc of the
+    # min column is 3.0 V, so its Vcc-referenced rows land off the pad grid.
+    vcc = 3.0
+    pulldown = sloped([-3.6, 0.0, 1.0, 7.2], [-5e-3, 0, 20e-3, 31e-3], [-4e-3, 0, 15e-3, 26e-3],
+                      [-6e-3, 0, 25e-3, 36e-3])
+    gnd = sloped([-3.6, -0.7, 0.0, 7.2], [-0.9, -1e-3, 0, 1e-6], [-0.8, -2e-3, 0, 2e-6], [-1.0, -3e-3, 0, 3e-6])
+    power = sloped([-3.6, -0.6, 0.0, 7.2], [-0.7, -4e-3, 0, 4e-6], [-0.6, -5e-3, 0, 5e-6], [-0.75, -6e-3, 0, 6e-6])
+    model = ibis.Model("synthetic", "3-state", ibis.Triple(1e-12, 1e-12, 1e-12), ibis.Triple(3.3, vcc, 3.6),
+                       ibis.Triple(25, 125, -40), pulldown, pulldown, gnd, power)
+    points, total = qa.composite(model, "enabled_low", "min", vcc)
+
+    def hand(v):
+        # [Pulldown] and [GND Clamp] at v, [POWER Clamp] at Vcc - v, each
+        # from its two neighbouring rows of the min column
+        def between(x, rows):
+            for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+                if x0 <= x <= x1:
+                    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+            raise AssertionError(f"{x} V is off the table")
+        return (between(v, [(-3.6, -4e-3), (0.0, 0.0), (1.0, 15e-3), (7.2, 26e-3)])
+                + between(v, [(-3.6, -0.8), (-0.7, -2e-3), (0.0, 0.0), (7.2, 2e-6)])
+                + between(vcc - v, [(-3.6, -0.6), (-0.6, -5e-3), (0.0, 0.0), (7.2, 5e-6)]))
+
+    # 3.6 V is a row of [POWER Clamp] (Vcc - V = -0.6 V) and of no pad
+    # table, 1 V a row of [Pulldown] alone, and 6 V is 2Vcc
+    for voltage in (1.0, 3.6, 6.0):
+        index = int(abs(points - voltage).argmin())
+        assert points[index] == pytest.approx(voltage, abs=1e-12)
+        assert total[index] == pytest.approx(hand(voltage), rel=1e-12)
+    assert points[0] == pytest.approx(-vcc) and points[-1] == pytest.approx(2 * vcc)
+
+    # Off the rows of both axes and in the last interval, the composite is
+    # linear between its points, so the union must hold every breakpoint
+    for voltage in (0.5, 3.3, 5.9):
+        assert voltage not in points
+        assert np.interp(voltage, points, total) == pytest.approx(hand(voltage), rel=1e-12)

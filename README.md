@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up and the work. Both are run fro
 
 | Command | Result |
 |---|---|
-| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one ngspice session for each of the three corners of gpiov2.ibs, and gpiov2.ibs |
+| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one ngspice session for each of the three corners of gpiov2.ibs, gpiov2.ibs and its s2ibis-style hybrid |
 | `make check` | runs the tests (pytest), which read the built models |
 
 The Makefile also has the targets below.
@@ -24,7 +24,9 @@ The Makefile also has the targets below.
 |---|---|
 | `netlist` | writes build/netlist/sky130_fd_io__top_gpiov2.spice from the kit under $PDK_ROOT |
 | `sweeps` | runs the corner sessions of the CI sample into build/runs/CORNER/ |
-| `release` | sweeps all nine corners and writes the four files |
+| `s2ibis` | writes the s2ibis-style hybrid of the CI sample to build/ibis/s2ibis/ from the stored sweeps |
+| `qa-gate` | runs the QA rules on gpiov2.ibs and fails on a finding that signoff/pending does not hold with its measured value |
+| `release` | sweeps all nine corners, writes the four files and their hybrids, and runs the QA gate on the four files |
 | `signoff` | runs `signoff run signoff/gpiov2.toml` on the CI sample |
 | `signoff-release` | builds the release and runs `signoff run signoff/gpiov2_release.toml` |
 | `clean` | removes build/ |
@@ -58,6 +60,10 @@ The min and max columns of a file are assigned by the measured drive strength of
 
 The build also writes a report of each configuration to build/reports/ and plots of the tables to build/plots/.
 
+`python3 -m erpadcurves models --subtraction s2ibis` writes the same files with the driver tables made as the s2ibis route makes them (clamps subtracted below 0 V, the sweep as simulated up to Vcc, and a straight-line extension above it) to build/ibis/s2ibis/, and build/reports/s2ibis.md gives how far they depart from full subtraction. Only the full-subtraction files are signed off. The departure of the CI sample is given in reports/s2ibis.md.
+
+`python3 -m erpadcurves qa FILE.ibs...` applies the QA rules (composite monotonic, current sanity, table range and strength order) to any file that the project's reader accepts, prints every finding with the action it calls for, and exits 1 on a finding and 2 on a file that cannot be read. The reader accepts single-pin, die-only files of the shape that the project writes. The models command runs the same rules on every written file and writes build/reports/qa.md, without stopping on a finding. The worst figures of the CI sample are given in reports/qa.md.
+
 ## 4. Accuracy
 
 Each model is judged against a fresh sweep of the transistor netlist, taken at voltages offset from the build's grid. The error ratio of an enabled sweep is
@@ -70,7 +76,7 @@ where Isum is the sum of the I-V tables read back from the written file. A model
 
 The sign-off command `signoff` is a tool that the project needs, installed on the machine. `make signoff` judges the CI sample against the specification in signoff/gpiov2.limits.toml and signoff/gpiov2_iv.limits.toml. `make signoff-release` builds the release and judges all nine corners and four files, with signoff/gpiov2_release.limits.toml added. The last line of either run is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
 
-CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, python3-venv and the Python environment), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
+CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, python3-venv and the Python environment), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, the QA gate (`make qa-gate`), `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
 
 ## 6. Method
 
