@@ -279,6 +279,19 @@ sweep.
 Where 100 rows cannot hold r <= 0.5 the best set is written and its r is
 reported, and the bench decides.
 
+A simulator sums the tables on the union of both axes' rows, where the
+interpolation error of one axis changes between the rows of the other. A
+composite that rises slowly at a large current can then fall between rows
+while r stays well inside its bound. In the release build, the enabled-low
+composite of gpiov2_pullup at ss_n40C_3v00 fell by 20.9 uA from 3.32 V to
+3.424 V, against 0 uA in the dense sweep and the 10 uA bound of the
+monotonic rule (section 9). After the breakpoints are chosen, each composite
+of each column is therefore summed on the union as a simulator would sum it,
+and where it falls by more than its dense curve does plus 2 uA, every union
+point over the fall is added to both axes, so that the sum is exact there.
+This repeats up to 40 rounds, and stops when an axis would pass 100 rows, in
+which case the fall is left for the QA rule to report.
+
 4.6 Models, columns and files
 -----------------------------
 

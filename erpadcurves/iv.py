@@ -25,6 +25,8 @@ QUANTUM  = 0.002     # V, grid and breakpoint step
 TIE      = 1e-9      # relative strength difference taken as a tie
 ROUNDS   = 3         # budget exchanges between the two axes
 BISECT   = 8         # scale steps when max_rows cannot hold the target
+SLACK    = 2e-6      # A, fall of a reduced composite allowed beyond its dense curve's own
+REFINE   = 40        # rounds of breakpoints added where a reduced composite falls
 
 
 class IVError(Exception):
@@ -381,7 +383,66 @@ def reduce(columns, target=0.5, max_rows=100):
         reduction, fits = attempt(middle)
         low, high = (low, middle) if fits else (middle, high)
         best = reduction if fits and reduction.r < best.r else best
-    return best
+    return monotonic(columns, best, max_rows)
+
+
+# ----------------------------------------------------------------------
+# Falls of the reduced composites
+# ----------------------------------------------------------------------
+
+# A simulator sums the tables on the union of both axes' rows. Between the
+# rows of one axis the other axis's interpolation error changes, so a
+# composite that rises slowly past a few mA can fall by tens of uA there
+# while r stays far below its bound.
+
+def fall(points, total):
+    """(largest fall below an earlier value, first point, second point)"""
+    peak = np.maximum.accumulate(total)
+    second = int(np.argmax(peak - total))
+    first = second - int(np.argmax(total[second::-1]))
+    return float(peak[second] - total[second]), points[first], points[second]
+
+
+def composite_fall(column, reduction, state):
+    """Fall of one composite summed from the reduced tables on the union of both axes' rows."""
+    pad, referenced, _ = SHARES[state]
+    tables = table_values(column, reduction)
+    low, high = -column.vcc, 2 * column.vcc
+    points = np.unique(np.concatenate([reduction.v_axis, column.vcc - reduction.vcc_axis, [low, high]]))
+    points = points[(points >= low - EDGE) & (points <= high + EDGE)]
+    total = (sum(np.interp(points, reduction.v_axis, tables[name]) for name in pad)
+             + sum(np.interp(column.vcc - points, reduction.vcc_axis, tables[name]) for name in referenced))
+    return fall(points, total)
+
+
+def monotonic(columns, reduction, max_rows):
+    """Add rows where a reduced composite falls by more than its dense curve does plus SLACK.
+
+    Rows go into both axes over the fall, so that the composite is exact at
+    every point of the union there. Adding stops when an axis would pass
+    max_rows, and the fall that remains is left to the QA rule.
+    """
+    own = {(column.corner, state): fall(column.v[judged(column)], composite(column, state)[0][judged(column)])[0]
+           for column in columns for state in column.composites}
+    for _ in range(REFINE):
+        v_axis, vcc_axis = list(reduction.v_axis), list(reduction.vcc_axis)
+        for column in columns:
+            for state in column.composites:
+                size, first, second = composite_fall(column, reduction, state)
+                if size <= own[(column.corner, state)] + SLACK:
+                    continue
+                union = np.unique(np.concatenate([reduction.v_axis, column.vcc - reduction.vcc_axis]))
+                between = union[(union >= first - EDGE) & (union <= second + EDGE)]
+                v_axis += list(between)
+                vcc_axis += list(column.vcc - between)
+        v_axis, vcc_axis = np.unique(np.round(v_axis, 6)), np.unique(np.round(vcc_axis, 6))
+        if v_axis.size == reduction.v_axis.size and vcc_axis.size == reduction.vcc_axis.size:
+            return reduction
+        if max(v_axis.size, vcc_axis.size) > max_rows:
+            return reduction
+        reduction = Reduction(v_axis, vcc_axis, 0.0, ())
+        reduction.r, reduction.worst = judge(columns, reduction)
+    return reduction
 
 
 # ----------------------------------------------------------------------

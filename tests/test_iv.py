@@ -376,3 +376,74 @@ def test_pullup_resistance_rejects_garbled_column():
     column.pullup[5] = np.nan
     with pytest.raises(IVError):
         iv.pullup_resistance(column)
+
+
+# ----------------------------------------------------------------------
+# Falls of the reduced composites
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("total, size, first, second", [
+    ([0, 5, 3, 6, 2], 4, 3, 4),
+    ([0, 6, 2, 5, 3], 4, 1, 2),
+    ([0, 5, 5, 1, 2], 4, 2, 3),
+    ([0, 1, 2, 3, 4], 0, 0, 0),
+])
+def test_fall_largest_in_both_orders(total, size, first, second):
+    points = np.arange(5) * 0.5
+    assert iv.fall(points, np.array(total, dtype=float)) == (size, points[first], points[second])
+
+
+def test_composite_fall_on_the_union_by_hand():
+    column = hand_column()
+    reduction = Reduction(np.array([-column.vcc, 0.0, 2 * column.vcc]), np.array([-column.vcc, 1.0, 2 * column.vcc]),
+                          0.0, ())
+    size, first, second = iv.composite_fall(column, reduction, "enabled_low")
+
+    # the union of 0 V and Vcc - 1 V with both ends, each table from its own rows
+    tables = iv.table_values(column, reduction)
+    points = np.array([-column.vcc, 0.0, column.vcc - 1.0, 2 * column.vcc])
+    total = (np.interp(points, reduction.v_axis, tables["pulldown"] + tables["gnd_clamp"])
+             + np.interp(column.vcc - points, reduction.vcc_axis, tables["power_clamp"]))
+    assert (size, first, second) == pytest.approx(iv.fall(points, total), abs=1e-15)
+
+
+def crossing_tables(vcc=3.3):
+    """A pull-down that falls as the power clamp rises past Vcc, their sum rising by 1.5 mA/V."""
+    v = np.round(np.arange(-vcc, 2 * vcc + 1e-9, 0.004), 6)
+    knee = 0.02 * np.exp((np.minimum(v, vcc + 0.9) - vcc - 0.4) / 0.15)
+    gnd = np.where(v < -0.4, (v + 0.4) * 2.0, 0.0)
+    pulldown = 0.07 * np.tanh(v / 0.5) + 1.5e-3 * v - knee
+    power = knee.copy()
+    i_low = pulldown + gnd + power
+    zero = np.zeros_like(v)
+    return CornerIV("crossing", vcc, 25.0, v, gnd, power, pulldown, zero, gnd + power, i_low, gnd + power, 0.0,
+                    ("enabled_low",))
+
+
+def test_reduction_adds_rows_where_a_composite_falls(monkeypatch):
+    column = crossing_tables()
+    dense = iv.fall(column.v, column.i_low)[0]
+    assert dense == 0.0
+
+    monkeypatch.setattr(iv, "REFINE", 0)
+    bare = iv.reduce([column])
+    assert iv.composite_fall(column, bare, "enabled_low")[0] > 10 * iv.SLACK
+
+    monkeypatch.setattr(iv, "REFINE", 40)
+    kept = iv.reduce([column])
+    assert iv.composite_fall(column, kept, "enabled_low")[0] <= iv.SLACK
+    assert kept.r <= 0.5
+    assert kept.v_axis.size > bare.v_axis.size
+
+
+def test_refinement_stops_at_max_rows(monkeypatch):
+    column = crossing_tables()
+    monkeypatch.setattr(iv, "REFINE", 0)
+    bare = iv.reduce([column])
+    rows = max(bare.v_axis.size, bare.vcc_axis.size)
+
+    # The first round of added rows would pass the cap, so the fall stays for the QA rule
+    monkeypatch.setattr(iv, "REFINE", 40)
+    capped = iv.reduce([column], max_rows=rows)
+    assert max(capped.v_axis.size, capped.vcc_axis.size) <= rows
+    assert iv.composite_fall(column, capped, "enabled_low") == iv.composite_fall(column, bare, "enabled_low")
