@@ -16,6 +16,17 @@ The wall time of each stage of .ci/run is given below.
 | signoff (lock, spec 352 s, faults 187 s) | 541 |
 | total | 1841 |
 
+The s2ibis-style hybrid and the QA rules add no simulation. The hybrid is written from the stored sweeps within the models stage, and the QA gate is a stage of its own. The CI run of commit 7069348, the same way in a clean clone, took the times below. Its corner sessions took 12.5 to 14.6 CPU minutes, less than in the run above on the same decks, which shows how much the machine's own speed varies between runs.
+
+| Stage | Wall time (s) |
+|---|---|
+| install | 43 |
+| models (netlist, three corner sessions, gpiov2.ibs and its hybrid) | 899 |
+| qa (QA gate on gpiov2.ibs) | 1 |
+| tests (658 and one listed miss) | 201 |
+| signoff (lock, spec 275 s, faults 134 s) | 410 |
+| total | 1554 |
+
 ## 3. Corner session
 
 Each CI corner is one single-threaded ngspice session of twelve sweeps (three configurations in four states), one C_comp transient and one falling trip-point run. The target was at most 8 CPU minutes at every corner.

@@ -1,0 +1,52 @@
+# QA of the written files
+
+## 1. Runs
+
+The figures of gpiov2.ibs come from the CI run of commit 7069348 (`CI=true bash .ci/run` in a clean clone with an empty HOME, passed in 1554 s), whose models command read every written file with the project's reader and applied the QA rules (the method, section 9). The temperature files come from one release build (`make release`) of the same code, which ran the QA gate on all four files. gpiov2.ibs of the release build gave the same figures as that of CI, since both are built from the same three corner sessions.
+
+## 2. Findings
+
+No file of either build has a finding, so signoff/pending holds no row of the QA gate. Before the reduction summed its composites on the union of both axes' rows (the method, section 4.5), the release gate stopped on one finding, listed below, and the change that added rows where a reduced composite falls removed it.
+
+| File | Model | Column | Composite | Voltage range | Measured | Bound |
+|---|---|---|---|---|---|---|
+| gpiov2_n40c.ibs | gpiov2_pullup | min (ss_n40C_3v00) | enabled-low | 3.32 V to 3.424 V | 20.9 uA fall | 10 uA |
+
+The s2ibis-style hybrid files break none of the rules either. Their departure from full subtraction shows in the error ratio of their summed tables (reports/s2ibis.md), which no QA rule measures.
+
+## 3. Worst figures
+
+The next table gives the worst figure of each rule for each model and corner, over the four tables and over every file that holds the corner. The fall is the largest drop of the enabled-low, enabled-high or three-stated composite below an earlier value. The largest current and the least segment resistance are taken over -Vcc to 2Vcc of the corner's own Vcc. Every table reaches exactly -Vcc and 2Vcc of the file's ff corner (VDDIO 3.6 V) and 0.3 V or 0.6 V past those of its other corners, because one voltage axis serves the file's three columns, so no table stops short.
+
+| Model | Corner | Largest fall (uA) | Largest abs(I) (A) | Least abs(dV/dI) (Ohm) |
+|---|---|---|---|---|
+| gpiov2_strong | tt_025C_3v30 | 0.00 | 3.293 | 0.766 |
+| gpiov2_strong | ss_125C_3v00 | 0.00 | 2.542 | 0.776 |
+| gpiov2_strong | ff_n40C_3v60 | 0.00 | 3.931 | 0.759 |
+| gpiov2_strong | tt_n40C_3v30 | 0.01 | 3.533 | 0.760 |
+| gpiov2_strong | tt_125C_3v30 | 0.00 | 2.930 | 0.776 |
+| gpiov2_strong | ss_n40C_3v00 | 0.00 | 3.135 | 0.760 |
+| gpiov2_strong | ss_025C_3v00 | 0.00 | 2.898 | 0.766 |
+| gpiov2_strong | ff_025C_3v60 | 0.00 | 3.688 | 0.765 |
+| gpiov2_strong | ff_125C_3v60 | 0.00 | 3.320 | 0.775 |
+| gpiov2_slow | every corner | as gpiov2_strong | as gpiov2_strong | as gpiov2_strong |
+| gpiov2_pullup | tt_025C_3v30 | 1.71 (enabled-high, -0.408 V) | 3.293 | 0.766 |
+| gpiov2_pullup | ss_125C_3v00 | 0.00 | 2.542 | 0.776 |
+| gpiov2_pullup | ff_n40C_3v60 | 0.00 | 3.931 | 0.759 |
+| gpiov2_pullup | tt_n40C_3v30 | 0.00 | 3.533 | 0.760 |
+| gpiov2_pullup | tt_125C_3v30 | 0.00 | 2.930 | 0.776 |
+| gpiov2_pullup | ss_n40C_3v00 | 0.00 | 3.135 | 0.760 |
+| gpiov2_pullup | ss_025C_3v00 | 0.00 | 2.898 | 0.766 |
+| gpiov2_pullup | ff_025C_3v60 | 0.00 | 3.688 | 0.765 |
+| gpiov2_pullup | ff_125C_3v60 | 0.00 | 3.320 | 0.775 |
+| gpiov2_in_pullup | tt_025C_3v30 | 0.81 (three-stated, -0.408 V) | 3.295 | 0.768 |
+| gpiov2_in_pullup | ss_125C_3v00 | 0.00 | 2.546 | 0.781 |
+| gpiov2_in_pullup | ff_n40C_3v60 | 0.00 | 3.931 | 0.760 |
+| gpiov2_in_pullup | tt_n40C_3v30 | 0.00 | 3.535 | 0.765 |
+| gpiov2_in_pullup | tt_125C_3v30 | 0.00 | 2.932 | 0.781 |
+| gpiov2_in_pullup | ss_n40C_3v00 | 0.00 | 3.140 | 0.765 |
+| gpiov2_in_pullup | ss_025C_3v00 | 0.00 | 2.904 | 0.771 |
+| gpiov2_in_pullup | ff_025C_3v60 | 0.00 | 3.688 | 0.770 |
+| gpiov2_in_pullup | ff_125C_3v60 | 0.00 | 3.320 | 0.780 |
+
+The largest current of every model is that of [GND Clamp] at -Vcc, and the least segment resistance is a [GND Clamp] segment far below ground, where the ESD devices' own series resistance sets the slope. Both stay well inside the bounds of 10 A and 0.1 Ohm, so the kit's clamp devices carry series resistance. In every file, the corner order of [Pulldown] at VDDIO/2 equals that of [Pullup] for the three driver models (min < typ < max in both).
