@@ -10,6 +10,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+def dress(axes, limit, marks):
+    axes.set_xlabel("pad voltage (V)")
+    axes.set_ylabel("current into pad (mA)")
+    axes.set_ylim(-limit, limit)
+    for voltage in marks:
+        axes.axvline(voltage, color="grey", linewidth=0.5)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
+
+
 def write(columns, folder):
     """columns[configuration][corner] of the build."""
     folder = Path(folder)
@@ -32,18 +49,8 @@ def write(columns, folder):
             sweeps.set_title(f"{configuration} {name}: sweeps")
 
             for axes in (tables, sweeps):
-                axes.set_xlabel("pad voltage (V)")
-                axes.set_ylabel("current into pad (mA)")
-                axes.set_ylim(-300, 300)
-                axes.axvline(-column.vcc, color="grey", linewidth=0.5)
-                axes.axvline(2 * column.vcc, color="grey", linewidth=0.5)
-                axes.grid(True, linewidth=0.3)
-                axes.legend(fontsize=8)
-            figure.tight_layout()
-            path = folder / f"iv_{configuration}_{name}.png"
-            figure.savefig(path, dpi=90)
-            plt.close(figure)
-            written.append(path)
+                dress(axes, 300, (-column.vcc, 2 * column.vcc))
+            written.append(save(figure, folder / f"iv_{configuration}_{name}.png"))
     return written
 
 
@@ -66,17 +73,7 @@ def write_hybrid(columns, hybrid, folder):
                 plot.plot(made.v, getattr(made, attribute) * 1e3, color=colour, linestyle="--",
                           label=f"{label} s2ibis")
             plot.set_title(f"{configuration} {name}")
-            plot.set_xlabel("pad voltage (V)")
-            plot.set_ylabel("current into pad (mA)")
             plot.set_xlim(-full.vcc, 2 * full.vcc)
-            plot.set_ylim(-250, 250)
-            plot.axvline(0, color="grey", linewidth=0.5)
-            plot.axvline(full.vcc, color="grey", linewidth=0.5)
-            plot.grid(True, linewidth=0.3)
-            plot.legend(fontsize=7)
-        figure.tight_layout()
-        path = folder / f"s2ibis_{name}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        written.append(path)
+            dress(plot, 250, (0, full.vcc))
+        written.append(save(figure, folder / f"s2ibis_{name}.png"))
     return written
