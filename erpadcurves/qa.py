@@ -12,13 +12,16 @@ import numpy as np
 from . import ibis
 from .iv import SHARES, TIE
 
-RULES = ("monotonic", "current", "resistance", "range_low", "range_high", "order")
+RULES    = ("monotonic", "current", "resistance", "range_low", "range_high", "order")
+VT_RULES = ("settled", "waveforms")
 
 NOISE          = 10e-6     # A, largest fall of a composite
 MAX_CURRENT    = 10.0      # A, largest current of a table
 MIN_RESISTANCE = 0.1       # Ohm, least abs(dV/dI) of a segment
 REACH          = 1e-3      # V, largest shortfall of a table end
 SPAN           = (-1, 2)   # table span in multiples of Vcc
+SETTLE_SHARE   = 0.02      # settled level, share of the fixture current
+SETTLE_FLOOR   = 100e-6    # A, settled level, least fixture current
 
 # A figure this close to its bound, relative, is taken as equal to it.
 # Decimal values of a file rarely land on the bound exactly in binary,
@@ -31,6 +34,16 @@ COMPOSITES = tuple(SHARES)
 ORDER      = "pulldown_pullup"
 KEYWORDS   = {attribute: title for title, attribute in ibis.IV_TABLES}
 
+# V-t tables, by edge and fixture level
+EDGES     = ("rising", "falling")
+LEVELS    = {"gnd": "0 V", "vcc": "Vcc"}
+VT_TABLES = tuple(f"{edge}_{level}" for edge in EDGES for level in LEVELS)
+WAVEFORMS = "vt"
+NAMED     = TABLES + COMPOSITES + (ORDER,) + VT_TABLES
+
+# composite that holds the pad at the end of an edge
+FINAL = {"rising": "enabled_high", "falling": "enabled_low"}
+
 # model type: (tables it must have, composites)
 TYPES = {
     "3-state":        (("pulldown", "pullup"), COMPOSITES),
@@ -40,8 +53,9 @@ TYPES = {
 }
 
 BOUNDS = {"monotonic": NOISE, "current": MAX_CURRENT, "resistance": MIN_RESISTANCE,
-          "range_low": REACH, "range_high": REACH, "order": 0.0}
-UNITS  = {"monotonic": "A", "current": "A", "resistance": "Ohm", "range_low": "V", "range_high": "V"}
+          "range_low": REACH, "range_high": REACH, "order": 0.0, "waveforms": 0.0}
+UNITS  = {"monotonic": "A", "current": "A", "resistance": "Ohm", "range_low": "V", "range_high": "V",
+          "settled": "V"}
 
 SERIES = "The diode or ESD device model lacks series resistance."
 ACTIONS = {
@@ -51,6 +65,9 @@ ACTIONS = {
     "range_low":  "The table stops short, and the simulator's extension rule will decide the curve there.",
     "range_high": "The table stops short, and the simulator's extension rule will decide the curve there.",
     "order":      "The file's min and max columns are weakest and strongest for one driver only.",
+    "settled":    "The waveform has not settled to the I-V tables' level, so lengthen its window or check the "
+                  "I-V tables at that load.",
+    "waveforms":  "The model lacks the V-t data that a simulator needs for its edges.",
 }
 
 PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
@@ -226,6 +243,114 @@ def order(model, name):
 
 
 # ----------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------
+
+def at_level(voltage, level):
+    return abs(voltage - level) <= ROUNDING * max(abs(level), 1.0)
+
+
+def waveform_tables(model):
+    """(edge, table name, waveform) in file order."""
+    vcc = model.voltage_range.typ
+    named = []
+    for edge in EDGES:
+        seen = set()
+        for number, waveform in enumerate(getattr(model, edge), 1):
+            fixture = waveform.v_fixture.typ
+            level = "gnd" if at_level(fixture, 0.0) else "vcc" if at_level(fixture, vcc) else None
+
+            # A second waveform into the same level takes its number, so
+            # that no two results share a key
+            table = f"{edge}_{level}" if level and level not in seen else f"{edge}_{number}"
+            seen.add(level)
+            named.append((edge, table, waveform))
+    return named
+
+
+def dc_level(model, state, column, vcc, fixture, resistance, where):
+    """Pad voltage where the composite meets the fixture's load line."""
+    points, total = composite(model, state, column, vcc)
+    if not points.size:
+        raise QAError(f"{where}: the I-V tables of {state} share no span")
+
+    # the composite rises and the load line falls, both linear between points
+    difference = total - (fixture - points) / resistance
+    above = np.flatnonzero(difference >= 0)
+    if not above.size or (above[0] == 0 and difference[0] > 0):
+        raise QAError(f"{where}: the I-V tables of {state} meet no load of {resistance:g} Ohm to {fixture:g} V "
+                      f"within {points[0]:.4g} V to {points[-1]:.4g} V")
+    right = int(above[0])
+    if difference[right] == 0:
+        return float(points[right])
+    left = right - 1
+    share = -difference[left] / (difference[right] - difference[left])
+    return float(points[left] + share * (points[right] - points[left]))
+
+
+def settled(model, edge, waveform, column, vcc, place):
+    name, model_name, _, _, table = place
+    where = f"{name}: model {model_name} waveform {table} ({column})"
+    resistance = waveform.r_fixture
+    fixture = getattr(waveform.v_fixture, column)
+    voltage = getattr(waveform, column)
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise QAError(f"{where}: R_fixture {resistance} is not a positive resistance")
+    if not math.isfinite(fixture):
+        raise QAError(f"{where}: V_fixture {fixture} is not a voltage")
+    if not voltage.size or voltage.shape != waveform.time.shape or not math.isfinite(voltage[-1]):
+        raise QAError(f"{where}: the column has no last point to judge")
+
+    state = FINAL[edge]
+    if model.model_type == "I/O_open_drain" and edge == "rising":
+        state = "three_stated"   # the pull-down lets go and nothing drives high
+    level = dc_level(model, state, column, vcc, fixture, resistance, where)
+
+    current = (fixture - level) / resistance
+    bound = max(SETTLE_SHARE * abs(current), SETTLE_FLOOR) * resistance
+    value = abs(float(voltage[-1]) - level)
+    return Result("settled", *place, level, level, value, bound, bool(value > bound * (1 + ROUNDING)),
+                  measure(value, "V"), limit_text(bound, "V"))
+
+
+def coverage(model, name):
+    """One result on the [Ramp] and the four waveforms of each column."""
+    missing = [] if model.ramp is not None else ["[Ramp]"]
+    for edge in EDGES:
+        for level, text in LEVELS.items():
+            lacking = []
+            for column in COLUMNS:
+                target = 0.0 if level == "gnd" else getattr(model.voltage_range, column)
+                if not any(at_level(getattr(waveform.v_fixture, column), target)
+                           for waveform in getattr(model, edge)):
+                    lacking.append(column)
+            if lacking == list(COLUMNS):
+                missing.append(f"{edge} into {text}")
+            elif lacking:
+                missing.append(f"{edge} into {text} ({', '.join(lacking)})")
+
+    vcc = max(getattr(model.voltage_range, column) for column in COLUMNS)
+    measured = "missing " + ", ".join(missing) if missing else "none missing"
+    return Result("waveforms", name, model.name, "all", "", WAVEFORMS, 0.0, vcc, float(len(missing)),
+                  BOUNDS["waveforms"], bool(missing), measured, "[Ramp] and four waveforms")
+
+
+def vt_results(model, name):
+    if model.model_type == "Input":
+        if model.rising or model.falling:
+            raise QAError(f"{name}: Input model {model.name} has waveforms but no driver to settle them")
+        return []
+
+    found = [coverage(model, name)]
+    for edge, table, waveform in waveform_tables(model):
+        for column in COLUMNS:
+            vcc = getattr(model.voltage_range, column)
+            corner = getattr(model.corners, column) if model.corners else ""
+            found.append(settled(model, edge, waveform, column, vcc, (name, model.name, column, corner, table)))
+    return found
+
+
+# ----------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------
 
@@ -241,12 +366,24 @@ def checkable(model, name):
             raise QAError(f"{name}: model {model.name} has no positive Vcc in the {column} column")
 
 
+def table_rank(table):
+    if table in NAMED:
+        return (NAMED.index(table), 0)
+    if table == WAVEFORMS:
+        return (len(NAMED) + len(EDGES), 0)
+    edge, number = table.rsplit("_", 1)
+    return (len(NAMED) + EDGES.index(edge), int(number))
+
+
 def sort_key(result):
     return (result.file, result.model, (COLUMNS + ("all",)).index(result.column),
-            (TABLES + COMPOSITES + (ORDER,)).index(result.table), RULES.index(result.rule))
+            table_rank(result.table), (RULES + VT_RULES).index(result.rule))
 
 
 def results(data, name):
+    # A file of I-V tables alone is not held to the V-t rules
+    timed = any(model.ramp is not None or model.rising or model.falling for model in data.models)
+
     found = []
     for model in data.models:
         checkable(model, name)
@@ -263,6 +400,8 @@ def results(data, name):
                     found.append(monotonic(points, total, (name, model.name, column, corner, state)))
         if model.pulldown is not None and model.pullup is not None:
             found += order(model, name)
+        if timed:
+            found += vt_results(model, name)
     return sorted(found, key=sort_key)
 
 

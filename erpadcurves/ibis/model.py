@@ -2,7 +2,7 @@
 # model.py     Data classes of an IBIS file
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -24,6 +24,7 @@ DRIVER_TYPES   = ("3-state",)
 ENABLES = ("Active-High", "Active-Low")
 
 MAX_IV_ROWS = 100
+MAX_VT_ROWS = 1000
 
 
 @dataclass
@@ -46,6 +47,29 @@ class Triple:
 
 
 @dataclass
+class Waveform:
+    r_fixture: float        # Ohm
+    v_fixture: Triple       # V, V_fixture, V_fixture_min and V_fixture_max
+    time: np.ndarray        # s, increasing from 0, shared by the three columns
+    typ: np.ndarray         # V at the pad
+    min: np.ndarray
+    max: np.ndarray
+
+    def __post_init__(self):
+        for name in ("time", "typ", "min", "max"):
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+
+
+@dataclass
+class Ramp:
+    rising_dv: Triple       # V, 60 % of the swing, 20 to 80 %
+    rising_dt: Triple       # s
+    falling_dv: Triple
+    falling_dt: Triple
+    r_load: float = 50.0    # Ohm
+
+
+@dataclass
 class Model:
     name: str
     model_type: str
@@ -61,6 +85,9 @@ class Model:
     enable: str = ""                # Enable subparameter, Active-High or Active-Low; none if empty
     vinl: Triple | None = None      # V, input low threshold of each column
     vinh: Triple | None = None      # V, input high threshold of each column
+    ramp: Ramp | None = None
+    rising: list = field(default_factory=list)     # [Rising Waveform] tables in file order
+    falling: list = field(default_factory=list)    # [Falling Waveform] tables in file order
 
 
 @dataclass

@@ -7,8 +7,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .model import (DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, RECEIVER_TYPES, IbisFile,
-                    IVTable, Model, Triple)
+from .model import (DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MAX_VT_ROWS, MODEL_TYPES, RECEIVER_TYPES,
+                    IbisFile, IVTable, Model, Ramp, Triple, Waveform)
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
@@ -27,6 +27,7 @@ RANKS = {
     "Model Selector": 5,
     "Model": 6, "Temperature Range": 6, "Voltage Range": 6, "Model Spec": 6,
     **{title: 6 for title, _ in IV_TABLES},
+    "Ramp": 6, "Rising Waveform": 6, "Falling Waveform": 6,
     "End": 7,
 }
 MODEL_RANK = 6
@@ -37,7 +38,17 @@ SUBPARAMETERS = ("model_type", "c_comp", "enable", "vinl", "vinh")
 SPEC_ROWS = {"vinh": "Vinh", "vinl": "Vinl"}
 THRESHOLDS = ("vinl", "vinh", "Model Spec")
 LABELS = {"enable": "Enable", "vinl": "Vinl", "vinh": "Vinh", "Model Spec": "[Model Spec]",
-          "Pulldown": "[Pulldown]", "Pullup": "[Pullup]"}
+          "Pulldown": "[Pulldown]", "Pullup": "[Pullup]", "Ramp": "[Ramp]",
+          "Rising Waveform": "[Rising Waveform]", "Falling Waveform": "[Falling Waveform]"}
+NOT_ON_INPUT = ("enable", "Pulldown", "Pullup", "Ramp", "Rising Waveform", "Falling Waveform")
+
+# Timing tables
+WAVEFORMS  = ("Rising Waveform", "Falling Waveform")
+SLOPES     = ("dV/dt_r", "dV/dt_f")
+RAMP_ROWS  = {label.lower(): label for label in (*SLOPES, "R_load")}
+FIXTURES   = {label.lower(): label for label in ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max")}
+R_LOAD     = 50.0   # Ohm, when [Ramp] gives no R_load
+
 COMMENT_CHARS = "!\"#$%&'()*,:;<>?@\\^`{|}~"
 
 POWERS  = {"": 0, "T": 12, "G": 9, "M": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
@@ -109,6 +120,12 @@ class Reader:
         if len(words) != 3:
             self.fail(line, f"{what} needs 3 columns (typ, min, max), found {len(words)}")
         return Triple(*(self.number(line, text) for text in words))
+
+    def assigned(self, line, text, label):
+        assignment = ASSIGNMENT.fullmatch(text)
+        if not assignment:
+            self.fail(line, f"{label} must be written as '{label} = value'")
+        return self.number(line, assignment.group(1))
 
     def single(self, block):
         if block.rows:
@@ -305,10 +322,7 @@ class Reader:
                 self.fail(line, f"{label} appears twice in [Model] {name}")
             model["lines"][key] = line
             if key in ("vinl", "vinh"):
-                assignment = ASSIGNMENT.fullmatch(text)
-                if not assignment:
-                    self.fail(line, f"{label} must be written as '{label} = value'")
-                model[key] = self.number(line, assignment.group(1))
+                model[key] = self.assigned(line, text, label)
             elif key == "model_type":
                 types = {kind.lower(): kind for kind in MODEL_TYPES}
                 if len(words) != 2 or words[1].lower() not in types:
@@ -325,12 +339,18 @@ class Reader:
 
     def model_part(self, model, block):
         title = block.title
+        if title in WAVEFORMS:
+            model.setdefault(title, []).append(self.waveform(model["name"], block))
+            model["lines"].setdefault(title, block.line)
+            return
         if title in model:
             self.fail(block.line, f"[{title}] appears twice in [Model] {model['name']}")
         if title in ("Temperature Range", "Voltage Range"):
             model[title] = self.numbers(block.line, self.single(block).split(), f"[{title}]")
         elif title == "Model Spec":
             model[title] = self.model_spec(model["name"], block)
+        elif title == "Ramp":
+            model[title] = self.ramp(model["name"], block)
         else:
             model[title] = self.table(block)
         model["lines"][title] = block.line
@@ -371,6 +391,99 @@ class Reader:
             rows.append(row)
         return IVTable(*zip(*rows))
 
+    # ------------------------------------------------------------------
+    # Timing tables
+    # ------------------------------------------------------------------
+
+    def slopes(self, line, words, label):
+        if len(words) != 3:
+            self.fail(line, f"{label} needs 3 columns (typ, min, max), found {len(words)}")
+        rises, times = [], []
+        for text in words:
+            if text.upper() == "NA":
+                self.number(line, text)
+            parts = text.split("/")
+            if len(parts) != 2 or not all(parts):
+                self.fail(line, f"{label} entry {text!r} must be written as dv/dt")
+            rise, time = (self.number(line, part) for part in parts)
+            if not time > 0:
+                self.fail(line, f"{label} entry {text} has a time that is not positive")
+            rises.append(rise)
+            times.append(time)
+        return Triple(*rises), Triple(*times)
+
+    def ramp(self, name, block):
+        if block.args:
+            self.fail(block.line, "unexpected text after [Ramp]")
+        rows = {}
+        for line, text in block.rows:
+            label = SUBPARAMETER.match(text).group() or text.split()[0]
+            key = RAMP_ROWS.get(label.lower())
+            if key is None:
+                self.fail(line, f"unknown row {label} in [Ramp] of {name}")
+            if key in rows:
+                self.fail(line, f"{key} appears twice in [Ramp] of {name}")
+            if key in SLOPES:
+                rows[key] = self.slopes(line, text.split()[1:], key)
+                continue
+            rows[key] = self.assigned(line, text, label)
+            if not rows[key] > 0:
+                self.fail(line, f"R_load of {name} must be a positive resistance")
+
+        for key in SLOPES:
+            if key not in rows:
+                self.fail(block.line, f"[Ramp] of {name} has no {key}")
+        (rising_dv, rising_dt), (falling_dv, falling_dt) = (rows[key] for key in SLOPES)
+        return Ramp(rising_dv, rising_dt, falling_dv, falling_dt, rows.get("R_load", R_LOAD))
+
+    def waveform(self, name, block):
+        title = block.title
+        if block.args:
+            self.fail(block.line, f"unexpected text after [{title}]")
+        fixture, rows = {}, []
+        for line, text in block.rows:
+            words = text.split()
+
+            # Fixture subparameters
+            if not LEADING.match(words[0]):
+                label = SUBPARAMETER.match(text).group() or words[0]
+                if rows:
+                    self.fail(line, f"{label} after the table of [{title}] of {name}")
+                key = FIXTURES.get(label.lower())
+                if key is None:
+                    self.fail(line, f"unknown subparameter {label} in [{title}] of {name}")
+                if key in fixture:
+                    self.fail(line, f"{label} appears twice in [{title}] of {name}")
+                fixture[key] = (line, self.assigned(line, text, label))
+                continue
+
+            # Table rows
+            if len(rows) == MAX_VT_ROWS:
+                self.fail(line, f"[{title}] of {name} has more than {MAX_VT_ROWS} rows")
+            if len(words) != 4:
+                self.fail(line, f"[{title}] row needs 4 columns (time, typ, min, max), found {len(words)}")
+            row = [self.number(line, word) for word in words]
+            if not rows and row[0] < 0:
+                self.fail(line, f"[{title}] of {name} starts at {words[0]}, before 0")
+            if rows and row[0] <= rows[-1][0]:
+                self.fail(line, f"[{title}] time {words[0]} does not increase")
+            rows.append(row)
+
+        for key in FIXTURES.values():
+            if key not in fixture:
+                self.fail(block.line, f"[{title}] of {name} has no {key}")
+        line, resistance = fixture["R_fixture"]
+        if not resistance > 0:
+            self.fail(line, f"R_fixture of [{title}] of {name} must be a positive resistance")
+        if not rows:
+            self.fail(block.line, f"[{title}] of {name} has no table")
+        voltages = Triple(*(fixture[key][1] for key in ("V_fixture", "V_fixture_min", "V_fixture_max")))
+        return Waveform(resistance, voltages, *zip(*rows))
+
+    # ------------------------------------------------------------------
+    # Model assembly
+    # ------------------------------------------------------------------
+
     def model(self, model, descriptions, corners):
         name = model["name"]
         for key, label in (("model_type", "Model_type"), ("c_comp", "C_comp"),
@@ -392,12 +505,15 @@ class Reader:
             enable=model.get("enable", ""),
             vinl=vinl,
             vinh=vinh,
+            ramp=model.get("Ramp"),
+            rising=model.get("Rising Waveform", []),
+            falling=model.get("Falling Waveform", []),
         )
 
     def thresholds(self, model):
         name, kind, lines = model["name"], model["model_type"], model["lines"]
         if kind == "Input":
-            for key in ("enable", "Pulldown", "Pullup"):
+            for key in NOT_ON_INPUT:
                 if key in model:
                     self.fail(lines[key], f"Input model {name} cannot have {LABELS[key]}")
 

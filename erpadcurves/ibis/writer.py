@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MODEL_TYPES, RECEIVER_TYPES
+from .model import DRIVER_TYPES, ENABLES, IV_TABLES, MAX_IV_ROWS, MAX_VT_ROWS, MODEL_TYPES, RECEIVER_TYPES
 
 IBIS_VERSION = "5.0"
 MAX_LINE     = 120
@@ -57,8 +57,8 @@ def columns(label, values, formatter=format_number, width=COLUMN):
     return label.ljust(width) + "".join(formatter(value).rjust(COLUMN) for value in values)
 
 
-def heading(label, names=("typ", "min", "max")):
-    return f"{COMMENT} {label}".ljust(COLUMN) + "".join(name.rjust(COLUMN) for name in names)
+def heading(label, names=("typ", "min", "max"), width=COLUMN):
+    return f"{COMMENT} {label}".ljust(COLUMN) + "".join(name.rjust(width) for name in names)
 
 
 def spread(triple):
@@ -213,6 +213,87 @@ def model_lines(model):
 
 
 # ----------------------------------------------------------------------
+# Timing tables
+# ----------------------------------------------------------------------
+
+RAMP_COLUMN = 28    # fits a dv/dt pair even in scientific notation
+
+
+def printed(value):
+    return float(f"{value:.{SIGNIFICANT - 1}e}")
+
+
+def finite(values):
+    return all(math.isfinite(value) for value in np.ravel(values))
+
+
+def ramp_lines(model):
+    name, ramp = model.name, model.ramp
+    slopes = (("dV/dt_r", ramp.rising_dv, ramp.rising_dt), ("dV/dt_f", ramp.falling_dv, ramp.falling_dt))
+    for label, dv, dt in slopes:
+        if not finite(spread(dv) + spread(dt)):
+            raise ValueError(f"[Ramp] of {name} holds a {label} value that is not finite")
+        if not min(spread(dt)) > 0:
+            raise ValueError(f"[Ramp] of {name} has a {label} time that is not positive")
+    if not (math.isfinite(ramp.r_load) and ramp.r_load > 0):
+        raise ValueError(f"[Ramp] of {name} has R_load {ramp.r_load}, which is not a positive resistance")
+
+    lines = [keyword("Ramp"), heading("variable", width=RAMP_COLUMN)]
+    for label, dv, dt in slopes:
+        pairs = [f"{format_number(rise)}/{format_number(time)}" for rise, time in zip(spread(dv), spread(dt))]
+        lines.append(label.ljust(COLUMN) + "".join(pair.rjust(RAMP_COLUMN) for pair in pairs))
+    lines.append(f"R_load = {format_number(ramp.r_load)}")
+    return lines + [""]
+
+
+def waveform_lines(name, title, waveform):
+    size = len(waveform.time)
+    values = (waveform.typ, waveform.min, waveform.max)
+    if not 0 < size <= MAX_VT_ROWS or any(len(column) != size for column in values):
+        raise ValueError(f"[{title}] of {name} has {size} rows, columns of {[len(c) for c in values]}")
+    fixture = [waveform.r_fixture, *spread(waveform.v_fixture)]
+    if not finite(fixture) or not all(finite(column) for column in (waveform.time, *values)):
+        raise ValueError(f"[{title}] of {name} holds a value that is not finite")
+    if not waveform.r_fixture > 0:
+        raise ValueError(f"[{title}] of {name} has R_fixture {waveform.r_fixture}, which is not positive")
+
+    # Times are compared as they will be printed, so that two steps closer
+    # than the printed digits cannot reach the file equal.
+    times = [printed(time) for time in waveform.time]
+    if times[0] < 0:
+        raise ValueError(f"[{title}] of {name} starts at {times[0]} s, before 0")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"[{title}] of {name} has a time column that does not increase")
+
+    lines = [
+        keyword(title),
+        f"R_fixture = {format_number(waveform.r_fixture)}",
+        f"V_fixture = {format_number(waveform.v_fixture.typ)}",
+        f"V_fixture_min = {format_number(waveform.v_fixture.min)}",
+        f"V_fixture_max = {format_number(waveform.v_fixture.max)}",
+        heading("time", ["V(typ)", "V(min)", "V(max)"]),
+    ]
+    for row in range(size):
+        lines.append(columns(format_number(waveform.time[row]), [column[row] for column in values]))
+    return lines + [""]
+
+
+def timing_lines(model):
+    if model.model_type == "Input":
+        given = [title for title, present in (("Ramp", model.ramp is not None),
+                                              ("Rising Waveform", model.rising),
+                                              ("Falling Waveform", model.falling)) if present]
+        if given:
+            raise ValueError(f"Input model {model.name} cannot have [{given[0]}]")
+
+    lines = ramp_lines(model) if model.ramp is not None else []
+    for title, waveforms in (("Rising Waveform", model.rising), ("Falling Waveform", model.falling)):
+        for waveform in waveforms:
+            lines += waveform_lines(model.name, title, waveform)
+    return lines
+
+
+# ----------------------------------------------------------------------
 # File
 # ----------------------------------------------------------------------
 
@@ -224,7 +305,7 @@ def write(ibis, path):
 
     lines = header(ibis) + component(ibis)
     for model in ibis.models:
-        lines += model_lines(model)
+        lines += model_lines(model) + timing_lines(model)
     lines.append(keyword("End"))
 
     for number, line in enumerate(lines, 1):
