@@ -15,8 +15,9 @@ MODELS   = build/ibis/gpiov2.ibs
 HYBRID   = build/ibis/s2ibis/gpiov2.ibs
 PENDING  = signoff/pending
 
-SWEEP_INPUTS = $(wildcard erpadcurves/sweep.py erpadcurves/ngspice.py erpadcurves/pad.py erpadcurves/trip.py \
-                          erpadcurves/decks/iv_session.sp config/pad.toml signoff/*.limits.toml)
+SWEEP_INPUTS = $(wildcard erpadcurves/sweep.py erpadcurves/ngspice.py erpadcurves/pad.py erpadcurves/trip.py erpadcurves/vt.py \
+                          erpadcurves/decks/iv_session.sp erpadcurves/decks/vt_session.sp config/pad.toml \
+                          signoff/*.limits.toml)
 SOURCES      = $(wildcard erpadcurves/*.py erpadcurves/*/*.py config/*.toml)
 
 .PHONY: venv netlist sweeps models s2ibis qa-gate release check signoff signoff-release clean

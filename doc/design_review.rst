@@ -100,9 +100,9 @@ Each was checked against the build as it stands.
    * - 2.2
      - Six of the nine corners have no V-t, [Ramp] or C_comp data for the
        temperature files.
-     - partly fixed
-     - C_comp is measured at all nine corners. V-t and [Ramp] are not built,
-       and ``plan:vt`` requires them at all nine corners.
+     - fixed
+     - C_comp, the V-t tables and [Ramp] are measured at every corner of
+       every written file, all nine in the release build.
    * - 2.3
      - Pooling delays with slews can pass a class whose delay median misses.
      - not built
@@ -150,12 +150,16 @@ listed below.
      - high
      - The waveform settles on its own, and the settled level is held to the
        I-V tables within the I-V acceptance carried through the fixture.
-     - not built, ``plan:vt``
+     - ``tests/test_vt.py`` (the 0.5 % settling limit just inside and past)
+       and ``tests/test_qa_vt.py`` (the pull-up's 34 mV edge and a falling
+       edge into VSSIO just inside and past the settled-level bound)
    * - R4
      - Windows that end per corner cannot share a waveform's time column.
      - medium
      - One fixed length per model and edge at every corner.
-     - not built, ``plan:vt``
+     - ``tests/test_vt.py`` (three waveforms of different settling times in
+       one table) and ``tests/test_models.py`` (every table of every file
+       ends at its configured window)
    * - R5
      - A models command that stopped on QA findings would turn the mA and
        swap faults into crashes, which the sign-off does not count as

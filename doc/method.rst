@@ -33,10 +33,12 @@ The flow has six stages.
      - ``build/netlist/sky130_fd_io__top_gpiov2.spice``
    * - Sweep
      - ``python3 -m erpadcurves sweep [--release]``
-     - ``build/runs/CORNER/`` (sweeps.npz, report.json, deck and log)
+     - ``build/runs/CORNER/`` (sweeps.npz, report.json, deck and log) and
+       ``build/runs/CORNER/vt/`` (vt.npz, vt.json, deck and log)
    * - Models
      - ``python3 -m erpadcurves models [--release]``
-     - ``build/ibis/*.ibs``, ``build/reports/iv.md``, ``build/reports/qa.md``, ``build/plots/``
+     - ``build/ibis/*.ibs``, ``build/reports/iv.md``, ``build/reports/qa.md``, ``build/reports/peer.md``,
+       ``build/plots/``
    * - Hybrid
      - ``python3 -m erpadcurves models --subtraction s2ibis [--release]``
      - ``build/ibis/s2ibis/*.ibs``, ``build/reports/s2ibis.md``, ``build/plots/s2ibis_*.png``
@@ -541,4 +543,111 @@ the finding's measured value as printed, and on such a row that matches no
 finding. ``make release`` runs the same gate on all four files, since the
 temperature files are written only there. The hybrid files are reported and
 never gated.
+
+10. V-t tables
+==============
+
+10.1 Runs
+---------
+
+Each output model (gpiov2_strong, gpiov2_slow and gpiov2_pullup) has four
+waveforms at every corner: rising and falling, into 50 Ohm to VSSIO and to
+VDDIO. They come from one ngspice run a corner (``decks/vt_session.sp``),
+separate from the I-V session and started beside it in the sweep command's
+pool. Each run starts from the operating point with OUT at its first level,
+holds it for 1 ns and switches OUT with a 100 ps ramp. The pad is enabled
+(OE_N = 0, INP_DIS = 0), and the configuration pins are those of the I-V
+sweeps. The transients use Gear integration at reltol 1e-5 and a largest
+step of 1 ns. A waveform starts at the 50 % point of OUT, which is time zero
+for both fixtures of an edge, so the lead-in from OUT to the pad's
+departure is kept in the table.
+
+An IBIS waveform table has one time column for its typ, min and max columns,
+so each model and edge runs to one fixed length at every corner, given
+below. Each length is the one that held every waveform of the edge within
+0.5 % of its swing over the last tenth at ss_125C_3v00, the slowest corner
+probed (ss_n40C_3v00, ss_125C_3v00 and ff_125C_3v60 were run to 250 and
+500 ns), with about a third added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Rising window (ns)
+     - Falling window (ns)
+     - Needed at ss_125C_3v00 (ns)
+   * - strong
+     - 150
+     - 190
+     - 113, 141
+   * - slow
+     - 320
+     - 420
+     - 239, 314
+   * - pullup
+     - 40
+     - 190
+     - 5, 141
+
+After the run every waveform must have settled on its own: over the last
+tenth of its window it stays within 0.5 % of its swing of its last value.
+A run that fails or a waveform that has not settled stops the build with
+the deck and log named.
+
+10.2 Tables and [Ramp]
+----------------------
+
+Each written table takes one time grid from the three waveforms of its
+columns together. The candidates are the samples of all three, and each
+segment is made as long as every waveform stays within 0.05 % of its own
+swing (at least 20 uV) of the straight line, judged at each of its own
+samples. The grid holds at most 1000 rows, and every value in the table is
+the column's own waveform at that time, so no column is held or extended.
+[Rising Waveform] and [Falling Waveform] carry R_fixture = 50 Ohm and the
+fixture voltage of each column (0 V, or the column's own VDDIO as V_fixture,
+V_fixture_min and V_fixture_max).
+
+[Ramp] gives dV/dt_r from the rising waveform into the fixture to VSSIO and
+dV/dt_f from the falling waveform into the fixture to VDDIO, each 0.6 of the
+swing over the time from its 20 % to its 80 % point, with R_load = 50 Ohm.
+The tests compare the typ values with a calculation from the written tables
+and one written waveform with a separate run at a 10 ps largest step.
+
+10.3 Sign-off benches
+---------------------
+
+The benches ``vt_strong``, ``vt_slow`` and ``vt_pullup`` run the four
+edges of their configuration at each corner of the sign-off, under its model
+header and netlist, as four one-thread processes in parallel, and compare
+them with every written column that holds the corner. The figure
+``vt_CONFIG.error_ratio`` is the worst of two ratios. The 20, 50 and 80 %
+crossings of the fresh run's swing count against max(2 ps, 5 % of their
+time from the OUT 50 % point), and every fresh sample after its 90 %
+crossing counts against max(2 % of the swing, 20 mV), with the written
+table interpolated linearly between its rows. The bound is 1 at every
+corner. The planted fault ``swap_rising_falling`` swaps the two waveform
+keywords in the writer and must fail ``spec:vt_strong_typ``.
+
+10.4 Settled level
+------------------
+
+The QA pass holds the last point of every waveform to the DC solution of
+the written I-V tables into the same fixture, within max(0.02 abs(I),
+100 uA) times R_fixture, where I is the fixture current at that solution.
+The solution is found on the composite of the final state (enabled high
+after a rising edge, enabled low after a falling one), summed as in
+section 9. Every 3-state, I/O and open-drain model must have [Ramp] and
+rising and falling waveforms into both fixtures in every column, or the
+pass reports it. Both rules join the QA gate.
+
+10.5 Peer reader
+----------------
+
+pybis is not served by the package registry, so pyibis-ami's IBIS parser
+(module ``pyibisami.ibis``) reads every file that the build writes, and
+``build/reports/peer.md`` gives its verdict and every message it logs. The
+report never stops the build, and a file that the parser rejects is listed
+with its message. The parser does not read waveform tables, and it accepts
+a misspelt keyword inside a [Model] and unknown letters after a number, as
+two listed misses in ``tests/test_peer.py`` show.
 

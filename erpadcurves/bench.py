@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import iv, models, ngspice, pad, sweep
+from . import iv, models, ngspice, pad, sweep, vt
 
 OFFSET_MV = 7
 BENCH_RATE_V_PER_S = 0.0075e6
@@ -229,16 +229,81 @@ def run(configuration, release):
     print(f"cpu_s = {cpu:.1f}")
 
 
+# ----------------------------------------------------------------------
+# V-t bench
+# ----------------------------------------------------------------------
+
+def vt_simulate(corner, settings, config, configuration):
+    """One single-thread run per edge and fixture, all in parallel."""
+    ports = netlist_ports(settings["netlist"])
+    if not ports:
+        raise BenchError(f"{settings['netlist']} defines no {sweep.netlist.TOP}")
+    jobs = []
+    for run in vt.runs_of(config, [configuration]):
+        folder = ngspice.prepare_folder(Path(settings["dir"]) / run.name)
+        jobs.append((run, vt.deck(corner, settings["netlist"], folder, config, [run], settings["header"], ports)))
+
+    def one(job):
+        run, deck = job
+        usage = {}
+        log = ngspice.run(deck, deck.parent, expect=[f"{run.name}.raw"], usage=usage)
+        if ngspice.temperatures(log) != [corner.temperature]:
+            raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
+        return usage["cpu_s"], vt.windowed(ngspice.read_raw(deck.parent / f"{run.name}.raw"), config, run)
+
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        done = list(pool.map(one, jobs))
+    for (run, _), (cpu, _) in zip(jobs, done):
+        print(f"* {run.name}: {cpu:.1f} CPU s")
+    return sum(cpu for cpu, _ in done), {run.name: waveform for (run, _), (_, waveform) in zip(jobs, done)}
+
+
+def written_waveform(model, column, run, vcc):
+    """(time, volts) of the written waveform of one edge into one fixture, in one column."""
+    level = 0.0 if run.fixture == "gnd" else vcc
+    found = [waveform for waveform in getattr(model, run.edge)
+             if abs(getattr(waveform.v_fixture, column) - level) <= 1e-9]
+    if len(found) != 1:
+        raise BenchError(f"model {model.name} has {len(found)} {run.edge} waveforms into {level:g} V "
+                         f"in its {column} column")
+    return found[0].time, getattr(found[0], column)
+
+
+def run_vt(configuration, release):
+    settings = environment()
+    corner = pad.corner(settings["corner"])
+    if abs(float(settings["vddio"]) - corner.vddio) > 1e-9 or abs(float(settings["vdd"]) - corner.vccd) > 1e-9:
+        raise BenchError(f"signoff's corner {settings['corner']} differs from the limits file")
+    config = pad.pad_config()
+    settings_of = [setting for setting in pad.models_of(config, configuration) if setting.tables == "driver"]
+    if not settings_of:
+        raise BenchError(f"no output model of config/pad.toml is made from the {configuration} configuration")
+    cpu, fresh = vt_simulate(corner, settings, config, configuration)
+
+    worst, count = (-1.0, None), 0
+    for setting in settings_of:
+        for path, model, column in written_columns(corner, setting.name, IBIS_FOLDER, release):
+            count += 1
+            for run in vt.runs_of(config, [configuration]):
+                ratio, where = vt.error_ratio(written_waveform(model, column, run, corner.vddio), fresh[run.name])
+                if ratio > worst[0]:
+                    worst = (ratio, f"{path.name} {model.name} {column} {run.edge} into {run.fixture}, {where}")
+    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} written columns")
+    print(f"error_ratio = {worst[0]:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     release = "--release" in argv
     argv = [word for word in argv if word != "--release"]
-    if len(argv) != 2 or argv[0] != "iv":
-        print("usage: python3 -m erpadcurves.bench iv CONFIGURATION [--release]", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in ("iv", "vt"):
+        print("usage: python3 -m erpadcurves.bench iv|vt CONFIGURATION [--release]", file=sys.stderr)
         return 2
     try:
-        run(argv[1], release)
-    except (BenchError, ngspice.SpiceError, iv.IVError, models.ibis.IbisError, OSError, KeyError, ValueError) as error:
+        (run if argv[0] == "iv" else run_vt)(argv[1], release)
+    except (BenchError, ngspice.SpiceError, iv.IVError, vt.VTError, models.ibis.IbisError, OSError, KeyError,
+            ValueError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ibis, iv, netlist, ngspice, pad, sweep, trip
+from . import ibis, iv, netlist, ngspice, pad, sweep, trip, vt
 
 NETLIST = Path("build/netlist") / f"{netlist.TOP}.spice"
 
@@ -38,25 +39,37 @@ def command_sweep(arguments):
     if arguments.corner and len(chosen) != len(set(arguments.corner)):
         raise SystemExit(f"unknown corner among {arguments.corner}")
     ramps = parse_ramps(arguments.ramp, config)
-    lock, left = threading.Lock(), [len(chosen)]
 
-    def one(corner):
+    # A partial re-sweep keeps the stored V-t runs, as it keeps the other ramps
+    jobs = [("I-V session", corner) for corner in chosen]
+    if ramps is None:
+        jobs += [("V-t run", corner) for corner in chosen]
+    lock, left = threading.Lock(), [len(jobs)]
+
+    def one(job):
+        kind, corner = job
         folder = Path(arguments.build) / "runs" / corner.name
         begun = time.time()
         with lock:
-            print(f"{corner.name}: started, {len(ramps) if ramps else len(sweep.all_ramps(config))} ramps", flush=True)
-        report = sweep.run_corner(corner, NETLIST, folder, config, ramps)
+            count = len(ramps) if ramps else len(sweep.all_ramps(config))
+            what = f"{count} ramps" if kind == "I-V session" else f"{len(vt.runs_of(config))} edges"
+            print(f"{corner.name}: {kind} started, {what}", flush=True)
+        if kind == "I-V session":
+            report = sweep.run_corner(corner, NETLIST, folder, config, ramps)
+            cpu = report["cpu_s"] if ramps is None else report["resweeps"][-1]["cpu_s"]
+        else:
+            cpu = vt.run_corner(corner, NETLIST, folder / "vt", config)["cpu_s"]
         with lock:
             left[0] -= 1
-            cpu = report["cpu_s"] if ramps is None else report["resweeps"][-1]["cpu_s"]
-            print(f"{corner.name}: finished in {(time.time() - begun) / 60:.1f} min wall, {cpu / 60:.1f} CPU min; "
-                  f"{left[0]} runs left", flush=True)
-        return report
+            print(f"{corner.name}: {kind} finished in {(time.time() - begun) / 60:.1f} min wall, "
+                  f"{cpu / 60:.1f} CPU min; {left[0]} runs left", flush=True)
 
-    # Every corner session starts at once by default: the sessions are the
-    # build's critical path, and a second wave would end later.
-    with ThreadPoolExecutor(arguments.jobs or len(chosen)) as pool:
-        futures = [pool.submit(one, corner) for corner in chosen]
+    # Every corner session starts at once by default, since the sessions are
+    # the build's critical path. The V-t runs follow in the same pool, at
+    # once where the cores allow and as sessions end where they do not.
+    workers = arguments.jobs or max(len(chosen), min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
     failed = [str(future.exception()) for future in futures if future.exception()]
     if failed:
         raise SystemExit("sweep failed:\n" + "\n".join(failed))
@@ -84,6 +97,14 @@ def qa_pass(build, release):
     for file, error in unread:
         print(f"qa: unreadable: {error}")
     print(f"qa: findings do not stop the build, the QA gate judges them ({path})")
+
+    # The peer reader's verdict is a report and never stops the build
+    from . import peer
+
+    written = [file for _, file, _ in checked] + [Path(file) for file, _ in unread]
+    verdicts = [peer.read(file) for file in written]
+    path = peer.write(written, Path(build) / "reports" / "peer.md", verdicts)
+    print(f"peer: pyibis-ami parsed {sum(verdict.parsed for verdict in verdicts)} of {len(written)} files ({path})")
 
 
 def command_models(arguments):
@@ -156,7 +177,7 @@ def main(argv=None):
     commands.add_parser("netlist").set_defaults(run=command_netlist)
     sweeping = commands.add_parser("sweep")
     sweeping.add_argument("--release", action="store_true", help="all nine corners, not the CI sample")
-    sweeping.add_argument("--jobs", type=int, default=0, help="parallel corners, all of them by default")
+    sweeping.add_argument("--jobs", type=int, default=0, help="runs at once; every session at once and the V-t runs beside them by default")
     sweeping.add_argument("--corner", action="append")
     sweeping.add_argument("--ramp", action="append", help="CONFIGURATION.STATE to sweep again into a stored session")
     sweeping.set_defaults(run=command_sweep)
@@ -175,7 +196,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, trip.TripError, FileNotFoundError,
-            KeyError, ValueError) as error:
+    except (netlist.NetlistError, ngspice.SpiceError, iv.IVError, ibis.IbisError, trip.TripError, vt.VTError,
+            FileNotFoundError, KeyError, ValueError) as error:
         print(f"erpadcurves: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,9 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import __version__, ibis, iv, pad, s2ibis, sweep
+import numpy as np
+
+from . import __version__, ibis, iv, pad, s2ibis, sweep, vt
 
 ROOT = Path(__file__).resolve().parent.parent
 IBIS_CONFIG = ROOT / "config" / "ibis.toml"
@@ -41,6 +43,7 @@ def load_corner(build, corner, config):
     missing = [key for key in REPORT_KEYS if key not in report]
     if missing:
         raise KeyError(f"{folder}/report.json lacks {', '.join(missing)}")
+    report["waveforms"] = {run.name: vt.load(folder / "vt", run) for run in vt.runs_of(config)}
     columns = {}
     for configuration in config["configuration"]:
         sweeps = sweep.load_sweeps(folder, configuration, iv.STATES)
@@ -69,11 +72,38 @@ def iv_table(columns, values, key, axis):
     return ibis.IVTable(axis, typ, low, high)
 
 
-def model_of(setting, columns, reports, reduction):
+def timing(setting, columns, reports, config):
+    """[Ramp] and the four waveforms of an output model, one time grid a table.
+
+    [Ramp] takes the rising edge into the fixture to ground and the falling
+    edge into the fixture to Vcc, each over its own full swing.
+    """
+    resistance = vt.settings(config)["r_fixture_ohm"]
+    found = {edge: [] for edge in vt.EDGES}
+    for edge in vt.EDGES:
+        for fixture in vt.FIXTURES:
+            name = vt.Run(setting.configuration, edge, fixture).name
+            dense = [reports[column.corner]["waveforms"][name] for column in columns]
+            grid = vt.time_grid([(time, volts, vt.table_tolerance(volts)) for time, volts in dense])
+            levels = ibis.Triple(*(0.0 if fixture == "gnd" else column.vcc for column in columns))
+            found[edge].append(ibis.Waveform(resistance, levels, grid,
+                                             *(np.interp(grid, time, volts) for time, volts in dense)))
+
+    def rates(name):
+        pairs = [vt.ramp_rate(*reports[column.corner]["waveforms"][name]) for column in columns]
+        return ibis.Triple(*(pair[0] for pair in pairs)), ibis.Triple(*(pair[1] for pair in pairs))
+
+    rising = rates(vt.Run(setting.configuration, "rising", "gnd").name)
+    falling = rates(vt.Run(setting.configuration, "falling", "vcc").name)
+    return ibis.Ramp(*rising, *falling, r_load=resistance), found["rising"], found["falling"]
+
+
+def model_of(setting, columns, reports, reduction, config):
     values = {column.corner: iv.table_values(column, reduction) for column in columns}
     triple = lambda pick: ibis.Triple(*(pick(column) for column in columns))
     driver = setting.tables == "driver"
     receives = setting.model_type in ibis.RECEIVER_TYPES
+    ramp, rising, falling = timing(setting, columns, reports, config) if driver else (None, [], [])
     return ibis.Model(
         name=setting.name,
         model_type=setting.model_type,
@@ -89,6 +119,9 @@ def model_of(setting, columns, reports, reduction):
         enable=setting.enable,
         vinl=triple(lambda column: reports[column.corner]["trip"]["vinl_v"]) if receives else None,
         vinh=triple(lambda column: reports[column.corner]["trip"]["vinh_v"]) if receives else None,
+        ramp=ramp,
+        rising=rising,
+        falling=falling,
     )
 
 
@@ -141,7 +174,7 @@ def write_file(entry, columns, reports, config, folder, subtraction="full"):
         if setting.tables == "input":
             chosen = [iv.input_column(column) for column in chosen]
         reduction = iv.reduce(chosen)
-        models.append(model_of(setting, chosen, reports, reduction))
+        models.append(model_of(setting, chosen, reports, reduction, config))
         reductions[setting.name] = reduction
     data = ibis.IbisFile(
         file_name=entry["name"], file_rev=__version__, source="erpadcurves " + __version__,

@@ -154,9 +154,9 @@ def _block(lines):
     return [fence + "text", text, fence, ""]
 
 
-def write(paths, out_path=REPORT):
-    """Read every file and write the peer report, returning its path."""
-    verdicts = [read(path) for path in paths]
+def write(paths, out_path=REPORT, verdicts=None):
+    """Write the peer report of the files, read here unless their verdicts are given, and return its path."""
+    verdicts = verdicts if verdicts is not None else [read(path) for path in paths]
     version = next((verdict.version for verdict in verdicts if verdict.version), "")
     if not version and not verdicts:
         try:

@@ -12,8 +12,7 @@ import numpy as np
 from . import ibis
 from .iv import SHARES, TIE
 
-RULES    = ("monotonic", "current", "resistance", "range_low", "range_high", "order")
-VT_RULES = ("settled", "waveforms")
+RULES = ("monotonic", "current", "resistance", "range_low", "range_high", "order", "settled", "waveforms")
 
 NOISE          = 10e-6     # A, largest fall of a composite
 MAX_CURRENT    = 10.0      # A, largest current of a table
@@ -377,13 +376,10 @@ def table_rank(table):
 
 def sort_key(result):
     return (result.file, result.model, (COLUMNS + ("all",)).index(result.column),
-            table_rank(result.table), (RULES + VT_RULES).index(result.rule))
+            table_rank(result.table), RULES.index(result.rule))
 
 
 def results(data, name):
-    # A file of I-V tables alone is not held to the V-t rules
-    timed = any(model.ramp is not None or model.rising or model.falling for model in data.models)
-
     found = []
     for model in data.models:
         checkable(model, name)
@@ -400,8 +396,7 @@ def results(data, name):
                     found.append(monotonic(points, total, (name, model.name, column, corner, state)))
         if model.pulldown is not None and model.pullup is not None:
             found += order(model, name)
-        if timed:
-            found += vt_results(model, name)
+        found += vt_results(model, name)
     return sorted(found, key=sort_key)
 
 

@@ -107,7 +107,7 @@ COLUMN_ORDER = {"typ": 0, "min": 1, "max": 2, "all": 3}
 
 def worst_figures(results):
     """Worst result of each rule per (file, model, column), over the tables."""
-    pick = {"monotonic": max, "current": max, "resistance": min, "range_low": max, "range_high": max}
+    pick = {"monotonic": max, "current": max, "resistance": min, "range_low": max, "range_high": max, "settled": max}
     worst = {}
     for result in results:
         if result.rule not in pick:
@@ -118,9 +118,15 @@ def worst_figures(results):
     return worst
 
 
+def vt_cell(result):
+    if result is None:
+        return "not an output"
+    return result.measured if result.broken else "complete"
+
+
 def figure_cell(result, scale):
     if result is None:
-        return "no table"
+        return "none"
     return f"{result.value * scale:.3g} ({result.table})"
 
 
@@ -146,11 +152,13 @@ def write_qa(checked, path, unread=()):
               "abs(I) and least abs(dV/dI) over -Vcc to 2Vcc, and the largest shortfall of a table end, negative "
               "where the table reaches past it).", ""]
     lines += ["| Scheme | File | Model | Column | Dip (uA) | Largest abs(I) (A) | Least abs(dV/dI) (Ohm) | "
-              "Shortfall at -Vcc (mV) | Shortfall at 2Vcc (mV) | Strength order |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Shortfall at -Vcc (mV) | Shortfall at 2Vcc (mV) | Settled level off by (mV) | Strength order | "
+              "V-t data |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for scheme, file, results in checked:
         worst = worst_figures(results)
         orders = {result.model: result for result in results if result.rule == "order"}
+        coverage = {result.model: result for result in results if result.rule == "waveforms"}
         keys = sorted({(result.model, result.column) for result in results if result.column != "all"},
                       key=lambda key: (key[0], COLUMN_ORDER[key[1]]))
         for model, column in keys:
@@ -161,7 +169,9 @@ def write_qa(checked, path, unread=()):
             lines.append(f"| {scheme} | {Path(file).name} | {model} | {column} {corner} | "
                          f"{cell('monotonic', 1e6)} | {cell('current', 1)} | {cell('resistance', 1)} | "
                          f"{cell('range_low', 1e3)} | {cell('range_high', 1e3)} | "
-                         f"{'no driver' if order is None else ('differs' if order.broken else 'agrees')} |")
+                         f"{cell('settled', 1e3)} | "
+                         f"{'no driver' if order is None else ('differs' if order.broken else 'agrees')} | "
+                         f"{vt_cell(coverage.get(model))} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path

@@ -17,6 +17,17 @@ TAIL     = 0.1       # share of the window judged for settling
 CROSSINGS = (0.2, 0.5, 0.8)
 MAX_ROWS  = 1000
 
+# Bench bounds of a written waveform against a fresh run
+CROSSING_FLOOR = 2e-12     # s
+CROSSING_SHARE = 0.05      # of the crossing's time from the OUT 50 % point
+LEVEL_SHARE    = 0.02      # of the swing, every sample after the 90 % crossing
+LEVEL_FLOOR    = 0.02      # V
+
+# A table's time grid holds every waveform of it within this share of its
+# swing at each simulated sample, a fortieth of the bench's level bound.
+TABLE_SHARE = 0.0005
+TABLE_FLOOR = 20e-6        # V
+
 
 class VTError(Exception):
     pass
@@ -137,11 +148,15 @@ def deck(corner, dut, folder, config, runs, header=None, ports=None):
     lines = ngspice.mark("loaded")
     for run in runs:
         lines += run_lines(config, corner, run)
-    library = f'.include "{header}"' if header else f'.lib "{ngspice.library_path()}" {corner.process}'
+    # The sign-off's header sets the temperature and supplies itself
+    if header:
+        library, setup = f'.include "{header}"', "* temperature and supplies from the sign-off's header"
+    else:
+        library = f'.lib "{ngspice.library_path()}" {corner.process}'
+        setup = f".temp {corner.temperature:g}\n.param vccd={corner.vccd:g} vddio={corner.vddio:g}"
     text = sweep.render(
         "vt_session.sp", corner=corner.name, library_line=library, dut=Path(dut).name if not header else dut,
-        temperature=f"{corner.temperature:g}", vccd=f"{corner.vccd:g}", vddio=f"{corner.vddio:g}",
-        reltol=f"{vt['reltol']:g}", sources=sources(config, corner), r_fixture=f"{vt['r_fixture_ohm']:g}",
+        setup=setup, reltol=f"{vt['reltol']:g}", sources=sources(config, corner), r_fixture=f"{vt['r_fixture_ohm']:g}",
         instance=sweep.instance(ports or sweep.subckt_ports(dut)), runs="\n".join(lines),
     )
     path = Path(folder) / "vt.sp"
@@ -173,6 +188,15 @@ def settling(time, volts):
     return float(np.max(np.abs(volts[tail] - volts[-1])) / swing)
 
 
+def settled(time, volts, what, deck):
+    """The settling share, or VTError naming the deck and log where it passes SETTLE."""
+    share = settling(time, volts)
+    if share > SETTLE:
+        raise VTError(f"{what} moves by {share:.2%} of its swing over the last tenth of its window, more than "
+                      f"{SETTLE:.1%}: deck {deck}, log {Path(deck).with_suffix('.log')}")
+    return share
+
+
 def crossing(time, volts, fraction, start=None, end=None):
     """First time the waveform passes fraction of its swing, linear between samples."""
     start = volts[0] if start is None else start
@@ -199,17 +223,8 @@ def ramp_rate(time, volts):
 # Time grid of a table
 # ----------------------------------------------------------------------
 
-def grid_error(waveforms, grid):
-    """Largest error over all waveforms of linear interpolation through grid, at their own samples."""
-    worst = 0.0
-    for time, volts in waveforms:
-        through = np.interp(time, grid, np.interp(grid, time, volts))
-        worst = max(worst, float(np.max(np.abs(through - volts))))
-    return worst
-
-
-def segment_fits(waveforms, start, end, tolerance):
-    for time, volts in waveforms:
+def segment_fits(waveforms, start, end):
+    for time, volts, tolerance in waveforms:
         inside = (time >= start) & (time <= end)
         if not inside.any():
             continue
@@ -220,36 +235,73 @@ def segment_fits(waveforms, start, end, tolerance):
     return True
 
 
-def time_grid(waveforms, tolerance, max_rows=MAX_ROWS):
-    """One time grid for waveforms that share their window, judged at every sample of each.
+def time_grid(waveforms, max_rows=MAX_ROWS):
+    """One time grid for (time, volts, tolerance) waveforms that share their window.
 
     Candidates are the samples of all waveforms. Each segment is grown as
-    far as every waveform stays within tolerance of the straight line
-    between the segment's ends.
+    far as every waveform stays within its tolerance of the straight line
+    between the segment's ends, judged at each of its own samples.
     """
-    ends = {float(time[-1]) for time, _ in waveforms}
-    if len(ends) != 1 or any(time[0] != 0 for time, _ in waveforms):
+    ends = {float(time[-1]) for time, _, _ in waveforms}
+    if len(ends) != 1 or any(time[0] != 0 for time, _, _ in waveforms):
         raise VTError("the waveforms of one table must share their window from 0")
-    candidates = np.unique(np.concatenate([time for time, _ in waveforms]))
+    candidates = np.unique(np.concatenate([time for time, _, _ in waveforms]))
     rows, start, last = [0], 0, candidates.size - 1
     while start < last:
         end, failed, step = start + 1, None, 1
         while failed is None and end < last:
             probe = min(end + step, last)
-            if segment_fits(waveforms, candidates[start], candidates[probe], tolerance):
+            if segment_fits(waveforms, candidates[start], candidates[probe]):
                 end, step = probe, step * 2
             else:
                 failed = probe
         while failed is not None and failed - end > 1:
             middle = (end + failed) // 2
-            end, failed = (middle, failed) if segment_fits(waveforms, candidates[start], candidates[middle],
-                                                           tolerance) else (end, middle)
+            end, failed = (middle, failed) if segment_fits(waveforms, candidates[start], candidates[middle]) \
+                else (end, middle)
         rows.append(end)
         start = end
     grid = candidates[rows]
     if grid.size > max_rows:
-        raise VTError(f"{grid.size} rows are needed for {tolerance:.3g} V, more than {max_rows}")
+        raise VTError(f"{grid.size} rows are needed, more than {max_rows}")
     return grid
+
+
+def table_tolerance(volts):
+    return max(TABLE_SHARE * abs(volts[-1] - volts[0]), TABLE_FLOOR)
+
+
+# ----------------------------------------------------------------------
+# Error ratio of a waveform against a fresh run
+# ----------------------------------------------------------------------
+
+def error_ratio(written, fresh):
+    """(worst ratio, where) of a written (time, volts) waveform against a fresh one.
+
+    Both are timed from the OUT 50 % point. The 20, 50 and 80 % crossings
+    of the fresh run's swing count against max(2 ps, 5 % of their time),
+    and every fresh sample after its 90 % crossing against max(2 % of the
+    swing, 20 mV).
+    """
+    (time_w, volts_w), (time_f, volts_f) = written, fresh
+    start, end = volts_f[0], volts_f[-1]
+    swing = abs(end - start)
+    worst = (-1.0, "")
+    for fraction in CROSSINGS:
+        expected = crossing(time_f, volts_f, fraction)
+        found = crossing(time_w, volts_w, fraction, start, end)
+        ratio = abs(found - expected) / max(CROSSING_FLOOR, CROSSING_SHARE * expected)
+        if ratio > worst[0]:
+            worst = (ratio, f"{fraction:.0%} crossing {found * 1e9:.4f} ns against {expected * 1e9:.4f} ns")
+    after = (time_f > crossing(time_f, volts_f, 0.9)) & (time_f <= time_w[-1])
+    if after.any():
+        error = np.abs(np.interp(time_f[after], time_w, volts_w) - volts_f[after])
+        ratio = error / max(LEVEL_SHARE * swing, LEVEL_FLOOR)
+        index = int(np.argmax(ratio))
+        if ratio[index] > worst[0]:
+            worst = (float(ratio[index]), f"sample at {time_f[after][index] * 1e9:.3f} ns off by "
+                                          f"{error[index] * 1e3:.2f} mV")
+    return worst
 
 
 # ----------------------------------------------------------------------
@@ -274,10 +326,7 @@ def run_corner(corner, netlist_path, folder, config=None):
     for run in runs:
         raw = ngspice.read_raw(folder / f"{run.name}.raw")
         time, volts = windowed(raw, config, run)
-        share = settling(time, volts)
-        if share > SETTLE:
-            raise VTError(f"{run.name} at {corner.name} moves by {share:.2%} of its swing over the last tenth of "
-                          f"its window, more than {SETTLE:.1%}: deck {path}, log {path.with_suffix('.log')}")
+        share = settled(time, volts, f"{run.name} at {corner.name}", path)
         arrays[f"{run.name}.time"], arrays[f"{run.name}.v"] = time, volts
         report["runs"][run.name] = {
             "cpu_s": seconds[run.name], "points": int(time.size), "settling": share,

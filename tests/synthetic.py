@@ -6,7 +6,7 @@ import json
 
 import numpy as np
 
-from erpadcurves import iv, ngspice, sweep
+from erpadcurves import iv, ngspice, pad, sweep, vt
 
 NGSPICE       = "ngspice-45"
 BOLTZMANN     = 8.617333e-5        # eV/K
@@ -153,8 +153,48 @@ def report(index, corner):
     }
 
 
+# ----------------------------------------------------------------------
+# V-t runs
+# ----------------------------------------------------------------------
+
+# Edge time constant by process, s, and the delay from the OUT 50 % point
+TAU_S   = {"ss": 1.6e-9, "tt": 1.1e-9, "ff": 0.8e-9}
+DELAY_S = 0.6e-9
+SAMPLES = 600
+
+
+def fixture_level(corner, arrays, configuration, state, fixture):
+    """Pad voltage where the swept current meets the fixture's load line."""
+    v, current = arrays["v"], arrays[f"{configuration}.{state}.i_pad"]
+    level = 0.0 if fixture == "gnd" else corner.vddio
+    excess = current - (level - v) / 50.0
+    index = int(np.flatnonzero(excess >= 0)[0])
+    share = -excess[index - 1] / (excess[index] - excess[index - 1])
+    return float(v[index - 1] + share * (v[index] - v[index - 1]))
+
+
+def waveforms(index, corner, arrays):
+    """Exponential edges between the DC levels of the swept states into each fixture."""
+    config = pad.pad_config()
+    found = {}
+    for run in vt.runs_of(config):
+        ends = {state: fixture_level(corner, arrays, run.configuration, state, run.fixture)
+                for state in ("enabled_low", "enabled_high")}
+        start, end = (ends["enabled_low"], ends["enabled_high"]) if run.edge == "rising" else (
+            ends["enabled_high"], ends["enabled_low"])
+        length = vt.window(config, run.configuration, run.edge)
+        time = np.concatenate([[0.0], np.geomspace(1e-12, length, SAMPLES)])
+        tau = TAU_S[corner.process] * (1 + 0.05 * index) * (2.0 if run.configuration == "slow" else 1.0)
+        moved = -np.expm1(-np.maximum(time - DELAY_S, 0.0) / tau)
+        found[f"{run.name}.time"], found[f"{run.name}.v"] = time, start + (end - start) * moved
+    return found
+
+
 def write_session(folder, index, corner, drives):
     folder.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(folder / "sweeps.npz", **sweeps(index, corner, drives))
+    arrays = sweeps(index, corner, drives)
+    np.savez_compressed(folder / "sweeps.npz", **arrays)
     (folder / "report.json").write_text(json.dumps(report(index, corner), indent=1) + "\n")
+    (folder / "vt").mkdir(exist_ok=True)
+    np.savez_compressed(folder / "vt" / "vt.npz", **waveforms(index, corner, arrays))
     return folder

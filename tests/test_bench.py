@@ -612,7 +612,7 @@ def test_bench_deck_bad_inputs(deck_settings, tmp_path):
 # Command line
 # ----------------------------------------------------------------------
 
-USAGE = "usage: python3 -m erpadcurves.bench iv CONFIGURATION [--release]"
+USAGE = "usage: python3 -m erpadcurves.bench iv|vt CONFIGURATION [--release]"
 SIGNOFF = {"SIGNOFF_CORNER": "tt_025C_3v30", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
            "SIGNOFF_VDDIO": "3.3", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "dut.spice",
            "SIGNOFF_DIR": "bench"}

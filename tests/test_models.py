@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from erpadcurves import ibis, iv, models, pad, report
+from erpadcurves import ibis, iv, models, pad, report, vt
 from synthetic import CONFIGURATIONS, DRIVE, NGSPICE, SWAPPED
 
 UNKNOWN   = "tt_085C_3v30"     # in neither limits file
@@ -695,3 +695,63 @@ def test_report_fails_without_a_section(ci, tmp_path, section):
     with pytest.raises(KeyError, match=section):
         report.write({key: value for key, value in summary.items() if key != section}, path)
     assert not path.exists()
+
+
+# ----------------------------------------------------------------------
+# V-t tables
+# ----------------------------------------------------------------------
+
+def dense_waveform(name, run, drives):
+    index, corner = CORNERS[name]
+    found = synthetic.waveforms(index, corner, synthetic.sweeps(index, corner, drives))
+    return found[f"{run.name}.time"], found[f"{run.name}.v"]
+
+
+@pytest.mark.parametrize("which", ["built", "swapped"])
+def test_waveform_columns_follow_the_file_order(which, request):
+    build, _, drives = request.getfixturevalue(which)
+    config = pad.pad_config()
+    for entry in FILES:
+        for model in read_models(build, entry["name"]).values():
+            if model.model_type == "Input":
+                assert model.ramp is None and not model.rising and not model.falling
+                continue
+            configuration = SETTINGS[model.name].configuration
+            for edge in vt.EDGES:
+                written = getattr(model, edge)
+                assert [waveform.v_fixture.typ for waveform in written] == [0.0, model.voltage_range.typ]
+                for waveform, fixture in zip(written, vt.FIXTURES):
+                    run = vt.Run(configuration, edge, fixture)
+                    for column in COLUMNS:
+                        time, volts = dense_waveform(getattr(model.corners, column), run, drives)
+                        level = 0.0 if fixture == "gnd" else getattr(model.voltage_range, column)
+                        assert getattr(waveform.v_fixture, column) == level
+                        assert np.max(np.abs(np.interp(time, waveform.time, getattr(waveform, column)) - volts)) \
+                            <= vt.table_tolerance(volts) * (1 + 1e-6) + 1e-6
+
+
+@pytest.mark.parametrize("which", ["built", "swapped"])
+def test_ramp_of_each_column_from_its_own_corner(which, request):
+    build, _, drives = request.getfixturevalue(which)
+    model = read_models(build, "gpiov2.ibs")["gpiov2_strong"]
+    for column in COLUMNS:
+        name = getattr(model.corners, column)
+        rising = vt.ramp_rate(*dense_waveform(name, vt.Run("strong", "rising", "gnd"), drives))
+        falling = vt.ramp_rate(*dense_waveform(name, vt.Run("strong", "falling", "vcc"), drives))
+        written = [getattr(triple, column) for triple in (model.ramp.rising_dv, model.ramp.rising_dt,
+                                                           model.ramp.falling_dv, model.ramp.falling_dt)]
+        assert written == pytest.approx([*rising, *falling], rel=DIGITS)
+    assert model.ramp.r_load == 50.0
+
+
+def test_every_table_shares_its_window_across_columns(built):
+    build, _, _ = built
+    config = pad.pad_config()
+    for entry in FILES:
+        for model in read_models(build, entry["name"]).values():
+            for edge in vt.EDGES:
+                for waveform in getattr(model, edge):
+                    configuration = SETTINGS[model.name].configuration
+                    assert waveform.time[0] == 0.0
+                    assert waveform.time[-1] == pytest.approx(vt.window(config, configuration, edge), rel=DIGITS)
+                    assert len(waveform.time) <= ibis.MAX_VT_ROWS

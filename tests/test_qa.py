@@ -81,12 +81,14 @@ def test_base_passes_every_rule():
     results = qa.check(BASE)
     assert qa.findings(results) == []
 
-    # four tables of four rules and three composites in each column, and one order
-    assert len(results) == 3 * (4 * 4 + 3) + 1
+    # four tables of four rules and three composites in each column, one
+    # order, one check of the V-t data and the settled level of four
+    # waveforms in each column
+    assert len(results) == 3 * (4 * 4 + 3) + 1 + 1 + 3 * 4
     assert results == qa.check(BASE)
     assert results == sorted(results, key=qa.sort_key)
     assert [result.column for result in results[:19]] == ["typ"] * 19
-    assert results[-1].rule == "order"
+    assert [result.rule for result in results[-2:]] == ["order", "waveforms"]
     assert {result.corner for result in results if result.column == "max"} == {"c_max"}
 
 
@@ -138,7 +140,8 @@ def test_dip_of_exactly_the_noise_passes(tmp_path):
 
 def test_folded_pulldown_is_a_monotonic_finding():
     results = qa.check(FOLDBACK)
-    assert broken(results) == {(column, "enabled_low", "monotonic") for column in ("typ", "min", "max")}
+    assert broken(results) == {(column, "enabled_low", "monotonic") for column in ("typ", "min", "max")} | {
+        ("all", "vt", "waveforms")}
 
 
 def test_folded_pulldown_dip_by_hand():
@@ -330,7 +333,7 @@ def test_corner_order(tmp_path, down, up, is_broken, measured):
     assert result.measured == measured
     assert result.limit == "equal orders"
     assert (result.low, result.high) == (1.5, 1.8)
-    assert broken(results) == ({("all", "pulldown_pullup", "order")} if is_broken else set())
+    assert broken(results, "order") == ({("all", "pulldown_pullup", "order")} if is_broken else set())
 
 
 @pytest.mark.parametrize("up, value", [((30, 38, 36), 8 / 38), ((30, 31, 24), 7 / 31)])
@@ -347,6 +350,8 @@ def test_largest_order_disagreement_is_picked(tmp_path, up, value):
 def composites_of(model_type, **tables):
     data = ibis.read(BASE)
     data.models[0].model_type = model_type
+    if model_type == "Input":
+        data.models[0].ramp, data.models[0].rising, data.models[0].falling = None, [], []
     for name, table in tables.items():
         setattr(data.models[0], name, table)
     return {result.table for result in qa.results(data, "base.ibs") if result.rule == "monotonic"}
@@ -411,7 +416,7 @@ def test_measured_text(value, unit, text):
 
 
 def test_limit_text():
-    assert [qa.limit_text(qa.BOUNDS[rule], qa.UNITS[rule]) for rule in qa.RULES[:-1]] == [
+    assert [qa.limit_text(qa.BOUNDS[rule], qa.UNITS[rule]) for rule in qa.RULES[:5]] == [
         "10 uA", "10 A", "0.1 Ohm", "1 mV", "1 mV"]
 
 
@@ -429,8 +434,13 @@ def test_key_and_line():
 # Gate
 # ----------------------------------------------------------------------
 
+def foldback_findings():
+    """The fold-back file's I-V findings. It carries no V-t data, whose finding is left out."""
+    return [finding for finding in qa.findings(qa.check(FOLDBACK)) if finding.rule != "waveforms"]
+
+
 def test_gate():
-    found = qa.findings(qa.check(FOLDBACK))
+    found = foldback_findings()
     unlisted, listed, stale = qa.gate(found, PENDING.read_text(), ["foldback.ibs"])
 
     assert [finding.column for finding in listed] == ["typ"]
@@ -440,13 +450,13 @@ def test_gate():
 
 
 def test_gate_of_a_listed_line():
-    found = qa.findings(qa.check(FOLDBACK))
+    found = foldback_findings()
     text = "\n".join(f"{finding.key} {finding.line()}" for finding in found)
     assert qa.gate(found, text, [FOLDBACK]) == ([], found, [])
 
 
 def test_gate_ignores_other_files_and_rows():
-    found = qa.findings(qa.check(FOLDBACK))
+    found = foldback_findings()
     unlisted, listed, stale = qa.gate(found, PENDING.read_text(), ["base.ibs"])
     assert len(unlisted) == 2 and len(listed) == 1 and stale == []
     assert qa.gate([], "# qa:base.ibs:qa_drv:typ:pulldown:current\n\nplan:qa qa:base.ibs:x\n", ["base.ibs"]) == (

@@ -315,9 +315,10 @@ def test_input_model_needs_no_waveforms():
     assert qa.findings(results) == []
 
 
-def test_file_without_vt_data_is_not_judged():
+def test_file_without_vt_data_is_a_finding():
     results = check(model(ramp=None))
-    assert not {result.rule for result in results} & set(qa.VT_RULES)
+    found = [result for result in qa.findings(results) if result.rule == "waveforms"]
+    assert len(found) == 1 and "[Ramp]" in found[0].measured
 
 
 def test_second_waveform_into_a_level_is_numbered():

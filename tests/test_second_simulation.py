@@ -194,3 +194,62 @@ def test_trip_points_match_faster_ramp(tmp_path):
     assert found["vinh_v"] - found["vinl_v"] > 0.05
     assert model.vinh.typ == pytest.approx(found["vinh_v"], abs=0.01)
     assert model.vinl.typ == pytest.approx(found["vinl_v"], abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# V-t tables
+# ----------------------------------------------------------------------
+
+FINE_STEP_S  = 10e-12
+FINE_SPAN_S  = 10e-9
+
+
+def written_waveform(model, edge, level):
+    found = [waveform for waveform in getattr(model, edge) if waveform.v_fixture.typ == level]
+    assert len(found) == 1
+    return found[0].time, found[0].typ
+
+
+def test_ramp_matches_the_written_waveforms_by_hand(written):
+    # 0.6 of the swing over the 20 to 80 % time, read off the written table
+    def by_hand(time, volts):
+        start, end = volts[0], volts[-1]
+        times = []
+        for fraction in (0.2, 0.8):
+            level = start + fraction * (end - start)
+            index = int(np.flatnonzero((volts - level) * np.sign(end - start) >= 0)[0])
+            t0, t1, v0, v1 = time[index - 1], time[index], volts[index - 1], volts[index]
+            times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        return 0.6 * abs(end - start) / (times[1] - times[0])
+
+    rising = by_hand(*written_waveform(written, "rising", 0.0))
+    falling = by_hand(*written_waveform(written, "falling", written.voltage_range.typ))
+    ramp = written.ramp
+    assert ramp.rising_dv.typ / ramp.rising_dt.typ == pytest.approx(rising, rel=0.02)
+    assert ramp.falling_dv.typ / ramp.falling_dt.typ == pytest.approx(falling, rel=0.02)
+
+    # the two edges differ by far more than the bound, so a swap is caught
+    assert abs(rising / falling - 1) > 0.1
+
+
+def test_waveform_matches_a_finer_step(written, tmp_path):
+    """The strong rising edge into 50 Ohm to VSSIO over its first 10 ns, at a 10 ps largest step."""
+    from erpadcurves import vt
+
+    config = pad.pad_config()
+    config["vt"] = {**config["vt"], "max_step_s": FINE_STEP_S,
+                    "window_s": {"strong": {"rising": FINE_SPAN_S, "falling": FINE_SPAN_S}}}
+    corner = pad.corner(CORNER)
+    folder = ngspice.prepare_folder(tmp_path)
+    run = vt.Run("strong", "rising", "gnd")
+    path = vt.deck(corner, sweep.copy_dut(NETLIST, folder), folder, config, [run])
+    ngspice.run(path, folder, expect=[f"{run.name}.raw"])
+    time, volts = vt.windowed(ngspice.read_raw(folder / f"{run.name}.raw"), config, run)
+
+    table_time, table_volts = written_waveform(written, "rising", 0.0)
+    final = table_volts[-1]
+    for fraction in (0.2, 0.5, 0.8):
+        fine = vt.crossing(time, volts, fraction, 0.0, final)
+        table = vt.crossing(table_time, table_volts, fraction, 0.0, final)
+        assert abs(table - fine) <= max(2e-12, 0.05 * fine), (fraction, table, fine)
+    assert np.interp(FINE_SPAN_S, table_time, table_volts) == pytest.approx(volts[-1], abs=0.02 * final)

@@ -5,8 +5,7 @@
 
 $library_line
 .include "$dut"
-.temp $temperature
-.param vccd=$vccd vddio=$vddio
+$setup
 * Gear at reltol 1e-5 with a 1 ns largest step kept the 20, 50 and 80 %
 * crossings of the strong edge within 0.6 ps of a 10 ps step. The
 * trapezoidal rule at reltol 1e-3 put its 80 % crossing 1.3 ns late.

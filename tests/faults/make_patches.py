@@ -73,6 +73,15 @@ FAULTS = {
     return destination
 """,
     ),
+    "swap_rising_falling": (
+        ["Deliberate test bug: the .ibs writer swaps the rising and falling waveform tables."],
+        "erpadcurves/ibis/writer.py",
+        """    for title, waveforms in (("Rising Waveform", model.rising), ("Falling Waveform", model.falling)):
+""",
+        """    # Deliberate test bug: [Rising Waveform] holds the falling edges and [Falling Waveform] the rising ones.
+    for title, waveforms in (("Rising Waveform", model.falling), ("Falling Waveform", model.rising)):
+""",
+    ),
 }
 
 

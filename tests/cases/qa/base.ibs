@@ -62,4 +62,54 @@ C_comp          1.117pF   1.0pF     1.2pF
 0               0         0         0
 7.2             0         0         0
 
+[Ramp]
+| variable      typ           min           max
+dV/dt_r         0.9/1n        0.72/1.2n     1.08/0.8n
+dV/dt_f         0.9/1n        0.72/1.2n     1.08/0.8n
+R_load = 50
+
+[Rising Waveform]
+R_fixture = 50
+V_fixture = 0
+V_fixture_min = 0
+V_fixture_max = 0
+| time          V(typ)    V(min)    V(max)
+0               0         0         0
+1n              0.75      0.6       0.9
+2n              1.5       1.2       1.8
+10n             1.5       1.2       1.8
+
+[Rising Waveform]
+R_fixture = 50
+V_fixture = 3.3
+V_fixture_min = 3.0
+V_fixture_max = 3.6
+| time          V(typ)    V(min)    V(max)
+0               1.8       1.8       1.8
+1n              2.55      2.4       2.7
+2n              3.3       3.0       3.6
+10n             3.3       3.0       3.6
+
+[Falling Waveform]
+R_fixture = 50
+V_fixture = 0
+V_fixture_min = 0
+V_fixture_max = 0
+| time          V(typ)    V(min)    V(max)
+0               1.5       1.2       1.8
+1n              0.75      0.6       0.9
+2n              0         0         0
+10n             0         0         0
+
+[Falling Waveform]
+R_fixture = 50
+V_fixture = 3.3
+V_fixture_min = 3.0
+V_fixture_max = 3.6
+| time          V(typ)    V(min)    V(max)
+0               3.3       3.0       3.6
+1n              2.55      2.4       2.7
+2n              1.8       1.8       1.8
+10n             1.8       1.8       1.8
+
 [End]

@@ -1,6 +1,6 @@
 # erpadcurves
 
-erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised, and each file holds four models, listed below. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
+erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table and waveform is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised, and each file holds four models, listed below. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
 
 | Model | Model_type | Configuration |
 |---|---|---|
@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up and the work. Both are run fro
 
 | Command | Result |
 |---|---|
-| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one ngspice session for each of the three corners of gpiov2.ibs, gpiov2.ibs and its s2ibis-style hybrid |
+| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one I-V session and one V-t run for each of the three corners of gpiov2.ibs, gpiov2.ibs and its s2ibis-style hybrid |
 | `make check` | runs the tests (pytest), which read the built models |
 
 The Makefile also has the targets below.
@@ -31,7 +31,7 @@ The Makefile also has the targets below.
 | `signoff-release` | builds the release and runs `signoff run signoff/gpiov2_release.toml` |
 | `clean` | removes build/ |
 
-Each corner session is one single-threaded ngspice process that sweeps every configuration, and all sessions start at once. JOBS sets a smaller count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv. The sweep command prints each session's start and end with its CPU minutes and the count of sessions left.
+Each corner session is one single-threaded ngspice process that sweeps every configuration, and all sessions start at once. Each corner's V-t run, one more such process, switches every output configuration into 50 Ohm to VSSIO and to VDDIO, and starts beside the sessions where the cores allow. JOBS sets a smaller count (`make models JOBS=2`). PYTHON names the interpreter that creates build/venv. The sweep command prints each session's start and end with its CPU minutes and the count of sessions left.
 
 ## 2. Machine requirements
 
@@ -58,7 +58,9 @@ The models are written to build/ibis/. Vcc of every table is the pad supply VDDI
 
 The min and max columns of a file are assigned by the measured drive strength of the strong configuration rather than by corner name, and the weaker corner is min. The order holds for every model of the file. A configuration that would rank the corners the other way is named in the build report. Vinl and Vinh of the I/O and Input models are the input buffer's trip points in the CMOS mode, measured at each corner. The per-temperature files serve boards that are analysed at one temperature. File names are lower case, because the IBIS specification requires it for the name given in [File Name] (I/O Buffer Information Specification, Section 3, General Syntax Rules and Guidelines, and Section 4, File Header Information).
 
-The build also writes a report of each configuration to build/reports/ and plots of the tables to build/plots/.
+Each output model carries [Ramp] and rising and falling waveforms into 50 Ohm to VSSIO and to VDDIO in every column, each column simulated at its own corner.
+
+The build also writes a report of each configuration to build/reports/ and plots of the tables to build/plots/. pybis, the peer reader that the requirements name, is not served by the package registry, so the nearest served package, pyibis-ami, reads every written file and build/reports/peer.md gives its verdict and messages. It is a report and never a gate.
 
 `python3 -m erpadcurves models --subtraction s2ibis` writes the same files with the driver tables made as the s2ibis route makes them (clamps subtracted below 0 V, the sweep as simulated up to Vcc, and a straight-line extension above it) to build/ibis/s2ibis/, and build/reports/s2ibis.md gives how far they depart from full subtraction. Only the full-subtraction files are signed off. The departure of the CI sample is given in reports/s2ibis.md.
 
@@ -70,13 +72,13 @@ Each model is judged against a fresh sweep of the transistor netlist, taken at v
 
     r = max over V of |Isum(V) - Isweep(V)| / max(0.02 |Isweep(V)|, 100 uA)
 
-where Isum is the sum of the I-V tables read back from the written file. A model passes when r <= 1 at every corner. The benches iv_strong, iv_slow and iv_pullup judge every enabled sweep of their configuration against every model that must reproduce it. The ratios reached are given in reports/iv.md.
+where Isum is the sum of the I-V tables read back from the written file. A model passes when r <= 1 at every corner. The benches iv_strong, iv_slow and iv_pullup judge every enabled sweep of their configuration against every model that must reproduce it. The ratios reached are given in reports/iv.md. The benches vt_strong, vt_slow and vt_pullup judge the written waveforms against fresh fixture runs, by their 20, 50 and 80 % crossing times and their settled levels, and reports/vt.md gives the ratios.
 
 ## 5. Sign-off and CI
 
 The sign-off command `signoff` is a tool that the project needs, installed on the machine. `make signoff` judges the CI sample against the specification in signoff/gpiov2.limits.toml and signoff/gpiov2_iv.limits.toml. `make signoff-release` builds the release and judges all nine corners and four files, with signoff/gpiov2_release.limits.toml added. The last line of either run is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
 
-CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, python3-venv and the Python environment), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, the QA gate (`make qa-gate`), `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
+CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, patch, python3-venv and the Python environment, which takes pyibis-ami and its dependencies from PyPI), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, the QA gate (`make qa-gate`), `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
 
 ## 6. Method
 
