@@ -121,6 +121,7 @@ def command_models(arguments):
 
     summary, columns = models.build(arguments.build, arguments.release)
     report.write(summary, Path(arguments.build) / "reports" / "iv.md")
+    report.write_vt(summary, Path(arguments.build) / "reports" / "vt.md")
     plots.write(columns, Path(arguments.build) / "plots")
     qa_pass(arguments.build, arguments.release)
     for entry in summary["files"]:

@@ -44,6 +44,8 @@ def load_corner(build, corner, config):
     if missing:
         raise KeyError(f"{folder}/report.json lacks {', '.join(missing)}")
     report["waveforms"] = {run.name: vt.load(folder / "vt", run) for run in vt.runs_of(config)}
+    if (folder / "vt" / "vt.json").is_file():
+        report["vt"] = json.loads((folder / "vt" / "vt.json").read_text())
     columns = {}
     for configuration in config["configuration"]:
         sweeps = sweep.load_sweeps(folder, configuration, iv.STATES)
@@ -278,6 +280,27 @@ def largest(report, configuration, prefix):
     return max(values)
 
 
+def timing_figures(model, setting, columns, reports, config):
+    """[Ramp] by column and, for each waveform table, its rows and its r against the build's own waveforms."""
+    if model.ramp is None:
+        return {}
+    ramp = model.ramp
+    found = {"ramp": {column: {"rising_v_per_ns": getattr(ramp.rising_dv, column) / getattr(ramp.rising_dt, column)
+                               * 1e-9,
+                               "falling_v_per_ns": getattr(ramp.falling_dv, column) / getattr(ramp.falling_dt, column)
+                               * 1e-9} for column in COLUMNS},
+             "waveforms": {}}
+    for edge in vt.EDGES:
+        for waveform, fixture in zip(getattr(model, edge), vt.FIXTURES):
+            name = vt.Run(setting.configuration, edge, fixture).name
+            worst = max(vt.error_ratio((waveform.time, getattr(waveform, column)),
+                                       reports[getattr(model.corners, column)]["waveforms"][name])[0]
+                        for column in COLUMNS)
+            found["waveforms"][f"{edge}.{fixture}"] = {"rows": len(waveform.time), "readback_r": worst,
+                                                       "window_s": float(waveform.time[-1])}
+    return found
+
+
 def corner_summary(columns, report):
     figures = {}
     for configuration, column in columns.items():
@@ -290,6 +313,7 @@ def corner_summary(columns, report):
         }
     return {
         "configurations": figures, "trip": report["trip"], "c_comp_f": report["c_comp_f"], "library": report["library"],
+        "vt": report.get("vt"),
         "temperature_c": report["temperature_c"], "cpu_s": report.get("cpu_s"),
         "ramps": {key: {name: ramp[name] for name in ("points", "cpu_s")} for key, ramp in report["ramps"].items()},
     }
@@ -350,6 +374,7 @@ def build(build_folder="build", release=False):
                 "reduction_r": reduction.r, "reduction_worst": list(reduction.worst),
                 "readback_r": {name: value[0] for name, value in readback.items()},
                 "readback_worst": {name: value[1] for name, value in readback.items()},
+                **timing_figures(model_named(data, path, setting.name), setting, columns, reports, config),
             }
         summary["files"].append({
             "file": path.name,

@@ -175,3 +175,45 @@ def write_qa(checked, path, unread=()):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+# ----------------------------------------------------------------------
+# V-t tables
+# ----------------------------------------------------------------------
+
+def write_vt(summary, path):
+    kind = "release build, nine corners" if summary["release"] else "CI sample"
+    lines = [f"# V-t tables, {kind}", "",
+             "[Ramp] of each output model and column, 0.6 of the swing over the 20 to 80 % time, rising into "
+             "the fixture to VSSIO and falling into the fixture to VDDIO.", "",
+             "| File | Model | Column | Corner | dV/dt_r (V/ns) | dV/dt_f (V/ns) |", "|---|---|---|---|---|---|"]
+    for entry in summary["files"]:
+        for model, figures in entry["models"].items():
+            for column, rates in figures.get("ramp", {}).items():
+                lines.append(f"| {entry['file']} | {model} | {column} | {entry['columns'][column]} | "
+                             f"{rates['rising_v_per_ns']:.4f} | {rates['falling_v_per_ns']:.4f} |")
+    lines += ["", "Each waveform table with its window, its rows and the worst r of its columns against the "
+              "build's own waveforms, by the bench's measure.", "",
+              "| File | Model | Waveform | Window (ns) | Rows | r against the build's waveforms |",
+              "|---|---|---|---|---|---|"]
+    for entry in summary["files"]:
+        for model, figures in entry["models"].items():
+            for name, table in figures.get("waveforms", {}).items():
+                lines.append(f"| {entry['file']} | {model} | {name} | {table['window_s'] * 1e9:.0f} | "
+                             f"{table['rows']} | {table['readback_r']:.4f} |")
+    lines += ["", "The V-t run of each corner, with its CPU minutes and the largest share of its swing by which "
+              "a waveform moved over the last tenth of its window (limit 0.5 %).", "",
+              "| Corner | CPU (min) | Netlist and models (s) | Slowest edge (s) | Largest settling share (%) |",
+              "|---|---|---|---|---|"]
+    for name, corner in sorted(summary["corners"].items()):
+        run = corner.get("vt")
+        if run is None:
+            lines.append(f"| {name} | not recorded | | | |")
+            continue
+        slowest = max(run["runs"].items(), key=lambda item: item[1]["cpu_s"])
+        settling = max(each["settling"] for each in run["runs"].values())
+        lines.append(f"| {name} | {run['cpu_s'] / 60:.2f} | {run['load_cpu_s']:.1f} | "
+                     f"{slowest[1]['cpu_s']:.1f} ({slowest[0]}) | {settling * 100:.3f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
