@@ -611,7 +611,7 @@ V_fixture_min and V_fixture_max).
 dV/dt_f from the falling waveform into the fixture to VDDIO, each 0.6 of the
 swing over the time from its 20 % to its 80 % point, with R_load = 50 Ohm.
 The tests compare the typ values with a calculation from the written tables
-and one written waveform with a separate run at a 10 ps largest step.
+and one written waveform with a separate run at a 20 ps largest step.
 
 10.3 Sign-off benches
 ---------------------

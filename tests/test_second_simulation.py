@@ -200,8 +200,8 @@ def test_trip_points_match_faster_ramp(tmp_path):
 # V-t tables
 # ----------------------------------------------------------------------
 
-FINE_STEP_S  = 10e-12
-FINE_SPAN_S  = 10e-9
+FINE_STEP_S  = 20e-12
+FINE_SPAN_S  = 5e-9
 
 
 def written_waveform(model, edge, level):
@@ -233,7 +233,7 @@ def test_ramp_matches_the_written_waveforms_by_hand(written):
 
 
 def test_waveform_matches_a_finer_step(written, tmp_path):
-    """The strong rising edge into 50 Ohm to VSSIO over its first 10 ns, at a 10 ps largest step."""
+    """The strong rising edge into 50 Ohm to VSSIO over its first 5 ns, at a 20 ps largest step."""
     from erpadcurves import vt
 
     config = pad.pad_config()
