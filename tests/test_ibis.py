@@ -537,3 +537,20 @@ def test_threshold_typ_tolerance(tmp_path, subparameter, gap, passes):
     else:
         with pytest.raises(IbisError, match=rf":{line_of(text, shifted)}: {label} = .* differs from the typ column"):
             read(path)
+
+
+@pytest.mark.parametrize("length, passes", [(120, True), (121, False)])
+def test_line_length_limit_names_the_line(tmp_path, length, passes):
+    # [IBIS Ver], [File Name], [File Rev], [Source] and [Notes] take lines 1
+    # to 5, so the third note is line 8
+    ibis = gpio_file()
+    ibis.source = "erpadcurves test"
+    ibis.notes = ["First note.", "Second note.", "n" * length]
+    path = tmp_path / "gpiov2.ibs"
+    if passes:
+        write(ibis, path)
+        assert path.read_text().splitlines()[7] == "n" * length
+        assert read(path).notes[2] == "n" * length
+    else:
+        with pytest.raises(ValueError, match=r"^line 8 of gpiov2\.ibs is longer than 120 characters$"):
+            write(ibis, path)

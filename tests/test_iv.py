@@ -447,3 +447,35 @@ def test_refinement_stops_at_max_rows(monkeypatch):
     capped = iv.reduce([column], max_rows=rows)
     assert max(capped.v_axis.size, capped.vcc_axis.size) <= rows
     assert iv.composite_fall(column, capped, "enabled_low") == iv.composite_fall(column, bare, "enabled_low")
+
+
+# ----------------------------------------------------------------------
+# Budget exchange and grid tolerance
+# ----------------------------------------------------------------------
+
+def exchange_column():
+    """Vcc of 2 mV, where the first Vcc-axis fit must take its budget from the pad-voltage axis's error."""
+    v = np.array([-2.0, 0.0, 2.0, 4.0]) * 1e-3
+    pulldown = np.array([-40.0, 0.0, 0.0, 0.0]) * 1e-6
+    power = np.array([0.0, 0.0, -70.0, 0.0]) * 1e-6
+    zero = np.zeros(4)
+    return CornerIV("exchange", 2e-3, 25.0, v, zero, power, pulldown, zero.copy(), power, pulldown + power, power,
+                    0.0)
+
+
+def test_first_vcc_fit_takes_the_pad_axis_error():
+    reduction = iv.reduce([exchange_column()])
+    assert reduction.r <= 0.5
+    assert reduction.r == pytest.approx(4 / 15, rel=1e-9)
+    assert np.allclose(reduction.v_axis, [-2e-3, 4e-3])
+    assert np.allclose(reduction.vcc_axis, [-2e-3, 0.0, 2e-3, 4e-3])
+
+
+@pytest.mark.parametrize("offset, passes", [(2.0e-9, True), (-2.0e-9, True), (2.1e-9, False), (-2.1e-9, False)])
+def test_grid_tolerance_of_a_millionth_of_a_step(offset, passes):
+    # 2 nV is exactly 1e-6 of the 2 mV step, the largest offset taken as on the grid
+    if passes:
+        assert list(iv.ticks([offset, 0.004 + offset], "values")) == [0, 2]
+    else:
+        with pytest.raises(IVError, match="not on the 2 mV grid"):
+            iv.ticks([offset], "values")
