@@ -424,19 +424,20 @@ CI, all four with ``--release``. Each bench prints:
      - CPU seconds of the bench's ngspice runs
 
 A missing file, model or column, an unread line or a failed run fails the
-bench.
+bench. The V-t benches are described in section 10.3.
 
 7. Planted faults
 =================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a copy
-of the project, and each must fail ``spec:iv_strong_typ``, the strong row at
-tt_025C_3v30, so that the fault re-simulates one corner. Every fault acts at
+of the project, and each must fail ``spec:iv_strong_typ`` or
+``spec:vt_strong_typ``, the strong rows at tt_025C_3v30, so that the fault
+re-simulates one corner. Every fault acts at
 every corner. The pull-down fault's build sweeps only the strong enabled-low
 ramp again at tt_025C_3v30 (``sweep --corner tt_025C_3v30 --ramp
 strong.enabled_low``) and keeps every other stored sweep, because that ramp
 is the one that the patched unit changes. The r that each gave is in
-``reports/iv.md``.
+``reports/iv.md`` and, for the waveform swap, ``reports/vt.md``.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,8 @@ is the one that the patched unit changes. The r that each gave is in
      - ``erpadcurves/ibis/writer.py``
    * - double the length of the transistor in sky130_fd_io__com_pddrvr_unit_2_5
      - the characteriser's copy of the netlist (``erpadcurves/sweep.py``)
+   * - swap the rising and falling waveform tables
+     - ``erpadcurves/ibis/writer.py``
 
 8. s2ibis hybrid
 ================
