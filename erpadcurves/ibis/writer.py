@@ -134,13 +134,19 @@ def component(ibis):
     return lines + [""]
 
 
-def table(name, title, data):
-    size = len(data.voltage)
-    values = (data.typ, data.min, data.max)
-    if not 0 < size <= MAX_IV_ROWS or any(len(column) != size for column in values):
+def checked_rows(name, title, axis, values, limit):
+    """The row count of a table whose columns hold values, refused past limit rows or at a value not finite."""
+    size = len(axis)
+    if not 0 < size <= limit or any(len(column) != size for column in values):
         raise ValueError(f"[{title}] of {name} has {size} rows, columns of {[len(c) for c in values]}")
-    if not all(np.all(np.isfinite(column)) for column in (data.voltage, *values)):
+    if not all(np.all(np.isfinite(column)) for column in (axis, *values)):
         raise ValueError(f"[{title}] of {name} holds a value that is not finite")
+    return size
+
+
+def table(name, title, data):
+    values = (data.typ, data.min, data.max)
+    size = checked_rows(name, title, data.voltage, values, MAX_IV_ROWS)
     if np.any(np.diff(data.voltage) <= 0):
         raise ValueError(f"[{title}] of {name} has a voltage column that does not increase")
 
@@ -247,12 +253,9 @@ def ramp_lines(model):
 
 
 def waveform_lines(name, title, waveform):
-    size = len(waveform.time)
     values = (waveform.typ, waveform.min, waveform.max)
-    if not 0 < size <= MAX_VT_ROWS or any(len(column) != size for column in values):
-        raise ValueError(f"[{title}] of {name} has {size} rows, columns of {[len(c) for c in values]}")
-    fixture = [waveform.r_fixture, *spread(waveform.v_fixture)]
-    if not finite(fixture) or not all(finite(column) for column in (waveform.time, *values)):
+    size = checked_rows(name, title, waveform.time, values, MAX_VT_ROWS)
+    if not finite([waveform.r_fixture, *spread(waveform.v_fixture)]):
         raise ValueError(f"[{title}] of {name} holds a value that is not finite")
     if not waveform.r_fixture > 0:
         raise ValueError(f"[{title}] of {name} has R_fixture {waveform.r_fixture}, which is not positive")
