@@ -100,7 +100,7 @@ The vt benches of the CI run of commit d95cfc9 run the four edges of their confi
 
 ## 6. Release build
 
-The release build sweeps all nine corners at once on eight cores. Its sessions ran beside a CI run and took 11.0 to 13.0 CPU minutes and 16.6 to 18.7 minutes of wall time, so CPU time itself grows by about a third when twelve sessions share eight cores. The release sign-off ran alone: its spec check took 760 s for 27 bench runs and its faults 217 s. The build has no run besides the corner sessions yet, so no pool of later runs is needed until the V-t tables.
+The release build sweeps all nine corners at once on eight cores. Its sessions ran beside a CI run and took 11.0 to 13.0 CPU minutes and 16.6 to 18.7 minutes of wall time, so CPU time itself grows by about a third when twelve sessions share eight cores. The nine V-t runs of the release build, started together after those sessions, took 9.2 to 11.8 CPU minutes and 10.8 to 13.7 minutes of wall time. `make release` starts the V-t runs in the same pool as the sessions, nine at a time, as sessions end, so the whole build is about the longest session and the longest V-t run end to end, near 30 minutes. The release sign-off with the vt benches ran alone: its spec check took 1372 s for 54 bench runs and its faults 194 s.
 
 ## 7. Margin
 

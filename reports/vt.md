@@ -20,11 +20,21 @@ The benches compare fresh fixture transients under the sign-off's header and net
 | vt_pullup | ss_125C_3v00 | 0.0250 | min rising into VDDIO, sample at 1.84 ns off by 0.99 mV |
 | vt_pullup | ff_n40C_3v60 | 0.0240 | max falling into VDDIO, sample at 15.0 ns off by 1.45 mV |
 
-The bench runs the same deck under the same settings as the build, so most of each ratio is the table's own reduction, whose tolerance of 0.05 % of the swing is 0.025 of the level bound. RELEASE_BENCHES
+The bench runs the same deck under the same settings as the build, so most of each ratio is the table's own reduction, whose tolerance of 0.05 % of the swing is 0.025 of the level bound.
+
+The release sign-off judged the four files at all nine corners and passed every row. The worst ratio of each bench over the nine corners is given below.
+
+| Bench | r | Corner | Worst place |
+|---|---|---|---|
+| vt_strong | 0.1486 | ss_125C_3v00 | gpiov2_125c.ibs, min rising into VSSIO, 80 % crossing 7.009 ns against 6.958 ns |
+| vt_slow | 0.0320 | tt_025C_3v30 | gpiov2_025c.ibs, typ rising into VSSIO, 20 % crossing 16.125 ns against 16.151 ns |
+| vt_pullup | 0.0357 | ss_125C_3v00 | gpiov2_125c.ibs, min falling into VDDIO, 80 % crossing 22.780 ns against 22.740 ns |
+
+The worst of all lies in the 125 C file, whose three columns share a time grid with the slow tail of ss_125C_3v00, so the grid's rows near that corner's 80 % crossing are fewer than where gpiov2.ibs (r = 0.0789) places them. The bound there is 348 ps and the crossing is 51 ps late.
 
 ## 3. Planted fault
 
-The fault swap_rising_falling writes the falling tables as [Rising Waveform] and the rising ones as [Falling Waveform]. It failed spec:vt_strong_typ with r = 50.0 in the CI run, and its build and bench took part of the 164 s of the faults check.
+The fault swap_rising_falling writes the falling tables as [Rising Waveform] and the rising ones as [Falling Waveform]. It failed spec:vt_strong_typ with r = 50.0 in the CI run and in the release sign-off.
 
 ## 4. [Ramp]
 
