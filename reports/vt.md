@@ -30,7 +30,7 @@ The release sign-off judged the four files at all nine corners and passed every 
 | vt_slow | 0.0320 | tt_025C_3v30 | gpiov2_025c.ibs, typ rising into VSSIO, 20 % crossing 16.125 ns against 16.151 ns |
 | vt_pullup | 0.0357 | ss_125C_3v00 | gpiov2_125c.ibs, min falling into VDDIO, 80 % crossing 22.780 ns against 22.740 ns |
 
-The worst of all lies in the 125 C file, whose three columns share a time grid with the slow tail of ss_125C_3v00, so the grid's rows near that corner's 80 % crossing are fewer than where gpiov2.ibs (r = 0.0789) places them. The bound there is 348 ps and the crossing is 51 ps late.
+The 80 % crossing of that edge lies in its slow tail, where the table's voltage tolerance of 0.05 % of the swing is worth tens of picoseconds. The bound there is 348 ps and the crossing is 51 ps late. The same edge in gpiov2.ibs, on another time grid, gave 0.0789.
 
 ## 3. Planted fault
 
