@@ -561,9 +561,9 @@ pool. Each run starts from the operating point with OUT at its first level,
 holds it for 1 ns and switches OUT with a 100 ps ramp. The pad is enabled
 (OE_N = 0, INP_DIS = 0), and the configuration pins are those of the I-V
 sweeps. The transients use Gear integration at reltol 1e-5 and a largest
-step of 1 ns. A waveform starts at the 50 % point of OUT, which is time zero
-for both fixtures of an edge, so the lead-in from OUT to the pad's
-departure is kept in the table.
+step of 1 ns. Every waveform starts at the 50 % point of OUT, the same
+instant for both fixtures of an edge, and the table keeps the delay from
+OUT to the pad's departure.
 
 An IBIS waveform table has one time column for its typ, min and max columns,
 so each model and edge runs to one fixed length at every corner, given
