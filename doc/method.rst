@@ -486,9 +486,9 @@ read back, against the enabled sweep, with the pad voltage where it is worst.
 ``build/plots/s2ibis_CORNER.png`` overlays both schemes. The figures of the
 CI run are in ``reports/s2ibis.md``.
 
-The tests work a synthetic driver by hand: 50 Ohm to ground or VCC, two
-clamp diodes and 5 Ohm of series resistance from the pad to their shared
-node. The extended [Pulldown] at 2Vcc and the [Pulldown] at -Vcc, where the
+The tests check the hybrid of a synthetic driver with hand calculations.
+The driver is 50 Ohm to ground or VCC, two clamp diodes and 5 Ohm of series
+resistance from the pad to their shared node. The extended [Pulldown] at 2Vcc and the [Pulldown] at -Vcc, where the
 GND clamp behind the series resistance folds the table to 1.6 % of the
 driver's own current, are compared with the hand values to 1e-12, and the
 extensions from four and six steps back differ from them.

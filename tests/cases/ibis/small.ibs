@@ -1,5 +1,5 @@
 |
-| Reader test input, written by hand with units and comments
+| Reader test input, written for the tests with units and comments
 |
 [IBIS Ver]      5.0
 [File Name]     small.ibs

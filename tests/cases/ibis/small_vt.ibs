@@ -1,5 +1,5 @@
 |
-| Reader test input for the timing keywords, written by hand with units
+| Reader test input for the timing keywords, written for the tests with units
 | and comments. The driver carries a ramp and four waveforms, the input
 | model carries none.
 |

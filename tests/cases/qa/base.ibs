@@ -1,5 +1,5 @@
 |
-| QA rule test input, written by hand. Every rule passes on it, and the
+| QA rule test input, written for the tests. Every rule passes on it, and the
 | tests edit its tables one at a time.
 |
 [IBIS Ver]      5.0

@@ -1,5 +1,5 @@
 |
-| QA rule test input, written by hand. The [Pulldown] returns from tens of
+| QA rule test input, written for the tests. The [Pulldown] returns from tens of
 | mA to 0 at -Vcc, and the clamps are small.
 |
 [IBIS Ver]      5.0
