@@ -248,9 +248,9 @@ pads. The table gives the five findings.
      - The level is the midpoint of the transistor-level far end's settled
        levels before and after the edge, and the departure is counted in the
        edge's own direction.
-     - ``tests/test_linebench.py`` (the level of an edge that settles at
+     - ``tests/test_line_bench.py`` (the level of an edge that settles at
        1.735 V, the departure of a falling pad with a 60 mV rise before it),
-       ``python3 -m erpadcurves.linebench`` at tt_025C_3v30 (strong L5
+       ``python3 -m erpadcurves.line.bench`` at tt_025C_3v30 (strong L5
        crosses at 4.35 ns)
    * - B2
      - A peak bound of 5 % of the absolute voltage lets a model that loses a
@@ -258,7 +258,7 @@ pads. The table gives the five findings.
      - medium
      - Each peak counts against max(50 mV, 5 % of its excursion from the
        settled level).
-     - ``tests/test_linebench.py`` (a far end stripped of its 100 mV
+     - ``tests/test_line_bench.py`` (a far end stripped of its 100 mV
        overshoot scores 2.0)
    * - B3
      - Nothing checks the Ku and Kd solve and its C_comp term tightly; a
@@ -267,14 +267,14 @@ pads. The table gives the five findings.
      - A written linear driver with C_comp, whose fixture waveforms are its
        RC responses, must give back its Ku and Kd within 0.1 %, and the
        solver replays every written edge into its own fixtures.
-     - ``tests/test_bergeron.py`` (the hand case, and the C_comp sign and
+     - ``tests/test_line_solver.py`` (the hand case, and the C_comp sign and
        factor 2 as patches applied to a copy, both caught; fixture replay,
        worst ratio 0.080)
    * - B4
      - Twelve two-pad runs at once need 12.6 GB beside the sign-off's other
        benches.
      - high
-     - The transistor-level runs go through a pool of four, and the benches
+     - The transistor-level runs go through a pool of three, and the benches
        bergeron and playback share one set of runs behind a lock.
      - ``config/line.toml`` ([line.run] pool), reports/bergeron.md (peak
        memory of a run)
@@ -284,5 +284,72 @@ pads. The table gives the five findings.
      - medium
      - The release rows are a part file of their own,
        ``gpiov2_bergeron_release.limits.toml``.
-     - not included yet, ``plan:bergeron`` (the slow-slew model misses the
-       line rows, the method, section 11.4)
+     - ``signoff/gpiov2_release.toml``, which includes both line files; the
+       release run at the eight other corners has not been made
+       (``plan:release``)
+
+6. Review of the written files and staged drivers
+=================================================
+
+After the line rows were measured and missed, the rules for what the
+written files hold and the plan for staged drivers were given with the
+requirements to one reviewer who had no part in them. The table gives the
+four findings. Staged drivers are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A model written with NA in its min and max columns where it missed
+       would be run on typical tables by a simulator, which reads NA as
+       typical: 99.4 mA of drive against 64.6 mA at ss_125C_3v00, 54 % too
+       strong.
+     - high
+     - A model is never written with NA. A model with a left-out corner is
+       left out of every file that holds that corner, written in full to
+       ``build/ibis/candidates/``, and written to ``gpiov2_tt_025c.ibs``
+       where it met the rows at tt_025C_3v30.
+     - ``tests/test_left_out.py`` (a model left out at one of two corners in
+       both orders, every built file read back without NA), the QA gate and
+       the peer report on the single-corner file and the candidates, and the
+       CI bench ``bergeron`` on gpiov2_strong of ``gpiov2_tt_025c.ibs``
+   * - D2
+     - The line rows bound three corners only, so the slow-slew columns of
+       the -40 C and 125 C files would have been written unjudged, and
+       gpiov2_pullup had never been run on a line.
+     - high
+     - The release rows bind at the eight corners besides tt_025C_3v30, a
+       model that missed at every corner that was run is left out of every
+       file, and gpiov2_pullup is run on L1 to L6 with its own windows.
+     - ``tests/test_left_out.py`` (config/ibis.toml and
+       ``signoff/pending`` held to the same list, a model that missed at
+       every corner run leaves every file), reports/bergeron.md (gpiov2_pullup
+       at the three CI corners); the release run at all nine corners is not
+       made yet (``plan:release``)
+   * - D3
+     - Stage sweeps for both output configurations add eight ramps to every
+       corner session and 16 edges to the V-t run, and four two-pad runs on
+       top of the sign-off's 16.4 GB reach 20.6 GB.
+     - medium
+     - Stage sweeps and waveforms are made in CI only for a configuration
+       written staged, each corner's V-t run is split into two processes,
+       and the line pool is three.
+     - ``config/line.toml`` (pool 3) and reports/budget.md (the sign-off's
+       measured peak memory); staged drivers are not built yet
+       (``plan:bergeron``)
+   * - D4
+     - Once the strong model is staged, the planted pull-down fault would
+       leave the large-leg stage's stored ramp unpatched, so iv_strong_typ
+       would stay near 0.48 and the fault would pass.
+     - medium
+     - The iv bench judges the stage sum and the build does not stop on it,
+       and the fault's build sweeps the large-leg stage's enabled-low ramp
+       again beside the full pad's.
+     - staged drivers are not built yet (``plan:bergeron``); until then the
+       fault runs as the method, section 7, describes

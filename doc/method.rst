@@ -297,8 +297,9 @@ which case the fall is left for the QA rule to report.
 4.6 Models, columns and files
 -----------------------------
 
-Every file holds four models, in the [Model Selector] order of the next
-table. The driver models reproduce all three sweeps of their configuration
+The pad has four models, listed in the [Model Selector] order of the next
+table. A file holds those that met the line rows at the corners of its
+columns (section 11.5). The driver models reproduce all three sweeps of their configuration
 (enabled low, enabled high and three-stated). The Input model adds the
 enabled-high pull-up current to [POWER Clamp], so that its two clamps alone
 reproduce the enabled-high sweep. An open-drain model with the pull-up in
@@ -340,9 +341,10 @@ VDDIO/2, and that order holds for every model, table and keyword of the
 file. A configuration that would rank the corners the other way is named in
 the build report. Each model's tables take their own breakpoints, chosen
 against the file's three columns together. CI writes gpiov2.ibs, whose
-three corners it sweeps, and the release build all four files, listed
-below. Their names are lower case, as the IBIS specification requires of
-[File Name].
+three corners it sweeps, and the single-corner file gpiov2_tt_025c.ibs,
+whose three columns all hold tt_025C_3v30 and so need no ranking. The
+release build writes all five files, listed below. Their names are lower
+case, as the IBIS specification requires of [File Name].
 
    * - File
      - typ
@@ -359,6 +361,9 @@ below. Their names are lower case, as the IBIS specification requires of
    * - gpiov2_125c.ibs
      - tt_125C_3v30
      - ss_125C_3v00, ff_125C_3v60
+   * - gpiov2_tt_025c.ibs
+     - tt_025C_3v30
+     - tt_025C_3v30, tt_025C_3v30
 
 4.7 Pull-up resistance
 ----------------------
@@ -746,7 +751,7 @@ two listed misses in ``tests/test_peer.py`` show.
 11.1 Solver
 -----------
 
-``erpadcurves/bergeron.py`` simulates one output model of a written .ibs
+``erpadcurves/line/solver.py`` simulates one output model of a written .ibs
 file, read back with the project's reader, through a series resistor Rs into
 a lossless line (Z0, Td) and the receiver gpiov2_in_pullup of the same file
 and column at the far end. The driver's current into the pad is
@@ -832,12 +837,16 @@ against max(50 mV, 5 % of the transistor-level peak's excursion from the
 far end's settled level), so that a model that loses a 100 mV overshoot
 scores 2.
 
-The benches bergeron and playback judge the same runs. The first to start
-simulates them through a pool of four processes (about 1.05 GB each) and
-the other waits on a lock and reads them. ``python3 -m erpadcurves.linebench
-CORNER...`` runs both outside the sign-off on the kit's model library.
-reports/bergeron.md gives the figures, and section 11.4 why the benches do
-not yet gate the sign-off.
+The benches bergeron and playback judge the same runs. In CI they judge
+the push-pull (3-state) output models of the written files, and in the
+release every output model of the written files, so the runs are those of
+the judged models only. The first bench to start simulates them through a
+pool of three processes (about 1.05 GB each) and the other waits on a lock
+and reads them. A bench with no output model to judge at its corner fails
+and prints no figure. ``python3 -m erpadcurves.line.bench CORNER...`` runs
+both outside the sign-off on the kit's model library, and with
+``--candidates`` judges the left-out models of the candidates files
+instead. reports/bergeron.md gives the figures.
 
 11.4 Slow-slew driver
 ---------------------
@@ -852,11 +861,42 @@ voltages, so on a line, where the pad leaves the fixture's voltage within a
 round trip, the model drives harder than the transistors. At tt_025C_3v30
 the model's far end crosses 1.9 ns early on L1 falling (crossing ratio
 5.1), and the strong model stays inside both bounds on every load. A
-two-waveform IBIS driver cannot carry this behaviour, so the line rows of
-gpiov2_slow stay unmet and the benches are not yet included in the sign-off
-configurations. At ss_125C_3v00 the strong model misses the crossing figure
+two-waveform IBIS driver cannot carry this behaviour, so gpiov2_slow misses
+the line rows at every corner that was run and is left out of every file
+(section 11.5). At ss_125C_3v00 the strong model misses the crossing figure
 on L3 falling as well (ratio 3.9), where the far end pauses just above the
 50 % level and the model's pause lies 55 mV lower, and at ff_n40C_3v60 it
 misses the peak figure on L1 rising (an overshoot 78 mV too high, ratio
-1.6) and L5 falling (ratio 1.4). These misses stand on ``signoff/pending``
-as ``plan:bergeron``.
+1.6) and L5 falling (ratio 1.4).
+
+11.5 Written files and left-out models
+--------------------------------------
+
+The line rows bind. A model is written into a file only when each of its
+columns met every locked line row at that column's corner in the last run
+that measured it, and it is never written with NA in a column, because a
+simulator reads NA as the typical value. ``config/ibis.toml`` records each
+line run (corner, models and commit) and each miss as a ``left_out`` entry
+with the row, the worst figure, its load and edge, and the commit of the
+run. A model with an entry is left out of every file that holds the entry's
+corner. A model that missed at every corner at which it was run is left out
+of every file, because its miss does not follow the corner. A corner with
+no run yet, as the release corners other than those of gpiov2.ibs, is
+written and is judged by the release sign-off, whose rows bind at all eight
+corners besides tt_025C_3v30.
+
+Each left-out model is written in full, with every column, to a file of the
+same name in ``build/ibis/candidates/``, together with the Input models that
+serve as the line runs' receivers. The iv and vt benches judge the columns
+of the written files and of the candidates, so the tables of a left-out
+model stay judged. The QA gate, the strict reader and the peer report cover
+the candidates and the single-corner file as well. The header of every file
+names the models left out of it, with the entry of each.
+
+Each entry stands on ``signoff/pending`` as
+``plan:left_out:MODEL:CORNER``, and its text begins with the entry's row,
+figure, load, edge and commit. ``tests/test_left_out.py`` holds the two lists
+to each other and fails on a missing, extra or garbled row. The entries
+follow the runs. CI measures tt_025C_3v30 on every run, where a miss of a
+written model fails CI, and the release run measures the other corners and
+replaces their entries.

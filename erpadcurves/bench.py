@@ -13,44 +13,13 @@ from pathlib import Path
 import numpy as np
 
 from . import iv, models, ngspice, pad, sweep, vt
+from .line import bench as line_bench
+from .signoffbench import IBIS_FOLDER, BenchError, environment, netlist_ports, written_columns
 
 OFFSET_MV = 7
 BENCH_RATE_V_PER_S = 0.0075e6
 DC_POINTS = 5
 ENABLED = ("enabled_low", "enabled_high")
-IBIS_FOLDER = Path("build/ibis")
-INCLUDES = 16   # nesting of .include files followed for the pad's ports
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    wanted = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDIO",
-              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in wanted if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in wanted}
-
-
-def netlist_ports(path, seen=()):
-    """Ports of the pad subcircuit, following the includes of the sign-off's netlist."""
-    path = Path(path)
-    if len(seen) > INCLUDES:
-        raise BenchError(f"{path}: includes nest deeper than {INCLUDES} files from {seen[0]}")
-    text = path.read_text(errors="replace")
-    found = sweep.netlist.subcircuits(text)
-    if sweep.netlist.TOP.lower() in found:
-        return found[sweep.netlist.TOP.lower()][1][0].split()[2:]
-    for included in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text):
-        target = Path(included) if Path(included).is_absolute() else path.parent / included
-        if target not in seen and target.is_file():
-            ports = netlist_ports(target, (*seen, path))
-            if ports:
-                return ports
-    return None
 
 
 def judged_states(config, configuration):
@@ -129,29 +98,6 @@ def read_print(path):
 # ----------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------
-
-def written_columns(corner, model_name, ibis_folder, release):
-    """(file, model, column name) of every written column that holds the corner."""
-    config = {"ibis": models.ibis_config()}
-    found = []
-    for entry in models.files_of(config, pad.corners(release)):
-        if corner.name not in [entry["typical"], *entry["others"]]:
-            continue
-        path = Path(ibis_folder) / entry["name"]
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        model = next((each for each in models.ibis.read(path).models if each.name == model_name), None)
-        if model is None:
-            raise BenchError(f"{path} holds no model {model_name}")
-        name = models.column_of(model, corner.name)
-        vcc = getattr(model.voltage_range, name)
-        if abs(vcc - corner.vddio) > 1e-9:
-            raise BenchError(f"{path}: the {name} column has Vcc {vcc} V, corner {corner.name} has {corner.vddio} V")
-        found.append((path, model, name))
-    if not found:
-        raise BenchError(f"no written file holds corner {corner.name}")
-    return found
-
 
 def judge(columns, corner, points):
     """Worst r over files, columns, states and points, with where it was found."""
@@ -304,11 +250,9 @@ def main(argv=None):
         print("usage: python3 -m erpadcurves.bench iv|vt CONFIGURATION [--release]\n"
               "       python3 -m erpadcurves.bench line bergeron|playback [--release]", file=sys.stderr)
         return 2
-    from . import linebench
-
     try:
-        {"iv": run, "vt": run_vt, "line": linebench.run_line}[argv[0]](argv[1], release)
-    except (BenchError, linebench.LineBenchError, ngspice.SpiceError, iv.IVError, vt.VTError, models.ibis.IbisError,
+        {"iv": run, "vt": run_vt, "line": line_bench.run_line}[argv[0]](argv[1], release)
+    except (BenchError, line_bench.LineBenchError, ngspice.SpiceError, iv.IVError, vt.VTError, models.ibis.IbisError,
             OSError, KeyError, ValueError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1

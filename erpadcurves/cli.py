@@ -183,7 +183,7 @@ def command_qa(arguments):
 
 
 def command_playback(arguments):
-    from . import playback
+    from .line import playback
 
     out = arguments.out or Path(arguments.build) / "playback"
     path, names = playback.write(arguments.file, arguments.model, arguments.column, arguments.receiver, out)
@@ -191,26 +191,26 @@ def command_playback(arguments):
 
 
 def command_line(arguments):
-    from . import bergeron
+    from .line import solver
 
     models = {model.name: model for model in ibis.read(arguments.file).models}
     for name in (arguments.model, arguments.receiver):
         if name not in models:
-            raise bergeron.LineError(f"{arguments.file} has no model {name}")
+            raise solver.LineError(f"{arguments.file} has no model {name}")
     driver, receiver = models[arguments.model], models[arguments.receiver]
     vcc = getattr(driver.voltage_range, arguments.column)
-    load = bergeron.Load(arguments.z0, arguments.td, arguments.rs, **bergeron.parse_far(arguments.far, vcc))
+    load = solver.Load(arguments.z0, arguments.td, arguments.rs, **solver.parse_far(arguments.far, vcc))
     stop = arguments.stop if arguments.stop is not None else \
-        float(bergeron.switching(driver, arguments.column, arguments.edge).time[-1])
+        float(solver.switching(driver, arguments.column, arguments.edge).time[-1])
 
     begun = time.process_time()
-    result = bergeron.simulate(driver, receiver, arguments.column, arguments.edge, load, stop)
+    result = solver.simulate(driver, receiver, arguments.column, arguments.edge, load, stop)
     cpu = time.process_time() - begun
-    found = bergeron.far_end(result, arguments.edge)
+    found = solver.far_end(result, arguments.edge)
 
     stem = f"{driver.name}_{arguments.column}_{arguments.edge}_{load.label()}"
     title = f"{driver.name} {arguments.column} {arguments.edge} into {load.label()}, receiver {receiver.name}"
-    table, plot = bergeron.write_run(result, Path(arguments.build) / "line", stem, title)
+    table, plot = solver.write_run(result, Path(arguments.build) / "line", stem, title)
     print(f"far-end 50 % crossing: {found.crossing * 1e9:.4f} ns after OUT 50 % (level {found.level:.4f} V)")
     print(f"far end after the crossing: maximum {found.maximum:.4f} V, minimum {found.minimum:.4f} V")
     print(f"{result.time.size - 1} steps in {cpu:.2f} s CPU; wrote {table} and {plot}")

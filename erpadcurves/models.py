@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
+import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +66,178 @@ def files_of(config, chosen):
     if not entries:
         raise KeyError(f"no IBIS file of {IBIS_CONFIG.name} has all its corners among {', '.join(sorted(names))}")
     return entries
+
+
+def corners_of(entry):
+    return {entry["typical"], *entry["others"]}
+
+
+def single_corner(entry):
+    return corners_of(entry) == {entry["typical"]}
+
+
+# ----------------------------------------------------------------------
+# Left-out models
+# ----------------------------------------------------------------------
+
+BERGERON_LIMITS = (ROOT / "signoff" / "gpiov2_bergeron.limits.toml",
+                   ROOT / "signoff" / "gpiov2_bergeron_release.limits.toml")
+ENTRY_FIELDS = ("model", "corner", "row", "figure", "load", "edge", "commit")
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
+PENDING_PREFIX = "plan:left_out:"
+CANDIDATES = "candidates"
+
+
+class EntryError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """A model that missed a locked line row at one corner."""
+    model: str
+    corner: str
+    row: str
+    figure: float
+    load: str
+    edge: str
+    commit: str
+
+    @property
+    def key(self):
+        return f"{PENDING_PREFIX}{self.model}:{self.corner}"
+
+    @property
+    def reason(self):
+        return f"{self.row} {self.figure:g} ({self.load} {self.edge}), run of commit {self.commit}"
+
+
+def line_rows(paths=BERGERON_LIMITS):
+    """{row name: corners} of the locked line rows."""
+    rows = {}
+    for path in paths:
+        try:
+            specs = tomllib.loads(Path(path).read_text())["spec"]
+            rows.update({spec["name"]: set(spec["corners"]) for spec in specs})
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            raise EntryError(f"{path}: no readable [[spec]] rows ({error})") from None
+    return rows
+
+
+def line_runs(config):
+    """{(model, corner): commit} of the recorded line runs of the output models."""
+    drivers = {setting.name for setting in config["models"] if setting.tables == "driver"}
+    known = {corner.name for corner in pad.corners(release=True)}
+    found = {}
+    for index, run in enumerate(config["ibis"].get("line_run", [])):
+        where = f"{IBIS_CONFIG.name}: line_run entry {index + 1}"
+        if not isinstance(run, dict) or set(run) != {"corner", "models", "commit"}:
+            raise EntryError(f"{where} must give exactly corner, models and commit")
+        if run["corner"] not in known:
+            raise EntryError(f"{where} names no known corner {run['corner']!r}")
+        if not isinstance(run["commit"], str) or not COMMIT.fullmatch(run["commit"]):
+            raise EntryError(f"{where} has no commit hash")
+        if not isinstance(run["models"], list) or not run["models"] or set(run["models"]) - drivers:
+            raise EntryError(f"{where}: models must name output models of config/pad.toml")
+        for model in run["models"]:
+            if (model, run["corner"]) in found:
+                raise EntryError(f"{where} records {model} at {run['corner']} a second time")
+            found[(model, run["corner"])] = run["commit"]
+    return found
+
+
+def entry_of(raw, index, config, runs, rows):
+    from .line import solver
+
+    where = f"{IBIS_CONFIG.name}: left_out entry {index + 1}"
+    if not isinstance(raw, dict) or set(raw) != set(ENTRY_FIELDS):
+        raise EntryError(f"{where} must give exactly {', '.join(ENTRY_FIELDS)}")
+    figure = raw["figure"]
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise EntryError(f"{where} has no readable figure")
+    if not all(isinstance(raw[key], str) for key in ENTRY_FIELDS if key != "figure"):
+        raise EntryError(f"{where}: every field but figure must be a string")
+    entry = LeftOut(**{**raw, "figure": float(figure)})
+    if (entry.model, entry.corner) not in runs:
+        raise EntryError(f"{where}: no line_run records {entry.model} at {entry.corner}")
+    if entry.commit != runs[(entry.model, entry.corner)]:
+        raise EntryError(f"{where}: commit {entry.commit} is not that of the line run of {entry.corner}")
+    if entry.corner not in rows.get(entry.row, ()):
+        raise EntryError(f"{where}: {entry.row} is no locked line row at {entry.corner}")
+    if not entry.figure > 1.0:
+        raise EntryError(f"{where}: figure {entry.figure:g} meets its row, so it is no miss")
+    if entry.load not in solver.loads(1.0):
+        raise EntryError(f"{where} names no load {entry.load!r} of {solver.LINE_CONFIG.name}")
+    if entry.edge not in solver.EDGES:
+        raise EntryError(f"{where} names no edge {entry.edge!r}")
+    return entry
+
+
+def left_out_entries(config):
+    """Every left-out entry of config/ibis.toml, checked."""
+    runs, rows = line_runs(config), line_rows()
+    entries = config["ibis"].get("left_out", [])
+    if not isinstance(entries, list):
+        raise EntryError(f"{IBIS_CONFIG.name}: left_out must be a list of tables")
+    found = [entry_of(raw, index, config, runs, rows) for index, raw in enumerate(entries)]
+    keys = [(entry.model, entry.corner) for entry in found]
+    if len(set(keys)) != len(keys):
+        raise EntryError(f"{IBIS_CONFIG.name}: a model and corner has two left_out entries")
+    return found
+
+
+def exclusions(config):
+    """{model: (corners it is left out at, or None for every corner; its entries)}.
+
+    A model that missed at every corner at which it was measured is left
+    out of every file, because its miss does not follow the corner.
+    """
+    entries, runs = left_out_entries(config), line_runs(config)
+    found = {}
+    for model in sorted({entry.model for entry in entries}):
+        own = [entry for entry in entries if entry.model == model]
+        measured = {corner for name, corner in runs if name == model}
+        missed = {entry.corner for entry in own}
+        found[model] = (None if missed == measured else missed, own)
+    return found
+
+
+def split_models(config, entry, excluded=None):
+    """(written settings, {left-out setting name: its entries}) of one file entry."""
+    excluded = exclusions(config) if excluded is None else excluded
+    written, left = [], {}
+    for setting in config["models"]:
+        corners, own = excluded.get(setting.name, (set(), []))
+        if corners is None:
+            left[setting.name] = own
+        elif corners & corners_of(entry):
+            left[setting.name] = [each for each in own if each.corner in corners_of(entry)]
+        else:
+            written.append(setting)
+    return written, left
+
+
+def pending_check(config, pending_text):
+    """Differences between the left-out entries and the plan:left_out rows of the pending list."""
+    wanted = {entry.key: entry for entry in left_out_entries(config)}
+    rows, problems = {}, []
+    for line in pending_text.splitlines():
+        if not line.startswith(PENDING_PREFIX):
+            continue
+        words = line.split(None, 1)
+        if len(words[0].split(":")) != 4 or len(words) != 2:
+            problems.append(f"garbled row: {line}")
+            continue
+        if words[0] in rows:
+            problems.append(f"row listed twice: {words[0]}")
+        rows[words[0]] = words[1]
+    for key, entry in wanted.items():
+        if key not in rows:
+            problems.append(f"missing row: {key} {entry.reason}")
+        elif not rows[key].startswith(entry.reason):
+            problems.append(f"row {key} does not begin with '{entry.reason}'")
+    problems += [f"extra row: {key}, which config/ibis.toml does not list" for key in rows if key not in wanted]
+    return problems
 
 
 # ----------------------------------------------------------------------
@@ -145,7 +320,7 @@ def file_notes(columns, reports, config, subtraction="full"):
         f"Vinl and Vinh are the pad voltages where IN crosses VCCD/2, {config['trip']['configuration']} "
         f"configuration, on a pad ramp down and up.",
     ]
-    for column in columns:
+    for column in {column.corner: column for column in columns}.values():
         report = reports[column.corner]
         notes.append(f"{column.corner}: {report['ngspice']}, {Path(report['library'].split(' section ')[0]).name} "
                      f"section {report['process']}, {report['temperature_c']:g} C")
@@ -154,22 +329,41 @@ def file_notes(columns, reports, config, subtraction="full"):
 
 def ranked(columns_by_configuration, entry, configuration):
     typical = columns_by_configuration[configuration][entry["typical"]]
+    if single_corner(entry):
+        return [typical.corner] * len(COLUMNS)
     others = [columns_by_configuration[configuration][name] for name in entry["others"]]
     return [column.corner for column in iv.order_columns([typical, *others], typical.corner)]
 
 
-def write_file(entry, columns, reports, config, folder, subtraction="full"):
+def left_out_notes(left, candidate):
+    if not left:
+        return []
+    if candidate:
+        notes = ["Candidates only: the models below missed a locked line row at a corner of this file, so they",
+                 "are left out of the written file of the same name. They are kept for the benches and for a",
+                 "new line measurement, and are not signed off. The Input models are the line runs' receivers."]
+    else:
+        notes = ["Left out of this file after a miss of a locked line row (a model that missed at every corner",
+                 "that was run is left out of every file):"]
+    for name, entries in left.items():
+        notes += [f"{name}: {entry.reason}, at {entry.corner}" for entry in entries]
+    return notes
+
+
+def write_file(entry, columns, reports, config, folder, subtraction="full", settings=None, left=None,
+               candidate=False):
     """Write one file. columns[configuration][corner] are the corner columns.
 
-    The s2ibis subtraction makes the driver models' tables hybrid and keeps
-    the order of the full-subtraction columns.
+    settings are the models to write, by default every model. The s2ibis
+    subtraction makes the driver models' tables hybrid and keeps the order
+    of the full-subtraction columns.
     """
     rank = config["ibis"]["ranked_by"]
     order = ranked(columns, entry, rank)
     own_orders = {configuration: ranked(columns, entry, configuration) for configuration in config["configuration"]}
 
     models, reductions = [], {}
-    for setting in config["models"]:
+    for setting in settings if settings is not None else config["models"]:
         chosen = [columns[setting.configuration][name] for name in order]
         if subtraction == "s2ibis" and setting.tables == "driver":
             chosen = [s2ibis.hybrid_column(column) for column in chosen]
@@ -178,15 +372,35 @@ def write_file(entry, columns, reports, config, folder, subtraction="full"):
         reduction = iv.reduce(chosen)
         models.append(model_of(setting, chosen, reports, reduction, config))
         reductions[setting.name] = reduction
+    notes = file_notes([columns[rank][name] for name in order], reports, config, subtraction)
     data = ibis.IbisFile(
         file_name=entry["name"], file_rev=__version__, source="erpadcurves " + __version__,
-        notes=file_notes([columns[rank][name] for name in order], reports, config, subtraction),
+        notes=notes + left_out_notes(left or {}, candidate),
         component=config["ibis"]["component"], manufacturer=config["ibis"]["manufacturer"],
         selector=config["ibis"]["selector"], models=models,
     )
     path = Path(folder) / entry["name"]
+    path.parent.mkdir(parents=True, exist_ok=True)
     ibis.write(data, path)
     return path, order, own_orders, reductions
+
+
+def write_entry(entry, columns, reports, config, folder, subtraction="full", excluded=None):
+    """The file of one entry and, where a model is left out of it, its candidates file.
+
+    Returns (path, written settings) of each file written.
+    """
+    written, left = split_models(config, entry, excluded)
+    done = []
+    path, *rest = write_file(entry, columns, reports, config, folder, subtraction, written, left)
+    done.append((path, written, rest))
+    if left:
+        receivers = [setting for setting in config["models"] if setting.tables == "input"]
+        chosen = [setting for setting in config["models"] if setting.name in left] + receivers
+        path, *rest = write_file(entry, columns, reports, config, Path(folder) / CANDIDATES, subtraction, chosen,
+                                 left, candidate=True)
+        done.append((path, chosen, rest))
+    return done
 
 
 # ----------------------------------------------------------------------
@@ -332,10 +546,17 @@ def configured():
     return config
 
 
-def written_files(build_folder="build", release=False, subtraction="full"):
-    """Paths of the files that a build of these corners writes."""
+def written_files(build_folder="build", release=False, subtraction="full", candidates=True):
+    """Paths of the files that a build of these corners writes, and of their candidates files."""
+    config = configured()
     folder = Path(build_folder) / "ibis" / SUBFOLDERS[subtraction]
-    return [folder / entry["name"] for entry in files_of(configured(), pad.corners(release))]
+    excluded = exclusions(config)
+    found = []
+    for entry in files_of(config, pad.corners(release)):
+        found.append(folder / entry["name"])
+        if candidates and split_models(config, entry, excluded)[1]:
+            found.append(folder / CANDIDATES / entry["name"])
+    return found
 
 
 def load(build_folder, release):
@@ -361,10 +582,11 @@ def build(build_folder="build", release=False):
     folder = build_folder / "ibis"
     folder.mkdir(parents=True, exist_ok=True)
     summary = {"release": release, "files": [], "corners": {}, "models": [setting.name for setting in config["models"]]}
-    for entry in entries:
-        path, order, own_orders, reductions = write_file(entry, columns, reports, config, folder)
+    excluded = exclusions(config)
+    done = [made for entry in entries for made in write_entry(entry, columns, reports, config, folder, "full", excluded)]
+    for path, settings, (order, own_orders, reductions) in done:
         figures, data = {}, ibis.read(path)
-        for setting in config["models"]:
+        for setting in settings:
             states = MODEL_STATES[setting.tables]
             readback = {name: readback_ratio(path, setting.name, columns[setting.configuration][name], states, data)
                         for name in order}
@@ -377,7 +599,7 @@ def build(build_folder="build", release=False):
                 **timing_figures(model_named(data, path, setting.name), setting, columns, reports, config),
             }
         summary["files"].append({
-            "file": path.name,
+            "file": path.relative_to(folder).as_posix(),
             "columns": dict(zip(COLUMNS, order)),
             "ranked_by": config["ibis"]["ranked_by"],
             "strength_a": {configuration: {name: iv.strength(columns[configuration][name]) for name in order}
@@ -421,19 +643,21 @@ def build_hybrid(build_folder="build", release=False):
                     "difference_a": difference, "voltage_v": voltage, "readback": None}
 
     # A corner in two files is judged in both, and the worse stands.
-    files = []
-    for entry in entries:
-        path, order, _, _ = write_file(entry, columns, reports, config, folder, "s2ibis")
+    files, excluded = [], exclusions(config)
+    done = [made for entry in entries for made in write_entry(entry, columns, reports, config, folder, "s2ibis",
+                                                              excluded)]
+    for path, settings, (order, _, _) in done:
         data = ibis.read(path)
-        files.append({"file": path.name, "columns": dict(zip(COLUMNS, order))})
-        for setting in drivers:
+        files.append({"file": path.relative_to(folder).as_posix(), "columns": dict(zip(COLUMNS, order))})
+        for setting in (setting for setting in settings if setting.tables == "driver"):
             for name in order:
                 for table, state in HYBRID_TABLES:
                     ratio, (_, voltage) = readback_ratio(path, setting.name, columns[setting.configuration][name],
                                                          (state,), data)
                     figure = departures[setting.configuration][table][name]
                     if figure["readback"] is None or ratio > figure["readback"]["r"]:
-                        figure["readback"] = {"r": ratio, "voltage_v": voltage, "file": path.name,
+                        figure["readback"] = {"r": ratio, "voltage_v": voltage,
+                                              "file": path.relative_to(folder).as_posix(),
                                               "model": setting.name, "state": state}
     summary = {"release": release, "steps": s2ibis.STEPS, "files": files, "departures": departures}
     reports_folder = build_folder / "reports"

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erpadcurves import bench, ibis, models, pad, sweep
+from erpadcurves import bench, ibis, models, pad, signoffbench, sweep
 from erpadcurves.bench import BenchError
 from erpadcurves.ibis import IbisFile, IVTable, Model, Triple
 from erpadcurves.iv import CornerIV, IVError
@@ -104,8 +104,9 @@ def test_table_values_all_differ():
 def test_four_files_follow_the_ibis_config():
     entries = models.ibis_config()["file"]
 
-    assert [entry["name"] for entry in entries] == list(FOUR_FILES)
-    for entry in entries:
+    assert [entry["name"] for entry in entries] == [*FOUR_FILES, "gpiov2_tt_025c.ibs"]
+    assert models.single_corner(entries[-1]) and entries[-1]["typical"] == "tt_025C_3v30"
+    for entry in entries[:-1]:
         corners = FOUR_FILES[entry["name"]][0]
         assert {corners.typ, corners.min, corners.max} == {entry["typical"], *entry["others"]}
         assert corners.typ == entry["typical"]
@@ -199,8 +200,12 @@ def test_column_of_unnamed_corners(tmp_path):
         models.column_of(model, "tt_025C_3v30")
 
 
+CASES = Path(__file__).parent / "cases" / "models"
+
+
 @pytest.fixture
-def four_files(tmp_path):
+def four_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(models, "IBIS_CONFIG", CASES / "four_files.toml")
     for name, (corners, vcc, scale) in FOUR_FILES.items():
         write_file(tmp_path, name, corners, vcc, scale)
     return tmp_path
@@ -219,7 +224,7 @@ def found_columns(found):
     (SS_025C, True,  [("gpiov2_025c.ibs", "min")]),
 ])
 def test_written_columns_in_every_file(four_files, corner, release, expected):
-    found = bench.written_columns(corner, "gpiov2_strong", four_files, release)
+    found = signoffbench.written_columns(corner, "gpiov2_strong", four_files, release)
 
     assert found_columns(found) == expected
     assert all(path.parent == four_files for path, _, _ in found)
@@ -228,7 +233,7 @@ def test_written_columns_in_every_file(four_files, corner, release, expected):
 
 @pytest.mark.parametrize("name", ["gpiov2_pullup", "gpiov2_in_pullup"])
 def test_written_columns_of_receiver_models(four_files, name):
-    found = bench.written_columns(FF_N40C, name, four_files, True)
+    found = signoffbench.written_columns(FF_N40C, name, four_files, True)
 
     assert found_columns(found) == [("gpiov2.ibs", "max"), ("gpiov2_n40c.ibs", "min")]
     assert [model.model_type for _, model, _ in found] == [MODELS[name][0]] * 2
@@ -238,21 +243,21 @@ def test_written_columns_ci_reads_gpiov2_alone(four_files):
     for name in ("gpiov2_n40c.ibs", "gpiov2_025c.ibs", "gpiov2_125c.ibs"):
         (four_files / name).unlink()
 
-    assert found_columns(bench.written_columns(TT_025C, "gpiov2_strong", four_files, False)) == [("gpiov2.ibs", "typ")]
+    assert found_columns(signoffbench.written_columns(TT_025C, "gpiov2_strong", four_files, False)) == [("gpiov2.ibs", "typ")]
     with pytest.raises(BenchError, match="gpiov2_025c.ibs is missing"):
-        bench.written_columns(TT_025C, "gpiov2_strong", four_files, True)
+        signoffbench.written_columns(TT_025C, "gpiov2_strong", four_files, True)
 
 
 def test_written_columns_release_corner_in_ci(four_files):
     with pytest.raises(BenchError, match="no written file holds corner ss_025C_3v00"):
-        bench.written_columns(SS_025C, "gpiov2_strong", four_files, False)
+        signoffbench.written_columns(SS_025C, "gpiov2_strong", four_files, False)
 
 
 def test_written_columns_missing_file(four_files):
     (four_files / "gpiov2_n40c.ibs").unlink()
 
     with pytest.raises(BenchError, match="gpiov2_n40c.ibs is missing"):
-        bench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
+        signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
 
 
 def test_written_columns_vcc_differs(four_files):
@@ -260,7 +265,7 @@ def test_written_columns_vcc_differs(four_files):
                Triple(3.3, 3.601, 3.0))
 
     with pytest.raises(BenchError, match="the min column has Vcc 3.601"):
-        bench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
+        signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
 
 
 def test_written_columns_corner_not_named(four_files):
@@ -268,14 +273,14 @@ def test_written_columns_corner_not_named(four_files):
                Triple(3.3, 3.6, 3.0))
 
     with pytest.raises(IVError, match="no column of corner ff_n40C_3v60"):
-        bench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
+        signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
 
 
 def test_written_columns_nothing_found(four_files):
     with pytest.raises(BenchError, match="no written file"):
-        bench.written_columns(pad.Corner("tt_100C_3v30", "tt", 1.8, 3.3, 100.0), "gpiov2_strong", four_files, True)
-    with pytest.raises(BenchError, match="gpiov2.ibs holds no model gpiov2_slow"):
-        bench.written_columns(FF_N40C, "gpiov2_slow", four_files, False)
+        signoffbench.written_columns(pad.Corner("tt_100C_3v30", "tt", 1.8, 3.3, 100.0), "gpiov2_strong", four_files, True)
+    with pytest.raises(BenchError, match="no built file of corner ff_n40C_3v60 holds model gpiov2_slow"):
+        signoffbench.written_columns(FF_N40C, "gpiov2_slow", four_files, False)
 
 
 # ----------------------------------------------------------------------
@@ -329,7 +334,7 @@ def sum_at_1v3(vcc, column, scale, driver=None):
 @pytest.mark.parametrize("offset, worst", [(0.4e-3, "gpiov2.ibs gpiov2_strong max"),
                                            (-0.4e-3, "gpiov2_n40c.ibs gpiov2_strong min")])
 def test_judge_worst_in_both_orders(four_files, offset, worst):
-    columns = bench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
+    columns = signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
     one, two = sum_at_1v3(3.6, 2, 1.0, "low"), sum_at_1v3(3.6, 1, 1.5, "low")
     current = one + offset if offset < 0 else two + offset
 
@@ -345,7 +350,7 @@ def test_judge_worst_in_both_orders(four_files, offset, worst):
 
 
 def test_judge_worst_state(four_files):
-    columns = bench.written_columns(FF_N40C, "gpiov2_strong", four_files, False)
+    columns = signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, False)
     volts = np.array([-3.0, 0.5, 1.3, 6.0])
     sums = {state: models.summed_tables(columns[0][1], "max", 3.6, volts, state)
             for state in ("enabled_low", "enabled_high")}
@@ -364,7 +369,7 @@ def test_judge_worst_state(four_files):
                                          ("gpiov2_in_pullup", "gpiov2_pullup")])
 def test_judge_io_and_input_models(four_files, near, worst):
     columns = [found for name in ("gpiov2_pullup", "gpiov2_in_pullup")
-               for found in bench.written_columns(TT_025C, name, four_files, False)]
+               for found in signoffbench.written_columns(TT_025C, name, four_files, False)]
     sums = {"gpiov2_pullup": sum_at_1v3(3.3, 0, 0.7, "high"), "gpiov2_in_pullup": sum_at_1v3(3.3, 0, 0.4)}
     current = sums[near] + 0.4e-3
     points = {"enabled_high": (np.array([1.3]), np.array([current]))}
@@ -378,7 +383,7 @@ def test_judge_io_and_input_models(four_files, near, worst):
 
 
 def test_judge_input_model_enabled_low(four_files):
-    columns = bench.written_columns(TT_025C, "gpiov2_in_pullup", four_files, False)
+    columns = signoffbench.written_columns(TT_025C, "gpiov2_in_pullup", four_files, False)
 
     with pytest.raises(IVError, match="no composite for state enabled_low"):
         bench.judge(columns, TT_025C, {"enabled_low": (np.array([1.3]), np.array([0.0]))})
@@ -387,7 +392,7 @@ def test_judge_input_model_enabled_low(four_files):
 @pytest.mark.parametrize("volts, inside", [([-3.601, 7.201], False), ([-3.6, 7.201], True),
                                            ([-3.601, 7.2], True)])
 def test_judge_without_points_inside(four_files, volts, inside):
-    columns = bench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
+    columns = signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, True)
     points = {"enabled_low": (np.array(volts), np.array([0.0, 1.0]))}
 
     if inside:
@@ -398,7 +403,7 @@ def test_judge_without_points_inside(four_files, volts, inside):
 
 
 def test_judge_non_finite_current(four_files):
-    columns = bench.written_columns(FF_N40C, "gpiov2_strong", four_files, False)
+    columns = signoffbench.written_columns(FF_N40C, "gpiov2_strong", four_files, False)
 
     with pytest.raises(IVError, match="non-finite"):
         bench.judge(columns, FF_N40C, {"enabled_low": (np.array([1.3]), np.array([np.nan]))})
@@ -501,29 +506,29 @@ def test_netlist_ports_through_includes(tmp_path):
     (tmp_path / "header.spice").write_text("* corner header\n.include header.spice\n")
     (tmp_path / "deck.sp").write_text('* bench\n.include "header.spice"\n.include "dut/pad.spice"\n')
 
-    assert bench.netlist_ports(tmp_path / "deck.sp") == ["PAD", "VDDIO", "VSSIO"]
-    assert bench.netlist_ports(tmp_path / "header.spice") is None
+    assert signoffbench.netlist_ports(tmp_path / "deck.sp") == ["PAD", "VDDIO", "VSSIO"]
+    assert signoffbench.netlist_ports(tmp_path / "header.spice") is None
 
 
-@pytest.mark.parametrize("depth, found", [(bench.INCLUDES, True), (bench.INCLUDES + 1, False)])
+@pytest.mark.parametrize("depth, found", [(signoffbench.INCLUDES, True), (signoffbench.INCLUDES + 1, False)])
 def test_netlist_ports_at_the_include_limit(tmp_path, depth, found):
     # A chain of depth files, each including the next, the last holding the pad
     (tmp_path / f"level{depth}.spice").write_text(f".subckt {sweep.netlist.TOP} PAD VDDIO\n.ends\n")
     for level in range(depth):
         (tmp_path / f"level{level}.spice").write_text(f'.include "level{level + 1}.spice"\n')
     if found:
-        assert bench.netlist_ports(tmp_path / "level0.spice") == ["PAD", "VDDIO"]
+        assert signoffbench.netlist_ports(tmp_path / "level0.spice") == ["PAD", "VDDIO"]
     else:
-        with pytest.raises(BenchError, match=f"deeper than {bench.INCLUDES} files"):
-            bench.netlist_ports(tmp_path / "level0.spice")
+        with pytest.raises(BenchError, match=f"deeper than {signoffbench.INCLUDES} files"):
+            signoffbench.netlist_ports(tmp_path / "level0.spice")
 
 
 def test_netlist_ports_of_endless_includes_fail(tmp_path):
     # The header includes itself by a longer path each time
     (tmp_path / "dut").mkdir()
     (tmp_path / "dut" / "header.spice").write_text("* corner header\n.include ../dut/header.spice\n")
-    with pytest.raises(BenchError, match=f"deeper than {bench.INCLUDES} files"):
-        bench.netlist_ports(tmp_path / "dut" / "header.spice")
+    with pytest.raises(BenchError, match=f"deeper than {signoffbench.INCLUDES} files"):
+        signoffbench.netlist_ports(tmp_path / "dut" / "header.spice")
 
 
 @pytest.mark.parametrize("vddio", [3.0, 3.3, 3.6])

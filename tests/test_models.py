@@ -5,6 +5,7 @@
 import json
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -27,8 +28,19 @@ DIFFERENT = {"strong": DRIVE, "slow": DRIVE, "pullup": SWAPPED}
 
 CORNERS   = {corner.name: (index, corner) for index, corner in enumerate(pad.corners(release=True))}
 CI_NAMES  = [corner.name for corner in pad.corners()]
-FILES     = models.ibis_config()["file"]
 SETTINGS  = {setting.name: setting for setting in pad.pad_config()["models"]}
+
+# The four files with every model in each, so that the assembly is judged
+# apart from the left-out rule of tests/test_left_out.py
+FOUR_FILES = Path(__file__).parent / "cases" / "models" / "four_files.toml"
+FILES      = models.ibis_config(FOUR_FILES)["file"]
+
+
+@pytest.fixture(scope="module", autouse=True)
+def four_files():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(models, "IBIS_CONFIG", FOUR_FILES)
+        yield
 
 
 # ----------------------------------------------------------------------

@@ -336,6 +336,20 @@ def test_corner_order(tmp_path, down, up, is_broken, measured):
     assert broken(results, "order") == ({("all", "pulldown_pullup", "order")} if is_broken else set())
 
 
+@pytest.mark.parametrize("last, judged", [(1.8, True), (1.79, False)])
+def test_corner_order_with_vddio_half_on_the_last_row(tmp_path, last, judged):
+    # VDDIO/2 of the max column is 1.8 V, and both driver tables end there
+    tables = {"Pulldown": f"-3.6 -50mA -50mA -50mA\n0 0 0 0\n1.0 30mA 24mA 36mA\n{last} 31mA 25mA 37mA",
+              "Pullup": f"-3.6 50mA 50mA 50mA\n0 0 0 0\n1.0 -30mA -24mA -36mA\n{last} -31mA -25mA -37mA"}
+    results = [result for result in qa.check(edited(tmp_path, tables)) if result.rule == "order"]
+
+    if judged:
+        assert len(results) == 1 and not results[0].broken
+        assert results[0].measured == "[Pulldown] min < typ < max, [Pullup] min < typ < max"
+    else:
+        assert results == []
+
+
 @pytest.mark.parametrize("up, value", [((30, 38, 36), 8 / 38), ((30, 31, 24), 7 / 31)])
 def test_largest_order_disagreement_is_picked(tmp_path, up, value):
     result = pick(qa.check(edited(tmp_path, drivers((30, 24, 36), up))), "order", "pulldown_pullup", "all")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_bergeron.py    Line solver, K(t) solve and waveform figures
+# test_line_solver.py    Line solver, K(t) solve and waveform figures
 # ----------------------------------------------------------------------
 
 import difflib
@@ -14,11 +14,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erpadcurves import bergeron, cli, ibis, vt
+from erpadcurves import cli, ibis, vt
+from erpadcurves.line import solver
 from erpadcurves.ibis import IbisFile, IVTable, Model, Triple, Waveform
 
 ROOT   = Path(__file__).resolve().parent.parent
-BUILT  = ROOT / "build" / "ibis" / "gpiov2.ibs"
+BUILT      = ROOT / "build" / "ibis" / "gpiov2.ibs"
+CANDIDATES = ROOT / "build" / "ibis" / "candidates" / "gpiov2.ibs"
 CASES  = Path(__file__).parent / "cases" / "line"
 FAULTS = Path(__file__).parent / "faults"
 NS, PS = 1e-9, 1e-12
@@ -121,12 +123,21 @@ def linear_file(folder, knots_of, times, c_comp):
     return {model.name: model for model in ibis.read(path).models}
 
 
+def built_path(name):
+    """The file of the CI build, written or candidates, that holds the model at all three corners."""
+    for path in (BUILT, CANDIDATES):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: build the models first (make models)")
+        if any(each.name == name for each in ibis.read(path).models):
+            return path
+    pytest.fail(f"neither {BUILT} nor {CANDIDATES} holds model {name}")
+
+
 def built(name):
-    if not BUILT.is_file():
-        pytest.fail(f"{BUILT} is missing: build the models first (make models)")
-    model = next((each for each in ibis.read(BUILT).models if each.name == name), None)
-    if model is None or model.corners.typ != CORNER:
-        pytest.fail(f"{BUILT} has no model {name} whose typ column is {CORNER}")
+    path = built_path(name)
+    model = next(each for each in ibis.read(path).models if each.name == name)
+    if model.corners.typ != CORNER:
+        pytest.fail(f"{path} has no model {name} whose typ column is {CORNER}")
     return model
 
 
@@ -160,8 +171,8 @@ def lattice(count, delay, swing, rs, z0, start):
 @pytest.mark.parametrize("edge", ["rising", "falling"])
 def test_lattice_open_line(tmp_path, edge, rs):
     models = linear_file(tmp_path, step_knots, np.array([0.0, 1 * PS, 20 * NS]), 0.0)
-    load = bergeron.Load(z0=90.0, td=1 * NS, rs=rs, far="open")
-    result = bergeron.simulate(models["linear_driver"], models["linear_receiver"], "typ", edge, load, 12 * NS,
+    load = solver.Load(z0=90.0, td=1 * NS, rs=rs, far="open")
+    result = solver.simulate(models["linear_driver"], models["linear_receiver"], "typ", edge, load, 12 * NS,
                                start=0.0)
 
     start, swing = (0.0, VCC) if edge == "rising" else (VCC, -VCC)
@@ -184,14 +195,14 @@ def test_kt_hand_case(tmp_path):
 
     # Ku and Kd against the ramp that defined the fixture waveforms
     for edge, rising in (("rising", True), ("falling", False)):
-        found = bergeron.switching(driver, "typ", edge)
+        found = solver.switching(driver, "typ", edge)
         ku = np.interp(found.time, *zip(*ramp_knots(rising)))
         assert np.max(np.abs(found.ku - ku)) <= 1e-3, edge
         assert np.max(np.abs(found.kd - (1 - ku))) <= 1e-3, edge
 
     # Near end of a line matched at its far end sees Rs + Z0 to Vt
-    load = bergeron.Load(z0=50.0, td=1 * NS, rs=10.0, far="rt", rt=50.0, vt=1.0)
-    result = bergeron.simulate(driver, receiver, "typ", "rising", load, 4 * NS)
+    load = solver.Load(z0=50.0, td=1 * NS, rs=10.0, far="rt", rt=50.0, vt=1.0)
+    result = solver.simulate(driver, receiver, "typ", "rising", load, 4 * NS)
     expected = response(result.time, ramp_knots(True), load.vt, load.rs + load.z0, C_HAND)
     swing = expected[-1] - expected[0]
     assert swing > 1.5
@@ -199,7 +210,7 @@ def test_kt_hand_case(tmp_path):
 
 
 # Each planted fault changes only the C_comp term of the K solve
-PLANTED = "Planted by tests/test_bergeron.py in a copy of erpadcurves; never applied to the product."
+PLANTED = "Planted by tests/test_line_solver.py in a copy of erpadcurves; never applied to the product."
 CCOMP_LINE = ("        sides.append((fixture - volts) / waveform.r_fixture - columns.clamps(volts) "
               "- columns.c_comp * slope)\n")
 FAULT_EDITS = {
@@ -221,7 +232,7 @@ FAULT_EDITS = {
 
 def patch_text(name):
     header, old, new = FAULT_EDITS[name]
-    relative = "erpadcurves/bergeron.py"
+    relative = "erpadcurves/line/solver.py"
     source = (ROOT / relative).read_text()
     if source.count(old) != 1:
         raise RuntimeError(f"{name}: the C_comp line is not found once in {relative}")
@@ -272,21 +283,21 @@ def test_unpatched_copy_passes_the_hand_case(tmp_path):
 # Fixture replay of the built models
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("edge", bergeron.EDGES)
-@pytest.mark.parametrize("column", bergeron.COLUMNS)
+@pytest.mark.parametrize("edge", solver.EDGES)
+@pytest.mark.parametrize("column", solver.COLUMNS)
 @pytest.mark.parametrize("name", OUTPUTS)
 def test_fixture_replay(name, column, edge):
     model = built(name)
-    for waveform in bergeron.fixture_pair(model, column, edge):
+    for waveform in solver.fixture_pair(model, column, edge):
         level = getattr(waveform.v_fixture, column)
-        replay = bergeron.fixture(model, column, edge, waveform.r_fixture, level)
+        replay = solver.fixture(model, column, edge, waveform.r_fixture, level)
         ratio, where = vt.error_ratio(replay, (waveform.time, getattr(waveform, column)))
         assert ratio <= 1.0, f"{name} {column} {edge} into {level:g} V: {ratio:.3f}, {where}"
 
 
 def test_fixture_replay_of_a_linear_driver(tmp_path):
     models = linear_file(tmp_path, ramp_knots, ramp_times(), C_HAND)
-    time, volts = bergeron.fixture(models["linear_driver"], "typ", "rising", R_FIXTURE, VCC)
+    time, volts = solver.fixture(models["linear_driver"], "typ", "rising", R_FIXTURE, VCC)
     expected = response(time, ramp_knots(True), VCC, R_FIXTURE, C_HAND)
     assert time[0] == 0.0 and time[-1] == pytest.approx(END)
     assert np.max(np.abs(volts - expected)) <= 1e-3 * np.ptp(expected)
@@ -295,8 +306,8 @@ def test_fixture_replay_of_a_linear_driver(tmp_path):
 def test_fixture_refuses_a_bad_resistance(tmp_path):
     models = linear_file(tmp_path, ramp_knots, ramp_times(), C_HAND)
     for r, v in ((0.0, 0.0), (-50.0, 0.0), (50.0, math.nan)):
-        with pytest.raises(bergeron.LineError, match="fixture"):
-            bergeron.fixture(models["linear_driver"], "typ", "rising", r, v)
+        with pytest.raises(solver.LineError, match="fixture"):
+            solver.fixture(models["linear_driver"], "typ", "rising", r, v)
 
 
 # ----------------------------------------------------------------------
@@ -306,45 +317,45 @@ def test_fixture_refuses_a_bad_resistance(tmp_path):
 @pytest.mark.parametrize("td, count", [(1 * NS, 200), (0.7 * NS, 140), (1.001 * NS, 201), (4 * PS, 1), (5 * PS, 1),
                                        (5.0001 * PS, 2)])
 def test_steps_in_a_delay(td, count):
-    assert bergeron.steps_in(td) == count
-    assert td / count <= bergeron.MAX_STEP * (1 + 1e-12)
+    assert solver.steps_in(td) == count
+    assert td / count <= solver.MAX_STEP * (1 + 1e-12)
 
 
-@pytest.mark.parametrize("edge", bergeron.EDGES)
+@pytest.mark.parametrize("edge", solver.EDGES)
 def test_halving_the_step_moves_no_crossing(edge):
     driver, receiver = built("gpiov2_strong"), built(RECEIVER)
-    for name, load in bergeron.loads(driver.voltage_range.typ).items():
-        runs = [bergeron.simulate(driver, receiver, "typ", edge, load, 20 * NS, step=step)
-                for step in (bergeron.MAX_STEP, bergeron.MAX_STEP / 2)]
-        level = bergeron.far_end(runs[0], edge).level
-        found = [bergeron.crossing(run.time, run.far, level, bergeron.SENSES[edge]) for run in runs]
+    for name, load in solver.loads(driver.voltage_range.typ).items():
+        runs = [solver.simulate(driver, receiver, "typ", edge, load, 20 * NS, step=step)
+                for step in (solver.MAX_STEP, solver.MAX_STEP / 2)]
+        level = solver.far_end(runs[0], edge).level
+        found = [solver.crossing(run.time, run.far, level, solver.SENSES[edge]) for run in runs]
         assert abs(found[1] - found[0]) <= 0.2 * PS, f"{name} {edge}: {found}"
-        extremes = [bergeron.peaks(run.time, run.far, found[0]) for run in runs]
+        extremes = [solver.peaks(run.time, run.far, found[0]) for run in runs]
         assert abs(extremes[1].maximum - extremes[0].maximum) <= 1e-3, f"{name} {edge}: {extremes}"
         assert abs(extremes[1].minimum - extremes[0].minimum) <= 1e-3, f"{name} {edge}: {extremes}"
 
 
 def test_run_past_the_step_limit_fails(tmp_path, monkeypatch):
     models = linear_file(tmp_path, step_knots, np.array([0.0, 1 * PS, 20 * NS]), 0.0)
-    load = bergeron.Load(z0=50.0, td=1 * NS, rs=0.0, far="open")
-    monkeypatch.setattr(bergeron, "STEP_LIMIT", 400)
-    run = bergeron.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, 1 * NS)
+    load = solver.Load(z0=50.0, td=1 * NS, rs=0.0, far="open")
+    monkeypatch.setattr(solver, "STEP_LIMIT", 400)
+    run = solver.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, 1 * NS)
     assert run.time.size == 401
-    with pytest.raises(bergeron.LineError, match="more than 400"):
-        bergeron.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, 1.005 * NS)
-    monkeypatch.setattr(bergeron, "STEP_LIMIT", 200)
-    assert bergeron.fixture(models["linear_driver"], "typ", "rising", 50.0, 0.0, step=0.1 * NS)[0].size == 201
-    monkeypatch.setattr(bergeron, "STEP_LIMIT", 199)
-    with pytest.raises(bergeron.LineError, match="more than 199"):
-        bergeron.fixture(models["linear_driver"], "typ", "rising", 50.0, 0.0, step=0.1 * NS)
+    with pytest.raises(solver.LineError, match="more than 400"):
+        solver.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, 1.005 * NS)
+    monkeypatch.setattr(solver, "STEP_LIMIT", 200)
+    assert solver.fixture(models["linear_driver"], "typ", "rising", 50.0, 0.0, step=0.1 * NS)[0].size == 201
+    monkeypatch.setattr(solver, "STEP_LIMIT", 199)
+    with pytest.raises(solver.LineError, match="more than 199"):
+        solver.fixture(models["linear_driver"], "typ", "rising", 50.0, 0.0, step=0.1 * NS)
 
 
 def test_run_must_start_at_or_before_zero(tmp_path):
     models = linear_file(tmp_path, step_knots, np.array([0.0, 1 * PS, 20 * NS]), 0.0)
-    load = bergeron.Load(z0=50.0, td=1 * NS, rs=0.0, far="open")
+    load = solver.Load(z0=50.0, td=1 * NS, rs=0.0, far="open")
     for start, stop in ((1 * PS, 1 * NS), (-1 * NS, 0.0), (-1 * NS, math.inf)):
-        with pytest.raises(bergeron.LineError, match="start at or before 0"):
-            bergeron.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, stop,
+        with pytest.raises(solver.LineError, match="start at or before 0"):
+            solver.simulate(models["linear_driver"], models["linear_receiver"], "typ", "rising", load, stop,
                               start=start)
 
 
@@ -359,8 +370,8 @@ def test_run_must_start_at_or_before_zero(tmp_path):
 ])
 def test_dc_state_before_the_edge(tmp_path, far, expected):
     models = linear_file(tmp_path, step_knots, np.array([0.0, 1 * PS, 20 * NS]), 0.0)
-    load = bergeron.Load(z0=65.0, td=1 * NS, rs=20.0, **far)
-    result = bergeron.simulate(models["linear_driver"], models["linear_receiver"], "typ", "falling", load, 0.5 * NS)
+    load = solver.Load(z0=65.0, td=1 * NS, rs=20.0, **far)
+    result = solver.simulate(models["linear_driver"], models["linear_receiver"], "typ", "falling", load, 0.5 * NS)
 
     # Ku starts at 1 for a falling edge, so VCC drives through RD
     still = result.time <= 0
@@ -373,8 +384,8 @@ def test_dc_state_before_the_edge(tmp_path, far, expected):
 
 def test_dc_state_of_the_built_models_holds_still():
     driver, receiver = built("gpiov2_strong"), built(RECEIVER)
-    for load in bergeron.loads(driver.voltage_range.typ).values():
-        result = bergeron.simulate(driver, receiver, "typ", "rising", load, 0.1 * NS)
+    for load in solver.loads(driver.voltage_range.typ).values():
+        result = solver.simulate(driver, receiver, "typ", "rising", load, 0.1 * NS)
         still = result.time <= 0
         assert np.ptp(result.far[still]) < 1e-6 and np.ptp(result.near[still]) < 1e-6
 
@@ -384,7 +395,7 @@ def test_dc_state_of_the_built_models_holds_still():
 # ----------------------------------------------------------------------
 
 def test_switching_between_and_beyond_samples():
-    table = bergeron.Switching(np.array([0.0, 1 * NS, 3 * NS]), np.array([0.1, 0.7, 0.95]),
+    table = solver.Switching(np.array([0.0, 1 * NS, 3 * NS]), np.array([0.1, 0.7, 0.95]),
                                np.array([0.85, 0.4, 0.05]))
     times = [-1 * NS, 0.0, 0.5 * NS, 2.5 * NS, 3 * NS, 7 * NS]
     ku, kd = table.at(times)
@@ -394,7 +405,7 @@ def test_switching_between_and_beyond_samples():
 
 def pad_tables():
     """Four tables of different grids, no two corner values alike."""
-    return bergeron.Tables(
+    return solver.Tables(
         vcc=3.0, c_comp=1e-12,
         pulldown=(np.array([-1.0, 0.5, 2.0, 4.0]), np.array([-0.011, 0.017, 0.042, 0.057])),
         pullup=(np.array([-2.0, 0.0, 1.5, 5.0]), np.array([0.021, 0.0, -0.033, -0.049])),
@@ -405,7 +416,7 @@ def pad_tables():
 
 def test_pad_currents_between_and_beyond_breakpoints():
     columns = pad_tables()
-    currents = bergeron.PadCurrents(columns)
+    currents = solver.PadCurrents(columns)
     volts = [-2.5, -1.3, -0.8, 0.2, 1.1, 2.6, 3.7, 4.2, 4.9, 5.7, 7.5]
     for ku, kd in ((0.3, 0.9), (1.2, -0.1)):
         expected = (ku * columns.current("pullup", volts) + kd * columns.current("pulldown", volts)
@@ -435,34 +446,34 @@ def flat_slope(volts, level):
 
 @pytest.mark.parametrize("limit, passes", [(2, True), (1, False)])
 def test_solve_limit(monkeypatch, limit, passes):
-    monkeypatch.setattr(bergeron, "SOLVE_LIMIT", limit)
+    monkeypatch.setattr(solver, "SOLVE_LIMIT", limit)
     if passes:
-        assert bergeron.root(straight_line, (1.0, 1.0), 0.0, "test") == pytest.approx(1.0)
+        assert solver.root(straight_line, (1.0, 1.0), 0.0, "test") == pytest.approx(1.0)
     else:
-        with pytest.raises(bergeron.LineError, match="after 1 iterations"):
-            bergeron.root(straight_line, (1.0, 1.0), 0.0, "test")
+        with pytest.raises(solver.LineError, match="after 1 iterations"):
+            solver.root(straight_line, (1.0, 1.0), 0.0, "test")
 
 
 @pytest.mark.parametrize("limit, passes", [(7, True), (6, False)])
 def test_bracket_limit(monkeypatch, limit, passes):
     # With no slope to follow, the reach from 0 V doubles from 0.1 V and
     # first passes 10 V on its seventh step, at 12.7 V
-    monkeypatch.setattr(bergeron, "EXPANSION_LIMIT", limit)
+    monkeypatch.setattr(solver, "EXPANSION_LIMIT", limit)
     if passes:
-        assert bergeron.root(flat_slope, (10.0,), 0.0, "test") == pytest.approx(10.0, abs=2 * bergeron.TOLERANCE)
+        assert solver.root(flat_slope, (10.0,), 0.0, "test") == pytest.approx(10.0, abs=2 * solver.TOLERANCE)
     else:
-        with pytest.raises(bergeron.LineError, match="no current balance within"):
-            bergeron.root(flat_slope, (10.0,), 0.0, "test")
+        with pytest.raises(solver.LineError, match="no current balance within"):
+            solver.root(flat_slope, (10.0,), 0.0, "test")
 
 
 @pytest.mark.parametrize("level", [-4.0, 7.0])
 def test_bisection_from_both_sides(level):
-    assert bergeron.root(flat_slope, (level,), 0.0, "test") == pytest.approx(level, abs=2 * bergeron.TOLERANCE)
+    assert solver.root(flat_slope, (level,), 0.0, "test") == pytest.approx(level, abs=2 * solver.TOLERANCE)
 
 
 def test_balance_with_no_root_fails():
-    with pytest.raises(bergeron.LineError, match="test: no current balance"):
-        bergeron.root(lambda volts: (1.0, 0.0), (), 0.0, "test")
+    with pytest.raises(solver.LineError, match="test: no current balance"):
+        solver.root(lambda volts: (1.0, 0.0), (), 0.0, "test")
 
 
 def test_newton_that_leaves_its_bracket_bisects():
@@ -470,7 +481,7 @@ def test_newton_that_leaves_its_bracket_bisects():
     def curve(volts):
         return math.atan(volts - 0.4), 1 / (1 + (volts - 0.4) ** 2)
 
-    assert bergeron.root(curve, (), 3.0, "test") == pytest.approx(0.4, abs=2 * bergeron.TOLERANCE)
+    assert solver.root(curve, (), 3.0, "test") == pytest.approx(0.4, abs=2 * solver.TOLERANCE)
 
 
 # ----------------------------------------------------------------------
@@ -478,16 +489,16 @@ def test_newton_that_leaves_its_bracket_bisects():
 # ----------------------------------------------------------------------
 
 def test_configured_loads():
-    found = bergeron.loads(3.3)
+    found = solver.loads(3.3)
     assert sorted(found) == ["L1", "L2", "L3", "L4", "L5", "L6"]
-    assert found["L1"] == bergeron.Load(65, 1.0e-9, 0, "open")
-    assert found["L2"] == bergeron.Load(40, 0.5e-9, 15, "open")
-    assert found["L3"] == bergeron.Load(75, 2.0e-9, 33, "open")
-    assert found["L4"] == bergeron.Load(65, 1.0e-9, 0, "rt", rt=100.0, vt=1.65)
-    assert found["L5"] == bergeron.Load(40, 1.5e-9, 0, "rt", rt=60.0, vt=0.0)
+    assert found["L1"] == solver.Load(65, 1.0e-9, 0, "open")
+    assert found["L2"] == solver.Load(40, 0.5e-9, 15, "open")
+    assert found["L3"] == solver.Load(75, 2.0e-9, 33, "open")
+    assert found["L4"] == solver.Load(65, 1.0e-9, 0, "rt", rt=100.0, vt=1.65)
+    assert found["L5"] == solver.Load(40, 1.5e-9, 0, "rt", rt=60.0, vt=0.0)
     assert (found["L6"].z0, found["L6"].td, found["L6"].rs, found["L6"].far) == (75, 0.7e-9, 22, "c")
     assert found["L6"].c == pytest.approx(3e-12, rel=1e-12)
-    assert bergeron.loads(3.0)["L4"].vt == 1.5
+    assert solver.loads(3.0)["L4"].vt == 1.5
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -499,20 +510,20 @@ def test_configured_loads():
     ("c=3pF", {"far": "c", "c": 3e-12}),
 ])
 def test_parse_far(text, expected):
-    assert bergeron.parse_far(text, vcc=3.6) == pytest.approx(expected)
+    assert solver.parse_far(text, vcc=3.6) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("text", ["", "   ", None, "short", "rt=100", "vt=1", "c=0", "c=-1p", "rt=-5,vt=0",
                                   "rt=0,vt=0", "open,c=1p", "c=3p,c=4p", "c=3p,rt=50,vt=0", "x=1", "rt=abc,vt=0",
                                   "rt=100,vt=vcc*2", "rt=100,vt=vcc/0", "rt=100,vt=", "rt=100,,vt=1"])
 def test_garbled_far_fails(text):
-    with pytest.raises(bergeron.LineError):
-        bergeron.parse_far(text, vcc=3.3)
+    with pytest.raises(solver.LineError):
+        solver.parse_far(text, vcc=3.3)
 
 
 def test_far_against_vcc_needs_vcc():
-    with pytest.raises(bergeron.LineError, match="needs the column's Vcc"):
-        bergeron.parse_far("rt=100,vt=vcc/2")
+    with pytest.raises(solver.LineError, match="needs the column's Vcc"):
+        solver.parse_far("rt=100,vt=vcc/2")
 
 
 @pytest.mark.parametrize("values", [
@@ -527,8 +538,8 @@ def test_far_against_vcc_needs_vcc():
     dict(z0=50.0, td=1e-9, rs=0.0, far="rt", rt=50.0, vt=math.nan),
 ])
 def test_bad_load_fails(values):
-    with pytest.raises(bergeron.LineError):
-        bergeron.Load(**values)
+    with pytest.raises(solver.LineError):
+        solver.Load(**values)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -541,8 +552,8 @@ def test_bad_load_fails(values):
     ("absent.toml", "absent.toml"),
 ])
 def test_garbled_load_file_fails(name, message):
-    with pytest.raises(bergeron.LineError, match=message):
-        bergeron.loads(3.3, CASES / name)
+    with pytest.raises(solver.LineError, match=message):
+        solver.loads(3.3, CASES / name)
 
 
 # ----------------------------------------------------------------------
@@ -555,34 +566,34 @@ RAMP_V = [0.0, 1.0, 2.0, 3.0]
 
 @pytest.mark.parametrize("level, expected", [(1e-9, 1e-9), (1.5, 1.5), (2.0, 2.0), (2.5, 2.5), (3.0, 3.0)])
 def test_crossing_in_every_interval(level, expected):
-    assert bergeron.crossing(RAMP_T, RAMP_V, level, 1) == pytest.approx(expected, rel=1e-12)
+    assert solver.crossing(RAMP_T, RAMP_V, level, 1) == pytest.approx(expected, rel=1e-12)
     falling = [3.0 - value for value in RAMP_V]
-    assert bergeron.crossing(RAMP_T, falling, 3.0 - level, -1) == pytest.approx(expected, rel=1e-12)
+    assert solver.crossing(RAMP_T, falling, 3.0 - level, -1) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("level", [0.0, 3.0 + 1e-9, -1.0])
 def test_level_never_passed_fails(level):
-    with pytest.raises(bergeron.LineError, match="never crosses"):
-        bergeron.crossing(RAMP_T, RAMP_V, level, 1)
+    with pytest.raises(solver.LineError, match="never crosses"):
+        solver.crossing(RAMP_T, RAMP_V, level, 1)
 
 
 def test_crossing_counts_only_its_own_direction():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     volts = [3.3, 3.36, 3.3, 2.0, 0.0]
-    assert bergeron.crossing(time, volts, 3.33, -1) == pytest.approx(1.5)
-    assert bergeron.crossing(time, volts, 3.33, 1) == pytest.approx(0.5)
+    assert solver.crossing(time, volts, 3.33, -1) == pytest.approx(1.5)
+    assert solver.crossing(time, volts, 3.33, 1) == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("after, expected", [(1.5, 1.5), (1.5 + 1e-9, 5.5), (None, 1.5)])
 def test_crossing_after(after, expected):
     time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
     volts = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0]
-    assert bergeron.crossing(time, volts, 0.5, 1, after=after) == pytest.approx(expected)
+    assert solver.crossing(time, volts, 0.5, 1, after=after) == pytest.approx(expected)
 
 
 def test_crossing_after_the_last_fails():
-    with pytest.raises(bergeron.LineError, match="after 2.6"):
-        bergeron.crossing(RAMP_T, RAMP_V, 2.5, 1, after=2.6)
+    with pytest.raises(solver.LineError, match="after 2.6"):
+        solver.crossing(RAMP_T, RAMP_V, 2.5, 1, after=2.6)
 
 
 @pytest.mark.parametrize("time, volts", [
@@ -596,41 +607,41 @@ def test_crossing_after_the_last_fails():
     ([[0.0, 1.0]], [[0.0, 1.0]]),
 ])
 def test_garbled_waveform_fails(time, volts):
-    for figure in (lambda: bergeron.crossing(time, volts, 0.5, 1), lambda: bergeron.peaks(time, volts, 0.0),
-                   lambda: bergeron.departure(time, volts, 0.01, 3.3, 1)):
-        with pytest.raises(bergeron.LineError):
+    for figure in (lambda: solver.crossing(time, volts, 0.5, 1), lambda: solver.peaks(time, volts, 0.0),
+                   lambda: solver.departure(time, volts, 0.01, 3.3, 1)):
+        with pytest.raises(solver.LineError):
             figure()
 
 
 @pytest.mark.parametrize("sense", [0, 2, "rising", None, 1.5])
 def test_bad_sense_fails(sense):
-    with pytest.raises(bergeron.LineError, match="sense"):
-        bergeron.crossing(RAMP_T, RAMP_V, 1.5, sense)
+    with pytest.raises(solver.LineError, match="sense"):
+        solver.crossing(RAMP_T, RAMP_V, 1.5, sense)
 
 
 def test_departure_of_a_falling_pad_that_first_rises():
     # The pad rises by 60 mV before it falls, as pre-driver coupling makes it
     time = np.array([0.0, 0.81, 1.5, 2.0, 3.0]) * NS
     volts = [3.3, 3.36, 3.3, 3.2, 0.5]
-    found = bergeron.departure(time, volts, 0.01, 3.3, -1)
+    found = solver.departure(time, volts, 0.01, 3.3, -1)
     assert found == pytest.approx(1.5 * NS + 0.033 / 0.1 * 0.5 * NS)
-    assert bergeron.departure(time, volts, 0.01, 3.3, 1) < 0.81 * NS
+    assert solver.departure(time, volts, 0.01, 3.3, 1) < 0.81 * NS
 
 
 @pytest.mark.parametrize("rise, moved", [(0.033 - 1e-6, False), (0.033 + 1e-6, True)])
 def test_departure_just_short_and_past(rise, moved):
     time, volts = [0.0, 1.0, 2.0], [1.0, 1.0 + rise, 1.0]
     if moved:
-        assert bergeron.departure(time, volts, 0.01, 3.3, 1) < 1.0
+        assert solver.departure(time, volts, 0.01, 3.3, 1) < 1.0
     else:
-        with pytest.raises(bergeron.LineError, match="never crosses"):
-            bergeron.departure(time, volts, 0.01, 3.3, 1)
+        with pytest.raises(solver.LineError, match="never crosses"):
+            solver.departure(time, volts, 0.01, 3.3, 1)
 
 
 @pytest.mark.parametrize("fraction, vcc", [(0.0, 3.3), (1.0, 3.3), (-0.01, 3.3), (0.01, 0.0), (0.01, -3.3)])
 def test_bad_departure_share_fails(fraction, vcc):
-    with pytest.raises(bergeron.LineError, match="departure"):
-        bergeron.departure(RAMP_T, RAMP_V, fraction, vcc, 1)
+    with pytest.raises(solver.LineError, match="departure"):
+        solver.departure(RAMP_T, RAMP_V, fraction, vcc, 1)
 
 
 @pytest.mark.parametrize("volts, expected", [
@@ -640,7 +651,7 @@ def test_bad_departure_share_fails(fraction, vcc):
     ([0.0, 3.1, 3.2, 3.25, 3.3], (3.3, 4.0, 3.1, 1.0)),
 ])
 def test_peaks_in_both_orders(volts, expected):
-    assert tuple(bergeron.peaks([0.0, 1.0, 2.0, 3.0, 4.0], volts, 1.0)) == expected
+    assert tuple(solver.peaks([0.0, 1.0, 2.0, 3.0, 4.0], volts, 1.0)) == expected
 
 
 PEAK_T = [0.0, 1.0, 2.0, 3.0, 4.0]
@@ -655,26 +666,26 @@ PEAK_V = [0.0, 3.4, 3.1, 3.3, 3.2]
     (4.0, (3.2, 4.0, 3.2, 4.0)),
 ])
 def test_peaks_between_samples(after, expected):
-    assert tuple(bergeron.peaks(PEAK_T, PEAK_V, after)) == pytest.approx(expected, rel=1e-12)
+    assert tuple(solver.peaks(PEAK_T, PEAK_V, after)) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("after", [4.0 + 1e-9, -1e-9, math.nan, math.inf])
 def test_peaks_outside_the_waveform_fail(after):
-    with pytest.raises(bergeron.LineError, match="no samples after"):
-        bergeron.peaks(PEAK_T, PEAK_V, after)
+    with pytest.raises(solver.LineError, match="no samples after"):
+        solver.peaks(PEAK_T, PEAK_V, after)
 
 
 def test_far_end_level_and_peaks():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
-    result = bergeron.Result(time, np.zeros(6), np.array([0.2, 0.2, 2.0, 3.5, 2.8, 3.0]))
-    found = bergeron.far_end(result, "rising")
+    result = solver.Result(time, np.zeros(6), np.array([0.2, 0.2, 2.0, 3.5, 2.8, 3.0]))
+    found = solver.far_end(result, "rising")
     assert found.level == pytest.approx(1.6)
     assert found.crossing == pytest.approx(1.0 + 1.4 / 1.8)
     assert (found.maximum, found.minimum) == pytest.approx((3.5, 1.6), rel=1e-12)
-    with pytest.raises(bergeron.LineError, match="no falling edge"):
-        bergeron.far_end(result, "falling")
-    with pytest.raises(bergeron.LineError, match="unknown edge"):
-        bergeron.far_end(result, "up")
+    with pytest.raises(solver.LineError, match="no falling edge"):
+        solver.far_end(result, "falling")
+    with pytest.raises(solver.LineError, match="unknown edge"):
+        solver.far_end(result, "up")
 
 
 # ----------------------------------------------------------------------
@@ -683,7 +694,8 @@ def test_far_end_level_and_peaks():
 
 def test_line_command(tmp_path, capsys):
     built("gpiov2_strong")
-    code = cli.main(["--build", str(tmp_path), "line", str(BUILT), "--model", "gpiov2_strong", "--column", "typ",
+    code = cli.main(["--build", str(tmp_path), "line", str(built_path("gpiov2_strong")), "--model", "gpiov2_strong",
+                     "--column", "typ",
                      "--edge", "falling", "--z0", "65", "--td", "1n", "--rs", "0", "--far", "open", "--stop", "12n"])
     printed = capsys.readouterr().out
     assert code == 0, printed
@@ -694,7 +706,7 @@ def test_line_command(tmp_path, capsys):
     assert table.read_text().splitlines()[0] == "time_s,near_v,far_v"
     assert rows[0, 0] == pytest.approx(-1 * NS) and rows[-1, 0] == pytest.approx(12 * NS)
     assert table.with_suffix(".png").stat().st_size > 0
-    crossing = bergeron.far_end(bergeron.Result(*rows.T), "falling").crossing
+    crossing = solver.far_end(solver.Result(*rows.T), "falling").crossing
     assert f"{crossing * 1e9:.4f} ns" in printed
 
 
@@ -705,7 +717,8 @@ def test_line_command(tmp_path, capsys):
 ])
 def test_line_command_refuses(tmp_path, capsys, options, message):
     built("gpiov2_strong")
-    code = cli.main(["--build", str(tmp_path), "line", str(BUILT), "--column", "typ", "--edge", "rising",
+    code = cli.main(["--build", str(tmp_path), "line", str(built_path("gpiov2_strong")), "--column", "typ",
+                     "--edge", "rising",
                      "--z0", "65", "--td", "1n", "--stop", "2n", *options])
     assert code == 1
     assert re.search(message, capsys.readouterr().err)

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bergeron, ibis, ngspice, sweep
+from .. import ibis, ngspice, sweep
+from . import solver
 
-COLUMNS  = bergeron.COLUMNS
-EDGES    = bergeron.EDGES
+COLUMNS  = solver.COLUMNS
+EDGES    = solver.EDGES
 RECEIVER = "gpiov2_in_pullup"
 FOLDER   = Path("build/playback")
 
@@ -110,9 +111,9 @@ def clamp_sources(tables):
 
 def driver_subckt(model, column, edge, name):
     try:
-        tables = bergeron.tables(model, column)
-        found = bergeron.switching(model, column, edge)
-    except bergeron.LineError as error:
+        tables = solver.tables(model, column)
+        found = solver.switching(model, column, edge)
+    except solver.LineError as error:
         raise PlaybackError(str(error)) from None
 
     lines = [f".subckt {name} pad delay=0", "", "* Ku and Kd"]
@@ -128,7 +129,7 @@ def driver_subckt(model, column, edge, name):
 
 
 def receiver_subckt(model, column, name):
-    tables = bergeron.tables(model, column)
+    tables = solver.tables(model, column)
     if tables.gnd_clamp is None and tables.power_clamp is None:
         raise PlaybackError(f"receiver {model.name} has neither [GND Clamp] nor [POWER Clamp]")
     return [f".subckt {name} pad", ""] + clamp_sources(tables) + \
@@ -187,14 +188,14 @@ def write(ibs_path, model, column, receiver=RECEIVER, out=FOLDER):
 # ----------------------------------------------------------------------
 
 def find_load(load, vcc):
-    """(load, title) of a bergeron.Load or of a load named in config/line.toml, at the column's Vcc."""
+    """(load, title) of a solver.Load or of a load named in config/line.toml, at the column's Vcc."""
     if isinstance(load, str):
-        found = bergeron.loads(vcc)
+        found = solver.loads(vcc)
         if load not in found:
-            raise PlaybackError(f"{bergeron.LINE_CONFIG} holds no load {load}; its loads are {', '.join(found)}")
+            raise PlaybackError(f"{solver.LINE_CONFIG} holds no load {load}; its loads are {', '.join(found)}")
         return found[load], f"{load} ({found[load].label()})"
-    if not isinstance(load, bergeron.Load):
-        raise PlaybackError(f"give a load as a bergeron.Load or a name of {bergeron.LINE_CONFIG}, not {load!r}")
+    if not isinstance(load, solver.Load):
+        raise PlaybackError(f"give a load as a solver.Load or a name of {solver.LINE_CONFIG}, not {load!r}")
     return load, load.label()
 
 
@@ -239,7 +240,7 @@ def deck(library, names, edge, load, title, stop, max_step, receiver=True):
 def run(ibs_path, model, column, edge, load, stop, folder, *, receiver=RECEIVER, max_step=MAX_STEP, usage=None):
     """(time, near, far) of the driver's edge on the load, time from the OUT 50 % point.
 
-    The load is a bergeron.Load or a name of config/line.toml. receiver=None
+    The load is a solver.Load or a name of config/line.toml. receiver=None
     leaves the far end with the load alone, as a fixture.
     """
     check_column(column)

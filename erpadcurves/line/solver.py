@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# bergeron.py    IBIS driver into a lossless line, Bergeron method
+# solver.py    IBIS driver into a lossless line, Bergeron method
 # ----------------------------------------------------------------------
 
 import bisect
@@ -11,9 +11,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .ibis import IV_TABLES, parse_number
+from ..ibis import IV_TABLES, parse_number
 
-ROOT        = Path(__file__).resolve().parent.parent
+ROOT        = Path(__file__).resolve().parents[2]
 LINE_CONFIG = ROOT / "config" / "line.toml"
 
 COLUMNS   = ("typ", "min", "max")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# linebench.py    Line benches against two pads on a T line
+# bench.py    Line benches against two pads on a T line
 # ----------------------------------------------------------------------
 
 import argparse
@@ -14,16 +14,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, bergeron, netlist, ngspice, pad, playback, sweep, vt
+from .. import ibis, netlist, ngspice, pad, signoffbench, sweep, vt
+from . import playback, solver
 
-LINE_CONFIG    = bergeron.LINE_CONFIG
-EDGES          = bergeron.EDGES
-SENSES         = bergeron.SENSES
+LINE_CONFIG    = solver.LINE_CONFIG
+EDGES          = solver.EDGES
+SENSES         = solver.SENSES
 RECEIVER       = ("pullup", "enabled_high")     # DM=010, OE_N=0, OUT=1: the input with its pull-up
 RECEIVER_MODEL = playback.RECEIVER
 PREFIX         = "r_"                           # receiver pins apart from the shared supplies
-DECK           = Path(__file__).resolve().parent / "decks" / "line_bench.sp"
+DECK           = Path(__file__).resolve().parents[1] / "decks" / "line_bench.sp"
 SETTLE         = 0.02                           # share of the far end's swing over the last tenth
+
+# A run may end this share of its stop short, because ngspice stops on its
+# own last step and not exactly on the stop time
+STOP_ALLOWANCE = 1e-9
+
+# Output model types that the bench judges in CI, and in the release
+JUDGED_TYPES = {False: ("3-state",), True: ("3-state", "I/O")}
 
 
 class LineBenchError(Exception):
@@ -173,7 +181,7 @@ def edges(raw, settings, model):
     """Each edge's window of a run, timed from its own OUT 50 % point."""
     zero, stop = timing(settings, model)
     time = raw["time"]
-    if time[-1] < stop * (1 - 1e-9):
+    if time[-1] < stop * (1 - STOP_ALLOWANCE):
         raise LineBenchError(f"the run of {model} ends at {time[-1]:.4g} s, short of {stop:.4g} s")
     found = {}
     for edge in EDGES:
@@ -217,9 +225,9 @@ class Reference:
 def reference(edge, name, vcc):
     sense = SENSES[name]
     level = 0.5 * (float(edge.far[0]) + float(edge.far[-1]))
-    departure = bergeron.departure(edge.time, edge.near, DEPARTURE, vcc, sense)
-    crossing = bergeron.crossing(edge.time, edge.far, level, sense)
-    found = bergeron.peaks(edge.time, edge.far, crossing)
+    departure = solver.departure(edge.time, edge.near, DEPARTURE, vcc, sense)
+    crossing = solver.crossing(edge.time, edge.far, level, sense)
+    found = solver.peaks(edge.time, edge.far, crossing)
     return Reference(level, float(edge.far[-1]), departure, crossing, found.maximum, found.minimum)
 
 
@@ -233,9 +241,9 @@ class Judgement:
 def judge(known, time, far, name):
     """Crossing and peak error ratios of a model's far end against the transistor level."""
     sense = SENSES[name]
-    crossing = bergeron.crossing(time, far, known.level, sense)
+    crossing = solver.crossing(time, far, known.level, sense)
     allowed = max(CROSSING_FLOOR, CROSSING_SHARE * (known.crossing - known.departure))
-    found = bergeron.peaks(time, far, crossing)
+    found = solver.peaks(time, far, crossing)
     ratios = [abs(found.maximum - known.maximum) / max(PEAK_FLOOR, PEAK_SHARE * abs(known.maximum - known.settled)),
               abs(found.minimum - known.minimum) / max(PEAK_FLOOR, PEAK_SHARE * abs(known.minimum - known.settled))]
     detail = (f"crossing {crossing * 1e9:.4f} ns against {known.crossing * 1e9:.4f} ns, maximum "
@@ -257,8 +265,8 @@ def agreement(first, second, name):
     sense = SENSES[name]
     time, far = second
     level = 0.5 * (float(far[0]) + float(far[-1]))
-    crossings = [bergeron.crossing(*run, level, sense) for run in (first, second)]
-    peaks = [bergeron.peaks(*run, when) for run, when in zip((first, second), crossings)]
+    crossings = [solver.crossing(*run, level, sense) for run in (first, second)]
+    peaks = [solver.peaks(*run, when) for run, when in zip((first, second), crossings)]
     final = float(far[-1])
     crossing = abs(crossings[0] - crossings[1]) / max(AGREE_CROSSING[0], AGREE_CROSSING[1] * crossings[1])
     peak = max(abs(getattr(peaks[0], side) - getattr(peaks[1], side))
@@ -283,30 +291,55 @@ def worst(judgements, figure):
 # Bench runs
 # ----------------------------------------------------------------------
 
-def cases(config, settings):
-    """One case a driving model and load, in the order of config/line.toml."""
-    found = []
-    for model in settings["windows"]:
-        configuration = next((setting.configuration for setting in config["models"] if setting.name == model), None)
-        if configuration is None:
-            raise LineBenchError(f"[line.windows] names {model}, which config/pad.toml does not define")
-        found += [Case(model, configuration, load) for load in bergeron.loads(1.0)]
+def judged_columns(corner, config, release, candidates=False, ibis_folder=signoffbench.IBIS_FOLDER):
+    """{model name: [(file, model, column name)]} of the output models that the bench judges at the corner.
+
+    The written files give the output models of the judged types; with
+    candidates, the candidates files give their left-out output models.
+    """
+    drivers = {setting.name for setting in config["models"] if setting.tables == "driver"}
+    types = JUDGED_TYPES[True] if candidates else JUDGED_TYPES[bool(release)]
+    found = {}
+    for path, candidate in signoffbench.built_files(corner, release, ibis_folder, candidates):
+        if candidate != candidates:
+            continue
+        for model in ibis.read(path).models:
+            if model.name in drivers and model.model_type in types:
+                found.setdefault(model.name, []).append((path, model, signoffbench.models.column_of(model,
+                                                                                                    corner.name)))
+    if not found:
+        where = "candidates file" if candidates else "written file"
+        raise LineBenchError(f"no {where} holds an output model of type {' or '.join(types)} at corner "
+                             f"{corner.name}, so the line rows have nothing to judge there")
     return found
 
 
-def transistor_runs(corner, environment, config, settings, folder):
-    """Both edges of every case at the transistor level, through a fixed pool.
+def cases(config, settings, judged):
+    """One case a judged model and load, in the order of config/line.toml."""
+    found = []
+    for model in judged:
+        configuration = next((setting.configuration for setting in config["models"] if setting.name == model), None)
+        if configuration is None:
+            raise LineBenchError(f"{model} is not a model of config/pad.toml")
+        if model not in settings["windows"]:
+            raise LineBenchError(f"[line.windows] of {LINE_CONFIG.name} gives no window of {model}")
+        found += [Case(model, configuration, load) for load in solver.loads(1.0)]
+    return found
+
+
+def transistor_runs(corner, environment, config, settings, folder, judged):
+    """Both edges of every case of the judged models at the transistor level, through a fixed pool.
 
     A two-pad run peaks at about 1.05 GB, so the pool holds at most
     [line.run] pool of them beside the sign-off's other benches.
     """
-    loads = bergeron.loads(corner.vddio)
+    loads = solver.loads(corner.vddio)
     ports = None
     jobs = []
-    for case in cases(config, settings):
+    for case in cases(config, settings, judged):
         run_folder = ngspice.prepare_folder(Path(folder) / case.name)
         if environment.get("header"):
-            ports = ports or bench.netlist_ports(environment["netlist"])
+            ports = ports or signoffbench.netlist_ports(environment["netlist"])
         jobs.append((case, deck(case, loads[case.load], corner, environment["netlist"], run_folder, config, settings,
                                 environment.get("header"), ports)))
 
@@ -328,7 +361,7 @@ def transistor_runs(corner, environment, config, settings, folder):
         return list(pool.map(one, jobs))
 
 
-def shared_runs(corner, environment, config, settings):
+def shared_runs(corner, environment, config, settings, judged):
     """The transistor-level runs of one sign-off run, made once for both line benches.
 
     The benches bergeron and playback judge the same runs. They may start
@@ -342,46 +375,46 @@ def shared_runs(corner, environment, config, settings):
     key = hashlib.sha256()
     for path in (environment["header"], environment["netlist"], __file__, DECK, pad.PAD_CONFIG):
         key.update(Path(path).read_bytes())
-    key.update(json.dumps(settings, sort_keys=True).encode())
+    key.update(json.dumps([settings, sorted(judged)], sort_keys=True).encode())
     stamp = folder / "done.json"
 
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if stamp.is_file() and json.loads(stamp.read_text()).get("key") == key.hexdigest():
             found = []
-            for case in cases(config, settings):
+            for case in cases(config, settings, judged):
                 raw = ngspice.read_raw(folder / case.name / f"{case.name}.raw")
                 found.append((case, edges(raw, settings, case.model), 0.0))
             return found, folder, False
         stamp.unlink(missing_ok=True)
-        found = transistor_runs(corner, environment, config, settings, folder)
+        found = transistor_runs(corner, environment, config, settings, folder, judged)
         stamp.write_text(json.dumps({"key": key.hexdigest()}))
         return found, folder, True
 
 
-def judged_runs(kind, corner, runs, settings, release, folder, waveforms=None):
-    """(where, Judgement) of every edge, case and written column that holds the corner, and the CPU seconds.
+def judged_runs(kind, corner, runs, settings, judged, folder, waveforms=None):
+    """(where, Judgement) of every edge, case and judged column, and the CPU seconds.
 
-    Where a dict is given, the far end of each case, edge and column goes
-    into waveforms[(case name, edge, file name, column)].
+    judged is judged_columns() of the corner. Where a dict is given, the
+    far end of each case, edge and column goes into
+    waveforms[(case name, edge, file name, column)].
     """
     judgements, cpu = [], 0.0
     for case, found, _ in runs:
-        for path, model, column in bench.written_columns(corner, case.model, bench.IBIS_FOLDER, release):
-            receiver = next((each for each in bench.models.ibis.read(path).models if each.name == RECEIVER_MODEL),
-                            None)
+        for path, model, column in judged[case.model]:
+            receiver = next((each for each in ibis.read(path).models if each.name == RECEIVER_MODEL), None)
             if receiver is None:
                 raise LineBenchError(f"{path} holds no receiver model {RECEIVER_MODEL}")
-            load = bergeron.loads(getattr(model.voltage_range, column))[case.load]
+            load = solver.loads(getattr(model.voltage_range, column))[case.load]
             for edge in EDGES:
                 known = reference(found[edge], edge, corner.vddio)
                 stop = settings["windows"][case.model][edge]
                 usage = {}
                 if kind == "bergeron":
-                    result = bergeron.simulate(model, receiver, column, edge, load, stop)
+                    result = solver.simulate(model, receiver, column, edge, load, stop)
                     time, far = result.time, result.far
                 else:
-                    run_folder = Path(folder) / f"{path.stem}.{case.name}.{column}.{edge}"
+                    run_folder = Path(folder) / f"{path.parent.name}.{path.stem}.{case.name}.{column}.{edge}"
                     time, _, far = playback.run(path, model.name, column, edge, load, stop, run_folder,
                                                 receiver=RECEIVER_MODEL, usage=usage)
                 cpu += usage.get("cpu_s", 0.0)
@@ -406,13 +439,16 @@ def run_line(kind, release):
     """Bench bergeron (the project's solver) or playback (ngspice on the written .ibs) at one corner."""
     if kind not in ("bergeron", "playback"):
         raise LineBenchError(f"unknown line bench {kind}: give bergeron or playback")
-    environment = bench.environment()
+    environment = signoffbench.environment()
     corner = pad.corner(environment["corner"])
     if abs(float(environment["vddio"]) - corner.vddio) > 1e-9 or abs(float(environment["vdd"]) - corner.vccd) > 1e-9:
         raise LineBenchError(f"signoff's corner {environment['corner']} differs from the limits file")
     config = pad.pad_config()
     settings = line_config()
-    runs, folder, simulated = shared_runs(corner, environment, config, settings)
+    judged = judged_columns(corner, config, release)
+    for name, found in judged.items():
+        print(f"* {corner.name}: judging {name} of {', '.join(path.name for path, _, _ in found)}")
+    runs, folder, simulated = shared_runs(corner, environment, config, settings, judged)
     transistor = sum(cpu for _, _, cpu in runs)
     if simulated:
         for case, _, cpu in runs:
@@ -420,7 +456,7 @@ def run_line(kind, release):
     else:
         print(f"* transistor-level runs of {folder} made by the other line bench")
 
-    judgements, cpu = judged_runs(kind, corner, runs, settings, release, environment["dir"])
+    judgements, cpu = judged_runs(kind, corner, runs, settings, judged, environment["dir"])
     crossing, peak = report(kind, corner, judgements)
     print(f"crossing_error_ratio = {crossing:.6g}")
     print(f"peak_error_ratio = {peak:.6g}")
@@ -430,11 +466,13 @@ def run_line(kind, release):
 
 def main(argv=None):
     """Both line benches at named corners outside the sign-off, on the kit's own model library."""
-    from . import plots
+    from .. import plots
 
-    parser = argparse.ArgumentParser(prog="python3 -m erpadcurves.linebench")
+    parser = argparse.ArgumentParser(prog="python3 -m erpadcurves.line.bench")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--release", action="store_true", help="judge every written file that holds the corner")
+    parser.add_argument("--candidates", action="store_true",
+                        help="judge the left-out output models of the candidates files instead")
     parser.add_argument("--folder", default="build/line/runs")
     arguments = parser.parse_args(argv)
     netlist_path = Path("build/netlist") / f"{netlist.TOP}.spice"
@@ -446,20 +484,20 @@ def main(argv=None):
             corner = pad.corner(name)
             folder = Path(arguments.folder) / corner.name
             environment = {"netlist": str(netlist_path.resolve()), "header": None}
-            runs = transistor_runs(corner, environment, config, settings, folder)
+            judged = judged_columns(corner, config, arguments.release, arguments.candidates)
+            runs = transistor_runs(corner, environment, config, settings, folder, judged)
             for case, _, cpu in runs:
                 print(f"* transistor level {corner.name} {case.name}: {cpu:.1f} CPU s")
             drawn = {}
             for kind in ("bergeron", "playback"):
                 drawn[kind] = {}
-                judgements, _ = judged_runs(kind, corner, runs, settings, arguments.release, folder / kind,
-                                            drawn[kind])
+                judgements, _ = judged_runs(kind, corner, runs, settings, judged, folder / kind, drawn[kind])
                 report(kind, corner, judgements)
             for path in plots.line(corner.name, runs, drawn, Path("build/line/plots")):
                 print(f"* plot {path}")
-    except (LineBenchError, bergeron.LineError, ngspice.SpiceError, vt.VTError, pad.ConfigError, OSError,
-            ValueError) as error:
-        print(f"linebench: {error}", file=sys.stderr)
+    except (LineBenchError, solver.LineError, ngspice.SpiceError, vt.VTError, pad.ConfigError, ibis.IbisError,
+            signoffbench.BenchError, OSError, ValueError) as error:
+        print(f"line bench: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,6 +1,6 @@
 # erpadcurves
 
-erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table and waveform is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised, and each file holds four models, listed below. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
+erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table and waveform is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised into the four models listed below. A file holds a model only where the model met the line simulation rows at every corner of the file's columns (section 3.3). The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
 
 | Model | Model_type | Configuration |
 |---|---|---|
@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up and the work. Both are run fro
 
 | Command | Result |
 |---|---|
-| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one I-V session and one V-t run for each of the three corners of gpiov2.ibs, gpiov2.ibs and its s2ibis-style hybrid |
+| `make models` | builds the models of the CI sample: a Python environment in build/venv from pyproject.toml, the netlist, one I-V session and one V-t run for each of the three corners of gpiov2.ibs, gpiov2.ibs, gpiov2_tt_025c.ibs, the candidates files and their s2ibis-style hybrids |
 | `make check` | runs the tests (pytest), which read the built models |
 
 The Makefile also has the targets below.
@@ -55,8 +55,9 @@ The models are written to build/ibis/. Vcc of every table is the pad supply VDDI
 | gpiov2_n40c.ibs | -40 C | tt_n40C_3v30 | ss_n40C_3v00, ff_n40C_3v60 | `make release` |
 | gpiov2_025c.ibs | 25 C | tt_025C_3v30 | ss_025C_3v00, ff_025C_3v60 | `make release` |
 | gpiov2_125c.ibs | 125 C | tt_125C_3v30 | ss_125C_3v00, ff_125C_3v60 | `make release` |
+| gpiov2_tt_025c.ibs | 25 C | tt_025C_3v30 | tt_025C_3v30 in both | `make models` (CI) and `make release` |
 
-The min and max columns of a file are assigned by the measured drive strength of the strong configuration rather than by corner name, and the weaker corner is min. The order holds for every model of the file. A configuration that would rank the corners the other way is named in the build report. Vinl and Vinh of the I/O and Input models are the input buffer's trip points in the CMOS mode, measured at each corner. The per-temperature files serve boards that are analysed at one temperature. File names are lower case, because the IBIS specification requires it for the name given in [File Name] (I/O Buffer Information Specification, Section 3, General Syntax Rules and Guidelines, and Section 4, File Header Information).
+The min and max columns of a file are assigned by the measured drive strength of the strong configuration rather than by corner name, and the weaker corner is min. The order holds for every model of the file. A configuration that would rank the corners the other way is named in the build report. Vinl and Vinh of the I/O and Input models are the input buffer's trip points in the CMOS mode, measured at each corner. The per-temperature files serve boards that are analysed at one temperature. The single-corner file gpiov2_tt_025c.ibs holds the typical corner in all three columns, for the models that are left out of a file with other corners. File names are lower case, because the IBIS specification requires it for the name given in [File Name] (I/O Buffer Information Specification, Section 3, General Syntax Rules and Guidelines, and Section 4, File Header Information).
 
 Each output model carries [Ramp] and rising and falling waveforms into 50 Ohm to VSSIO and to VDDIO in every column, each column simulated at its own corner.
 
@@ -78,7 +79,7 @@ The build also writes a report of each configuration to build/reports/ and plots
 
 Time zero of an edge is the 50 % point of OUT in the waveform tables, and the pad leaves its level 0.5 to 3 ns later. The delay parameter places that zero in the board's time and must not be negative. Before it, Ku and Kd hold their first values, so the driver holds the level before the edge, and after the table's end they hold their last values. Beyond its first and last points, a B-source pwl() continues its first and last segments as straight lines (ngspice manual, section 5.1.4, Piecewise Linear Function: pwl), and the tests hold ngspice 45 to that. The tables span -Vcc to 2 Vcc, so only a pad outside that range uses the extension. The rails are not nodes of the subcircuits, and every current returns to ground (node 0).
 
-The deck below drives a 65 Ohm trace of 1 ns through 22 Ohm into a gpiov2 input. It is run from the root of the repository with `ngspice -b board.sp` once `python3 -m erpadcurves playback build/ibis/gpiov2.ibs --model gpiov2_strong --column typ` has written the file, and the tests run the same text.
+The deck below drives a 65 Ohm trace of 1 ns through 22 Ohm into a gpiov2 input. It is run from the root of the repository with `ngspice -b board.sp` once `python3 -m erpadcurves playback build/ibis/gpiov2_tt_025c.ibs --model gpiov2_strong --column typ` has written the file, and the tests run the same text.
 
 ```spice
 * Board trace from a gpiov2 output to a gpiov2 input
@@ -96,13 +97,27 @@ write board.raw v(near) v(far)
 .end
 ```
 
-Within the project, `erpadcurves.playback.run` plays one edge into one load of config/line.toml through the deck erpadcurves/decks/line_playback.sp and returns the near-end and far-end voltages timed from the OUT 50 % point. Its largest step is 5 ps, because a 1 ps step moved the far-end crossings of the strong edge by less than 0.03 ps. A series resistance of 0 Ohm is a 0 V source there, since ngspice replaces a 0 Ohm resistor with 1e-12 Ohm and warns.
+Within the project, `erpadcurves.line.playback.run` plays one edge into one load of config/line.toml through the deck erpadcurves/decks/line_playback.sp and returns the near-end and far-end voltages timed from the OUT 50 % point. Its largest step is 5 ps, because a 1 ps step moved the far-end crossings of the strong edge by less than 0.03 ps. A series resistance of 0 Ohm is a 0 V source there, since ngspice replaces a 0 Ohm resistor with 1e-12 Ohm and warns.
 
 ### 3.2 Line simulation
 
 `python3 -m erpadcurves line FILE.ibs --model M --column typ|min|max --edge rising|falling --z0 OHM --td S --rs OHM --far open|rt=OHM,vt=V|c=F` runs the project's own Bergeron solver on one output model of a written file into a lossless line, with gpiov2_in_pullup of the same file and column at the far end. It prints the far-end 50 % crossing, the overshoot and the undershoot, and writes the near-end and far-end waveforms as CSV and a plot under build/line/. `vt` may be given as `vcc` or `vcc/N` of the column.
 
-`python3 -m erpadcurves.linebench CORNER...` runs the transistor-level reference of the six loads of config/line.toml (the pad netlist driving an ideal T line into a second pad in the pullup configuration) and judges the solver and the playback against it, as the benches bergeron and playback do under the sign-off. At tt_025C_3v30 the strong model meets both figures on every load and the slow-slew model misses the crossing figure on seven of its twelve edges, and the strong model misses the crossing figure once at ss_125C_3v00 and the peak figure twice at ff_n40C_3v60, so the benches do not yet gate the sign-off. The method document, section 11, gives the figures and the reason, and reports/bergeron.md the results.
+`python3 -m erpadcurves.line.bench CORNER...` runs the transistor-level reference of the six loads of config/line.toml (the pad netlist driving an ideal T line into a second pad in the pullup configuration) and judges the solver and the playback against it, as the benches bergeron and playback do under the sign-off. It judges the output models of the written files that hold the corner (in CI and without `--release`, the 3-state ones), and with `--candidates` the left-out output models of build/ibis/candidates/. The method document, section 11, gives the method, and reports/bergeron.md the results.
+
+### 3.3 Left-out models
+
+A model is written into a file only when each of its columns met the locked line rows at that column's corner in the last run that measured it. A simulator reads NA as the typical value, so a model is never written with NA in a column. config/ibis.toml records the line runs and each miss as a `left_out` entry (model, corner, row, figure, load, edge and the commit of the run). A model with an entry is left out of every file that holds that corner, and a model that missed at every corner that was run is left out of every file. Each file's header names the models left out of it. Every left-out model is written in full to a file of the same name in build/ibis/candidates/, beside gpiov2_in_pullup as the line runs' receiver, where the iv and vt benches keep judging its tables. Each entry stands on signoff/pending as `plan:left_out:MODEL:CORNER`, and a test holds the two lists to each other. The entries today are listed below, all measured by the runs of commit 18a1be3.
+
+| Model | Corner | Row | Figure | Load and edge | Left out of |
+|---|---|---|---|---|---|
+| gpiov2_strong | ss_125C_3v00 | bergeron_crossing_release | 3.92 | L3 falling | gpiov2.ibs, gpiov2_125c.ibs |
+| gpiov2_strong | ff_n40C_3v60 | bergeron_peak_release | 1.55 | L1 rising | gpiov2.ibs, gpiov2_n40c.ibs |
+| gpiov2_slow | tt_025C_3v30 | bergeron_crossing | 5.14 | L1 falling | every file |
+| gpiov2_slow | ss_125C_3v00 | bergeron_crossing_release | 7.80 | L4 falling | every file |
+| gpiov2_slow | ff_n40C_3v60 | bergeron_crossing_release | 9.41 | L4 falling | every file |
+
+So gpiov2.ibs holds gpiov2_pullup and gpiov2_in_pullup, and gpiov2_tt_025c.ibs holds gpiov2_strong beside them.
 
 ## 4. Accuracy
 
@@ -114,7 +129,7 @@ where Isum is the sum of the I-V tables read back from the written file. A model
 
 ## 5. Sign-off and CI
 
-The sign-off command `signoff` is a tool that the project needs, installed on the machine. `make signoff` judges the CI sample against the specification in signoff/gpiov2.limits.toml and signoff/gpiov2_iv.limits.toml. `make signoff-release` builds the release and judges all nine corners and four files, with signoff/gpiov2_release.limits.toml added. The last line of either run is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
+The sign-off command `signoff` is a tool that the project needs, installed on the machine. `make signoff` judges the CI sample against the specification in signoff/gpiov2.limits.toml, signoff/gpiov2_iv.limits.toml, signoff/gpiov2_vt.limits.toml and signoff/gpiov2_bergeron.limits.toml. Its line benches judge gpiov2_strong of gpiov2_tt_025c.ibs at tt_025C_3v30 on six two-pad runs. `make signoff-release` builds the release and judges all nine corners and five files, with signoff/gpiov2_release.limits.toml and signoff/gpiov2_bergeron_release.limits.toml added, where the line benches judge every written output model at every corner. The last line of either run is the verdict, and only SIGNOFF PASS signs the models off. SIGNOFF OPEN means that every failed item is on the pending list signoff/pending, which gives each unmet figure with its reason. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero.
 
 CI runs .ci/run in a fresh clone and signs off the CI sample only. The release is built and signed off outside CI. The script installs what is missing (make, patch, python3-venv and the Python environment, which takes pyibis-ami and its dependencies from PyPI), checks that ngspice 45, signoff and $PDK_ROOT/sky130A are present, and then runs `make models`, the QA gate (`make qa-gate`), `make check` and the sign-off. It fails when any stage fails, when pytest collects no test or skips one, and when the sign-off ends with neither PASS nor OPEN. The wall time of each stage and signoff/pending are printed at the end, also after a failure. CI must finish within 60 minutes, and a stage that runs past the hour is stopped and fails.
 
