@@ -339,3 +339,22 @@ def test_release_judges_every_output_type():
     from erpadcurves.line import bench as line_bench
 
     assert line_bench.JUDGED_TYPES == {False: ("3-state",), True: ("3-state", "I/O")}
+
+
+def test_line_bench_with_nothing_to_judge_prints_no_figure(ci_build, tmp_path, monkeypatch, capsys):
+    from erpadcurves import bench
+
+    build, _ = ci_build
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "ibis").symlink_to(build / "ibis")
+    monkeypatch.chdir(tmp_path)
+    corner = pad.corner(SS)
+    values = {"CORNER": corner.name, "PROCESS": corner.process, "VDD": corner.vccd, "TEMP": corner.temperature,
+              "VDDIO": corner.vddio, "HEADER": tmp_path / "header.spice", "NETLIST": tmp_path / "cells.spice",
+              "DIR": tmp_path / "bench"}
+    for key, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+    assert bench.main(["line", "bergeron"]) == 1
+    printed = capsys.readouterr()
+    assert "nothing to judge" in printed.err and "error_ratio" not in printed.out

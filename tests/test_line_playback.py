@@ -249,14 +249,18 @@ def test_readme_holds_the_board_deck():
     assert BOARD.read_text() in (ROOT / "README.md").read_text()
 
 
-def test_board_deck_runs_as_shown(built, tmp_path):
+def board_run(built, tmp_path):
+    """(log, vectors) of the README deck run on the written library."""
     folder = ngspice.prepare_folder(tmp_path)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     playback.write(built, DRIVER, COLUMN, out=folder / "build" / "playback")
     (folder / "board.sp").write_text(BOARD.read_text())
-
     log = ngspice.run(folder / "board.sp", folder, expect=["board.raw"])
-    raw = ngspice.read_raw(folder / "board.raw")
+    return log, ngspice.read_raw(folder / "board.raw")
+
+
+def test_board_deck_runs_as_shown(built, tmp_path):
+    log, raw = board_run(built, tmp_path)
     time, near, far = raw["time"], raw["v(near)"], raw["v(far)"]
     vcc = 3.3
 
@@ -273,13 +277,8 @@ def test_board_deck_runs_as_shown(built, tmp_path):
                                        "and peaks at 3.2991 V, short of VDDIO, where the same column of the "
                                        "three-corner file (its rows chosen against three corners) peaked at 3.3010 V")
 def test_board_deck_far_end_passes_vddio(built, tmp_path):
-    folder = ngspice.prepare_folder(tmp_path)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    playback.write(built, DRIVER, COLUMN, out=folder / "build" / "playback")
-    (folder / "board.sp").write_text(BOARD.read_text())
-
-    ngspice.run(folder / "board.sp", folder, expect=["board.raw"])
-    assert ngspice.read_raw(folder / "board.raw")["v(far)"].max() > 3.3
+    _, raw = board_run(built, tmp_path)
+    assert raw["v(far)"].max() > 3.3
 
 
 # ----------------------------------------------------------------------

@@ -65,6 +65,11 @@ def line_config(path=None):
     return found
 
 
+def load_set(settings, vcc):
+    """The loads of the run, config/line.toml unless the settings name another file."""
+    return solver.loads(vcc, settings.get("load_file", LINE_CONFIG))
+
+
 @dataclass(frozen=True)
 class Case:
     model: str              # IBIS model name of the driving configuration
@@ -323,7 +328,7 @@ def cases(config, settings, judged):
             raise LineBenchError(f"{model} is not a model of config/pad.toml")
         if model not in settings["windows"]:
             raise LineBenchError(f"[line.windows] of {LINE_CONFIG.name} gives no window of {model}")
-        found += [Case(model, configuration, load) for load in solver.loads(1.0)]
+        found += [Case(model, configuration, load) for load in load_set(settings, 1.0)]
     return found
 
 
@@ -333,7 +338,7 @@ def transistor_runs(corner, environment, config, settings, folder, judged):
     A two-pad run peaks at about 1.05 GB, so the pool holds at most
     [line.run] pool of them beside the sign-off's other benches.
     """
-    loads = solver.loads(corner.vddio)
+    loads = load_set(settings, corner.vddio)
     ports = None
     jobs = []
     for case in cases(config, settings, judged):
@@ -405,7 +410,7 @@ def judged_runs(kind, corner, runs, settings, judged, folder, waveforms=None):
             receiver = next((each for each in ibis.read(path).models if each.name == RECEIVER_MODEL), None)
             if receiver is None:
                 raise LineBenchError(f"{path} holds no receiver model {RECEIVER_MODEL}")
-            load = solver.loads(getattr(model.voltage_range, column))[case.load]
+            load = load_set(settings, getattr(model.voltage_range, column))[case.load]
             for edge in EDGES:
                 known = reference(found[edge], edge, corner.vddio)
                 stop = settings["windows"][case.model][edge]
@@ -473,11 +478,14 @@ def main(argv=None):
     parser.add_argument("--release", action="store_true", help="judge every written file that holds the corner")
     parser.add_argument("--candidates", action="store_true",
                         help="judge the left-out output models of the candidates files instead")
+    parser.add_argument("--loads", type=Path, help="a TOML file whose [line.loads] replace those of config/line.toml")
     parser.add_argument("--folder", default="build/line/runs")
     arguments = parser.parse_args(argv)
     netlist_path = Path("build/netlist") / f"{netlist.TOP}.spice"
     try:
         config, settings = pad.pad_config(), line_config()
+        if arguments.loads:
+            settings["load_file"] = str(arguments.loads)
         if not netlist_path.is_file():
             raise LineBenchError(f"{netlist_path} is missing: run the netlist command first")
         for name in arguments.corners:
