@@ -14,7 +14,7 @@ import numpy as np
 
 from . import iv, models, ngspice, pad, sweep, vt
 from .line import bench as line_bench
-from .signoffbench import IBIS_FOLDER, BenchError, environment, netlist_ports, written_columns
+from .signoffbench import IBIS_FOLDER, BenchError, environment, netlist_ports, run_at, written_columns
 
 OFFSET_MV = 7
 BENCH_RATE_V_PER_S = 0.0075e6
@@ -124,11 +124,7 @@ def simulate(corner, settings, config, states):
 
     def one(job):
         deck, expect = job
-        usage = {}
-        log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
-        if ngspice.temperatures(log) != [corner.temperature]:
-            raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
-        return usage["cpu_s"], ngspice.run_seconds(deck.parent, ["ramp", "dc"])
+        return run_at(deck, expect, corner), ngspice.run_seconds(deck.parent, ["ramp", "dc"])
 
     with ThreadPoolExecutor(len(jobs)) as pool:
         seconds = list(pool.map(one, jobs))
@@ -194,11 +190,8 @@ def vt_simulate(corner, settings, config, configuration):
 
     def one(job):
         run, deck = job
-        usage = {}
-        log = ngspice.run(deck, deck.parent, expect=[f"{run.name}.raw"], usage=usage)
-        if ngspice.temperatures(log) != [corner.temperature]:
-            raise BenchError(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
-        return usage["cpu_s"], vt.windowed(ngspice.read_raw(deck.parent / f"{run.name}.raw"), config, run)
+        cpu = run_at(deck, [f"{run.name}.raw"], corner)
+        return cpu, vt.windowed(ngspice.read_raw(deck.parent / f"{run.name}.raw"), config, run)
 
     with ThreadPoolExecutor(len(jobs)) as pool:
         done = list(pool.map(one, jobs))

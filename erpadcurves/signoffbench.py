@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import ibis, models, pad, sweep
+from . import ibis, models, ngspice, pad, sweep
 
 IBIS_FOLDER = Path("build/ibis")
 INCLUDES = 16   # nesting of .include files followed for the pad's ports
@@ -41,6 +41,15 @@ def netlist_ports(path, seen=()):
             if ports:
                 return ports
     return None
+
+
+def run_at(deck, expect, corner, error=BenchError):
+    """CPU seconds of one ngspice run of the deck, which must have run at the corner's temperature."""
+    usage = {}
+    log = ngspice.run(deck, deck.parent, expect=expect, usage=usage)
+    if ngspice.temperatures(log) != [corner.temperature]:
+        raise error(f"{deck} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
+    return usage["cpu_s"]
 
 
 # ----------------------------------------------------------------------

@@ -685,3 +685,19 @@ def test_main_fails_before_simulating(monkeypatch, capsys, tmp_path, changes, ar
     assert bench.main(argv) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()
+
+
+# ----------------------------------------------------------------------
+# A run at the wrong temperature
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("temperature, fails", [(125.0, False), (25.0, True)])
+def test_run_at_the_corner_temperature(tmp_path, temperature, fails):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(f"* rc at one temperature\n.temp {temperature:g}\nV1 in 0 1\nR1 in out 1k\nC1 out 0 1p\n"
+                    ".control\ntran 10p 1n\nwrite rc.raw v(out)\n.endc\n.end\n")
+    if fails:
+        with pytest.raises(BenchError, match="ran at \\[25.0\\] C, not 125 C"):
+            signoffbench.run_at(deck, ["rc.raw"], SS_125C)
+    else:
+        assert signoffbench.run_at(deck, ["rc.raw"], SS_125C) >= 0

@@ -350,17 +350,14 @@ def transistor_runs(corner, environment, config, settings, folder, judged):
 
     def one(job):
         case, path = job
-        usage = {}
-        log = ngspice.run(path, path.parent, expect=[f"{case.name}.raw"], usage=usage)
-        if ngspice.temperatures(log) != [corner.temperature]:
-            raise LineBenchError(f"{path} ran at {ngspice.temperatures(log)} C, not {corner.temperature:g} C")
+        cpu = signoffbench.run_at(path, [f"{case.name}.raw"], corner, LineBenchError)
         found = edges(ngspice.read_raw(path.parent / f"{case.name}.raw"), settings, case.model)
         for name, edge in found.items():
             share = settling(edge)
             if share > SETTLE:
                 raise LineBenchError(f"{case.name} {name}: the far end moves by {share:.2%} of its swing over the "
                                      f"last tenth of its window, more than {SETTLE:.0%}: deck {path}")
-        return case, found, usage["cpu_s"]
+        return case, found, cpu
 
     with ThreadPoolExecutor(int(settings["run"]["pool"])) as pool:
         return list(pool.map(one, jobs))
