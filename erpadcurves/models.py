@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import __version__, ibis, iv, pad, s2ibis, sweep, vt
+from .line import solver as line_solver
 
 ROOT = Path(__file__).resolve().parent.parent
 IBIS_CONFIG = ROOT / "config" / "ibis.toml"
@@ -146,9 +147,7 @@ def line_runs(config):
     return found
 
 
-def entry_of(raw, index, config, runs, rows):
-    from .line import solver
-
+def entry_of(raw, index, runs, rows):
     where = f"{IBIS_CONFIG.name}: left_out entry {index + 1}"
     if not isinstance(raw, dict) or set(raw) != set(ENTRY_FIELDS):
         raise EntryError(f"{where} must give exactly {', '.join(ENTRY_FIELDS)}")
@@ -166,9 +165,9 @@ def entry_of(raw, index, config, runs, rows):
         raise EntryError(f"{where}: {entry.row} is no locked line row at {entry.corner}")
     if not entry.figure > 1.0:
         raise EntryError(f"{where}: figure {entry.figure:g} meets its row, so it is no miss")
-    if entry.load not in solver.loads(1.0):
-        raise EntryError(f"{where} names no load {entry.load!r} of {solver.LINE_CONFIG.name}")
-    if entry.edge not in solver.EDGES:
+    if entry.load not in line_solver.loads(1.0):
+        raise EntryError(f"{where} names no load {entry.load!r} of {line_solver.LINE_CONFIG.name}")
+    if entry.edge not in line_solver.EDGES:
         raise EntryError(f"{where} names no edge {entry.edge!r}")
     return entry
 
@@ -179,7 +178,7 @@ def left_out_entries(config):
     entries = config["ibis"].get("left_out", [])
     if not isinstance(entries, list):
         raise EntryError(f"{IBIS_CONFIG.name}: left_out must be a list of tables")
-    found = [entry_of(raw, index, config, runs, rows) for index, raw in enumerate(entries)]
+    found = [entry_of(raw, index, runs, rows) for index, raw in enumerate(entries)]
     keys = [(entry.model, entry.corner) for entry in found]
     if len(set(keys)) != len(keys):
         raise EntryError(f"{IBIS_CONFIG.name}: a model and corner has two left_out entries")
