@@ -130,6 +130,12 @@ def figure_cell(result, scale):
     return f"{result.value * scale:.3g} ({result.table})"
 
 
+def shown(file):
+    """A file's name, with its folder where it is a candidates file of the same name."""
+    file = Path(file)
+    return f"{file.parent.name}/{file.name}" if file.parent.name == "candidates" else file.name
+
+
 def write_qa(checked, path, unread=()):
     """checked is [(scheme, path, results)] in the order read."""
     lines = ["# QA of the written files", "",
@@ -138,13 +144,13 @@ def write_qa(checked, path, unread=()):
     lines += ["## Findings", "", "| Scheme | File | Findings |", "|---|---|---|"]
     for scheme, file, results in checked:
         broken = [result for result in results if result.broken]
-        lines.append(f"| {scheme} | {Path(file).name} | {len(broken)} |")
+        lines.append(f"| {scheme} | {shown(file)} | {len(broken)} |")
     for file, error in unread:
-        lines.append(f"| | {Path(file).name} | unreadable: {error} |")
+        lines.append(f"| | {shown(file)} | unreadable: {error} |")
     for scheme, file, results in checked:
         broken = [result for result in results if result.broken]
         if broken:
-            lines += ["", f"{scheme} {Path(file).name}:", ""]
+            lines += ["", f"{scheme} {shown(file)}:", ""]
             lines += [f"- {result.line()}" for result in broken]
 
     lines += ["", "## Worst figures", "",
@@ -166,7 +172,7 @@ def write_qa(checked, path, unread=()):
                 return figure_cell(worst.get((Path(file).name, model, column, rule)), scale)
             corner = next(result.corner for result in results if (result.model, result.column) == (model, column))
             order = orders.get(model)
-            lines.append(f"| {scheme} | {Path(file).name} | {model} | {column} {corner} | "
+            lines.append(f"| {scheme} | {shown(file)} | {model} | {column} {corner} | "
                          f"{cell('monotonic', 1e6)} | {cell('current', 1)} | {cell('resistance', 1)} | "
                          f"{cell('range_low', 1e3)} | {cell('range_high', 1e3)} | "
                          f"{cell('settled', 1e3)} | "
