@@ -2,6 +2,7 @@
 # test_line_bench.py    Line bench decks and figures
 # ----------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -366,3 +367,38 @@ def test_solver_agrees_with_playback_on_every_load(tmp_path):
             found = line_bench.agreement((solved.time, solved.far), (time, far), edge)
             worst = tuple(max(pair) for pair in zip(worst, found))
     assert worst[0] <= 1 and worst[1] <= 1, worst
+
+
+# ----------------------------------------------------------------------
+# Load drawn at review
+# ----------------------------------------------------------------------
+
+REVIEW = CASES / "review_load.toml"
+
+
+def review_judgement(edge):
+    from erpadcurves import ibis
+
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing: build the models first (make models)")
+    models = {model.name: model for model in ibis.read(BUILT).models}
+    reference = tomllib.loads(REVIEW.read_text())["reference"][edge]
+    load = solver.loads(models["gpiov2_strong"].voltage_range.typ, REVIEW)["R1"]
+    result = solver.simulate(models["gpiov2_strong"], models["gpiov2_in_pullup"], "typ", edge, load, 40e-9)
+    return line_bench.judge(line_bench.Reference(**reference), result.time, result.far, edge)
+
+
+def test_review_load_rising_edge():
+    judgement = review_judgement("rising")
+    assert judgement.crossing <= 1 and judgement.peak <= 1, judgement.detail
+
+
+# A listed miss: the falling far end crosses 110 ps early against an
+# allowance of 97.5 ps (ratio 1.13), and 112 ps early with the typ column of
+# the three-corner file
+@pytest.mark.xfail(strict=True, reason="the written strong model misses the crossing figure on the falling edge "
+                                       "into the review load (ratio 1.13)")
+def test_review_load_falling_edge():
+    judgement = review_judgement("falling")
+    assert judgement.peak <= 1, judgement.detail
+    assert judgement.crossing <= 1, judgement.detail
