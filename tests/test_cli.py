@@ -91,13 +91,15 @@ def test_models_exit_0_on_a_finding_that_qa_fails(tmp_path, monkeypatch, capsys)
     assert cli.main(["--build", str(build), "qa", "--gate", str(tmp_path / "absent")]) == 1
 
 
-def test_qa_of_a_clean_file_passes(release_build, capsys):
-    assert cli.main(["qa", str(release_build / "ibis" / "gpiov2.ibs")]) == 0
+@pytest.mark.parametrize("name", ["gpiov2.ibs", "candidates/gpiov2.ibs", "gpiov2_tt_025c.ibs"])
+def test_qa_of_a_clean_file_passes(release_build, capsys, name):
+    assert cli.main(["qa", str(release_build / "ibis" / name)]) == 0
     assert "finding" not in capsys.readouterr().out
 
 
 def test_qa_of_an_unreadable_file_names_the_line(release_build, tmp_path, capsys):
-    text = (release_build / "ibis" / "gpiov2.ibs").read_text().splitlines()
+    # The driver models stand in the candidates file, since they missed the line rows
+    text = (release_build / "ibis" / "candidates" / "gpiov2.ibs").read_text().splitlines()
     row = next(number for number, line in enumerate(text) if line.startswith("[Pulldown]")) + 2
     text[row] = " ".join(text[row].split()[:3])
     garbled = tmp_path / "gpiov2.ibs"

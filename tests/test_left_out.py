@@ -45,7 +45,8 @@ def test_project_entries_are_read():
     entries = models.left_out_entries(models.configured())
 
     assert {(entry.model, entry.corner) for entry in entries} == {
-        ("gpiov2_strong", SS), ("gpiov2_strong", FF), ("gpiov2_slow", TT), ("gpiov2_slow", SS), ("gpiov2_slow", FF)}
+        ("gpiov2_strong", SS), ("gpiov2_strong", FF), ("gpiov2_slow", TT), ("gpiov2_slow", SS), ("gpiov2_slow", FF),
+        ("gpiov2_pullup", TT), ("gpiov2_pullup", SS), ("gpiov2_pullup", FF)}
     assert all(entry.figure > 1.0 for entry in entries)
 
 
@@ -175,10 +176,10 @@ def test_missing_pending_row_fails():
 
 
 def test_extra_pending_row_fails():
-    text = PENDING.read_text() + "plan:left_out:gpiov2_pullup:tt_025C_3v30  bergeron_peak 1.2 (L1 rising)\n"
+    text = PENDING.read_text() + "plan:left_out:gpiov2_strong:tt_025C_3v30  bergeron_peak 1.2 (L1 rising)\n"
 
     assert models.pending_check(models.configured(), text) == [
-        "extra row: plan:left_out:gpiov2_pullup:tt_025C_3v30, which config/ibis.toml does not list"]
+        "extra row: plan:left_out:gpiov2_strong:tt_025C_3v30, which config/ibis.toml does not list"]
 
 
 @pytest.mark.parametrize("old, new", [("bergeron_crossing 5.14 (L1 falling)", "bergeron_crossing 5.13 (L1 falling)"),
@@ -223,9 +224,9 @@ def test_ci_build_writes_files_and_candidates(ci_build):
 
     assert sorted(entry["file"] for entry in summary["files"]) == [
         "candidates/gpiov2.ibs", "candidates/gpiov2_tt_025c.ibs", "gpiov2.ibs", "gpiov2_tt_025c.ibs"]
-    assert list(models_of(folder / "gpiov2.ibs")) == ["gpiov2_pullup", "gpiov2_in_pullup"]
-    assert list(models_of(folder / "gpiov2_tt_025c.ibs")) == ["gpiov2_strong", "gpiov2_pullup", "gpiov2_in_pullup"]
-    assert list(models_of(folder / "candidates" / "gpiov2.ibs")) == ["gpiov2_strong", "gpiov2_slow",
+    assert list(models_of(folder / "gpiov2.ibs")) == ["gpiov2_in_pullup"]
+    assert list(models_of(folder / "gpiov2_tt_025c.ibs")) == ["gpiov2_strong", "gpiov2_in_pullup"]
+    assert list(models_of(folder / "candidates" / "gpiov2.ibs")) == ["gpiov2_strong", "gpiov2_slow", "gpiov2_pullup",
                                                                       "gpiov2_in_pullup"]
     assert [path.relative_to(folder).as_posix() for path in models.written_files(build)] == [
         "gpiov2.ibs", "candidates/gpiov2.ibs", "gpiov2_tt_025c.ibs", "candidates/gpiov2_tt_025c.ibs"]
@@ -269,7 +270,8 @@ def test_readback_of_candidates_is_judged(ci_build):
     _, summary = ci_build
     by_file = {entry["file"]: entry for entry in summary["files"]}
 
-    assert set(by_file["candidates/gpiov2.ibs"]["models"]) == {"gpiov2_strong", "gpiov2_slow", "gpiov2_in_pullup"}
+    assert set(by_file["candidates/gpiov2.ibs"]["models"]) == {"gpiov2_strong", "gpiov2_slow", "gpiov2_pullup",
+                                                               "gpiov2_in_pullup"}
     assert all(value <= 0.5 for entry in summary["files"] for figures in entry["models"].values()
                for value in figures["readback_r"].values())
 
@@ -332,7 +334,8 @@ def test_line_bench_candidates_are_the_left_out_models(ci_build):
 
     assert {name: [(path.relative_to(build / "ibis").as_posix(), column) for path, _, column in columns]
             for name, columns in found.items()} == {
-        "gpiov2_strong": [("candidates/gpiov2.ibs", "min")], "gpiov2_slow": [("candidates/gpiov2.ibs", "min")]}
+        "gpiov2_strong": [("candidates/gpiov2.ibs", "min")], "gpiov2_slow": [("candidates/gpiov2.ibs", "min")],
+        "gpiov2_pullup": [("candidates/gpiov2.ibs", "min")]}
 
 
 def test_release_judges_every_output_type():

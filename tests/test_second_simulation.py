@@ -11,7 +11,8 @@ from erpadcurves import ibis, iv, netlist, ngspice, pad, sweep, trip
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "ibis" / "gpiov2_tt_025c.ibs"
-THREE_CORNERS = ROOT / "build" / "ibis" / "gpiov2.ibs"
+THREE_CORNERS = ROOT / "build" / "ibis" / "candidates" / "gpiov2.ibs"
+SINGLE_CORNER = ROOT / "build" / "ibis" / "candidates" / "gpiov2_tt_025c.ibs"
 NETLIST = ROOT / "build" / "netlist" / f"{netlist.TOP}.spice"
 CORNER = "tt_025C_3v30"
 PULLDOWN_AT_V = 1.65
@@ -148,12 +149,14 @@ def test_ccomp_matches_slower_ramp(written, tmp_path):
 # Pull-up resistance against one operating point
 # ----------------------------------------------------------------------
 
-# The single-corner file's rows are chosen against one corner, and its
-# [Pullup] of 0.69 mA at Vcc lies 48 uA off, inside the reduction's 50 uA
+# gpiov2_pullup is left out of the written files, so its candidates are
+# judged. The single-corner file's rows are chosen against one corner, and
+# its [Pullup] of 0.69 mA at Vcc lies 48 uA off, inside the reduction's 50 uA.
 @pytest.mark.parametrize("path", [
     THREE_CORNERS,
-    pytest.param(BUILT, marks=pytest.mark.xfail(strict=True, reason="gpiov2_tt_025c.ibs gives 5.115 kOhm at 0 V "
-                                                                   "against 4.788 kOhm from the operating points")),
+    pytest.param(SINGLE_CORNER, marks=pytest.mark.xfail(strict=True, reason="the single-corner candidates file "
+                                                                           "gives 5.115 kOhm at 0 V against 4.788 kOhm "
+                                                                           "from the operating points")),
 ])
 def test_pullup_matches_operating_points(tmp_path, path):
     corner = sweep.corner(CORNER)
