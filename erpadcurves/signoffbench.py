@@ -79,6 +79,15 @@ def built_files(corner, release, ibis_folder=IBIS_FOLDER, candidates=True):
     return found
 
 
+def column_at(path, model, corner):
+    """The first column of the model that holds the corner, whose Vcc must be the corner's VDDIO."""
+    name = models.column_of(model, corner.name)
+    vcc = getattr(model.voltage_range, name)
+    if abs(vcc - corner.vddio) > 1e-9:
+        raise BenchError(f"{path}: the {name} column has Vcc {vcc} V, corner {corner.name} has {corner.vddio} V")
+    return name
+
+
 def written_columns(corner, model_name, ibis_folder=IBIS_FOLDER, release=False, candidates=True):
     """(file, model, column name) of every built column of the model at the corner.
 
@@ -90,11 +99,7 @@ def written_columns(corner, model_name, ibis_folder=IBIS_FOLDER, release=False, 
         model = next((each for each in ibis.read(path).models if each.name == model_name), None)
         if model is None:
             continue
-        name = models.column_of(model, corner.name)
-        vcc = getattr(model.voltage_range, name)
-        if abs(vcc - corner.vddio) > 1e-9:
-            raise BenchError(f"{path}: the {name} column has Vcc {vcc} V, corner {corner.name} has {corner.vddio} V")
-        found.append((path, model, name))
+        found.append((path, model, column_at(path, model, corner)))
     if not found:
         raise BenchError(f"no built file of corner {corner.name} holds model {model_name}")
     return found

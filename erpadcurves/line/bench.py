@@ -310,8 +310,7 @@ def judged_columns(corner, config, release, candidates=False, ibis_folder=signof
             continue
         for model in ibis.read(path).models:
             if model.name in drivers and model.model_type in types:
-                found.setdefault(model.name, []).append((path, model, signoffbench.models.column_of(model,
-                                                                                                    corner.name)))
+                found.setdefault(model.name, []).append((path, model, signoffbench.column_at(path, model, corner)))
     if not found:
         where = "candidates file" if candidates else "written file"
         raise LineBenchError(f"no {where} holds an output model of type {' or '.join(types)} at corner "

@@ -1,10 +1,33 @@
 # Line simulation against the transistor level
 
-## 1. Runs
+## 1. Written columns
 
-The transistor-level runs are the decks that erpadcurves/linebench.py writes at commit 18a1be3 (config/line.toml: Gear at reltol 1e-5, 0.2 ns largest step, windows of 80 ns for each strong edge and 160 ns for each slow edge), run under the sign-off's model header of the corner, eight single-threaded ngspice processes at once, outside the sign-off. Each run holds both edges of one model into one load. The solver and the playback were then judged against those runs by the same code as the benches bergeron and playback (`linebench.judged_runs`), on build/ibis/gpiov2.ibs and the prepared netlist of a `make models` build at commit 27092c6, the same files as those of the CI run of commit 9b38f50 (compared byte for byte). `python3 -m erpadcurves.linebench CORNER` repeats the whole with the kit's model library and writes one plot a load (transistor level, solver and playback far ends) to build/line/plots/. The ss_125C_3v00 and ff_n40C_3v60 columns are in section 4.
+The line rows bind, so a model is written only into files whose corners it met them at (the method, section 11.5). The entries of config/ibis.toml and the runs behind them are given in the next table. Each figure is the worst of its corner, and the solver and the playback agreed to within 0.001 on every ratio.
 
-## 2. Figures at tt_025C_3v30
+| Model | Corner | Row | Figure | Load and edge | Edges that miss | Run |
+|---|---|---|---|---|---|---|
+| gpiov2_strong | ss_125C_3v00 | bergeron_crossing_release | 3.92 | L3 falling | 1 of 12 | 18a1be3 |
+| gpiov2_strong | ff_n40C_3v60 | bergeron_peak_release | 1.55 | L1 rising | 2 of 12 | 18a1be3 |
+| gpiov2_slow | tt_025C_3v30 | bergeron_crossing | 5.14 | L1 falling | 7 of 12 | 18a1be3 |
+| gpiov2_slow | ss_125C_3v00 | bergeron_crossing_release | 7.80 | L4 falling | 7 of 12 | 18a1be3 |
+| gpiov2_slow | ff_n40C_3v60 | bergeron_crossing_release | 9.41 | L4 falling | 7 of 12 | 18a1be3 |
+| gpiov2_pullup | tt_025C_3v30 | bergeron_crossing | 9.18 | L5 falling | 2 of 12 | ca1d8ae |
+| gpiov2_pullup | ss_125C_3v00 | bergeron_crossing_release | 27.9 | L5 falling | 9 of 12 | ca1d8ae |
+| gpiov2_pullup | ff_n40C_3v60 | bergeron_crossing_release | 5.22 | L5 falling | 2 of 12 | ca1d8ae |
+
+gpiov2_slow and gpiov2_pullup missed at every corner that was run, so both are left out of every file. gpiov2_strong is left out of every file with a column at ss_125C_3v00 or ff_n40C_3v60. The written output columns and the run behind each are listed below. gpiov2_in_pullup, the Input model, is written to every file and has no line row of its own, because it is the receiver of every run.
+
+| File | Output model | Columns | Run behind them |
+|---|---|---|---|
+| gpiov2_tt_025c.ibs | gpiov2_strong | tt_025C_3v30 in all three | the CI bench bergeron of every CI run (section 10), and outside CI the runs of 18a1be3 and ca1d8ae (section 8) |
+| gpiov2_025c.ibs (release) | gpiov2_strong | tt_025C_3v30 typ, ss_025C_3v00 min, ff_025C_3v60 max | typ as above; min and max not run yet, so no release is cut (signoff/pending, plan:release) |
+| gpiov2.ibs, gpiov2_n40c.ibs, gpiov2_125c.ibs | none | | |
+
+## 2. Runs
+
+The transistor-level runs are the decks that the line bench (then erpadcurves/linebench.py, now erpadcurves/line/bench.py) writes at commit 18a1be3 (config/line.toml: Gear at reltol 1e-5, 0.2 ns largest step, windows of 80 ns for each strong edge and 160 ns for each slow edge), run under the sign-off's model header of the corner, eight single-threaded ngspice processes at once, outside the sign-off. Each run holds both edges of one model into one load. The solver and the playback were then judged against those runs by the same code as the benches bergeron and playback (`judged_runs`), on build/ibis/gpiov2.ibs and the prepared netlist of a `make models` build at commit 27092c6, the same files as those of the CI run of commit 9b38f50 (compared byte for byte). `python3 -m erpadcurves.line.bench CORNER` repeats the whole with the kit's model library and writes one plot a load (transistor level, solver and playback far ends) to build/line/plots/. The ss_125C_3v00 and ff_n40C_3v60 columns are in section 5, gpiov2_pullup in section 7.
+
+## 3. Figures at tt_025C_3v30
 
 A crossing ratio is the far-end crossing error over max(2 ps, 5 % of the transistor-level crossing's time from the driving pad's departure), and a peak ratio is the worse of the maximum and minimum errors after the crossing over max(50 mV, 5 % of the transistor-level peak's excursion from the settled level). Crossing times are from the 50 % point of OUT. A ratio above 1 misses the locked row.
 
@@ -39,7 +62,7 @@ The strong model meets both figures on every load and edge, worst crossing ratio
 
 The solver and the playback agree within 0.2 ps on every crossing and 0.1 mV on every peak of these 24 edges (the resolution of the printed figures), inside the 1 % or 1 ps and 1 % or 10 mV of the architecture, section 8. tests/test_linebench.py holds the same comparison on the six loads for the strong edges.
 
-## 3. Cost
+## 4. Cost
 
 The next table gives the CPU time of each transistor-level run at tt_025C_3v30 (eight at once on eight cores). One run of two pads peaked at 1.03 GB (`/usr/bin/time` on strong L1).
 
@@ -50,7 +73,7 @@ The next table gives the CPU time of each transistor-level run at tt_025C_3v30 (
 
 The twelve runs of one corner take 90 CPU minutes, about 22 minutes of wall time through a pool of four, against the 75 CPU minutes and 10 minutes of the projection in the architecture, section 11. About 80 s of each run is the operating point of two pads under hsa. At tt_025C_3v30 the windows are longer than the 2 % settling needs, and section 5 gives the windows that all three corners need. The solver takes about a second a case and the playback 10.6 CPU s for all 24.
 
-## 4. Extreme corners
+## 5. Extreme corners
 
 The same runs at ss_125C_3v00, judged on the min column of gpiov2.ibs, gave the figures below.
 
@@ -114,9 +137,9 @@ The same runs at ff_n40C_3v60, judged on the max column of gpiov2.ibs, gave the 
 
 At ff_n40C_3v60 the strong model misses the peak figure twice: its overshoot on L1 rising is 78 mV higher than the transistors' (3.961 V against 3.883 V, ratio 1.55), and its undershoot on L5 falling 70 mV shallower (ratio 1.40). Its crossings are met. The slow model misses the crossing figure on seven of its twelve edges, worst 9.41 (L4 falling, 1.59 ns early), and the peak figure once (L3 falling, 1.08). Solver and playback agree to the printed resolution.
 
-## 5. Windows
+## 6. Windows
 
-At ss_125C_3v00 the slow rising edge into L5 settles within 2 % of its swing only at 147 ns, so the 160 ns window of these runs leaves more than 2 % over its last tenth, and the bench would refuse that run. The far end settled within 2 % by the times below, which set the windows now in config/line.toml (strong 80 ns rising and 40 ns falling, slow 180 ns rising and 160 ns falling). Those windows have not been run.
+At ss_125C_3v00 the slow rising edge into L5 settles within 2 % of its swing only at 147 ns, so the 160 ns window of these runs leaves more than 2 % over its last tenth, and the bench would refuse that run. The far end settled within 2 % by the times below, which set the windows now in config/line.toml (strong 80 ns rising and 40 ns falling, slow 180 ns rising and 160 ns falling). The strong windows were run at tt_025C_3v30 in the runs of section 8, and no run was refused.
 
 | Model and edge | tt_025C_3v30 (ns) | ss_125C_3v00 (ns) | ff_n40C_3v60 (ns) |
 |---|---|---|---|
@@ -124,3 +147,58 @@ At ss_125C_3v00 the slow rising edge into L5 settles within 2 % of its swing onl
 | strong falling | 14 (L1) | 25 (L4) | 17 (L1) |
 | slow rising | 101 (L5) | 147 (L5) | 58 (L5) |
 | slow falling | 79 (L4) | 125 (L4) | 46 (L4) |
+
+The pull-up windows are set in section 7.
+
+## 7. gpiov2_pullup
+
+gpiov2_pullup drives its pad through the strong pull-down and the weak pull-up, so it was run on L1 to L6 at the three corners of gpiov2.ibs, with the decks of commit ca1d8ae and the windows of config/line.toml (280 ns rising, 30 ns falling), on the kit's model library, four two-pad runs at once. The runs were judged on the columns of a `make models` build whose gpiov2_pullup tables are those of commit ca1d8ae. The decks of the present line bench were compared with those runs' decks for L3 at tt_025C_3v30 and are the same text. The windows come from the solver's far end on the written model: the least window past which every longer one leaves the far end within 2 % of its swing over its last tenth was at most 218.2 ns rising (L3 at ss_125C_3v00) and 20.9 ns falling (L1 at ff_n40C_3v60), and 1.25 times that, rounded up to 10 ns, was taken. At the transistor level the largest share over the last tenth was 1.19 % (L3 rising at ss_125C_3v00).
+
+| Corner | Worst crossing ratio | Worst peak ratio | Edges that miss |
+|---|---|---|---|
+| tt_025C_3v30 | 9.18 (L5 falling) | 0.85 (L1 falling) | L4 falling (1.27), L5 falling |
+| ss_125C_3v00 | 27.9 (L5 falling) | 2.38 (L6 rising) | crossing on L2 rising and falling, L3, L4, L5 and L6 falling; peak on L1, L2, L3 and L6 rising |
+| ff_n40C_3v60 | 5.22 (L5 falling) | 0.91 (L6 rising) | L3 rising (1.33), L5 falling |
+
+On L5 falling the far end swings only 40 to 75 mV, so the allowance is small (74 ps at tt_025C_3v30), and both far ends have a shoulder at the crossing level. At 3.5 ns after OUT the transistor-level far end is at 47.2 mV and the solver's at 38.9 mV, against a level of 43.6 mV, and that 8 mV moves the crossing by 0.68 ns. At ss_125C_3v00 the model's rising far end settles about 0.12 V low on the open lines (2.877 to 2.879 V against 2.99 to 3.00 V), which is what misses the peak row. The cause of that offset has not been established. The figures of every edge at tt_025C_3v30 are given below.
+
+| Load | Edge | Transistor crossing (ns) | Solver crossing (ns) | Max, transistor / solver (V) | Min, transistor / solver (V) | Solver crossing ratio | Solver peak ratio |
+|---|---|---|---|---|---|---|---|
+| L1 | rising | 28.4570 | 28.5894 | 3.2971 / 3.2934 | 1.6521 / 1.6331 | 0.098 | 0.231 |
+| L1 | falling | 3.8365 | 3.8129 | 1.6541 / 1.6541 | -0.3410 / -0.3836 | 0.204 | 0.851 |
+| L2 | rising | 24.1108 | 24.1830 | 3.2993 / 3.2952 | 1.6583 / 1.6566 | 0.063 | 0.083 |
+| L2 | falling | 3.9132 | 3.9052 | 1.6588 / 1.6588 | 0.0184 / 0.0190 | 0.067 | 0.013 |
+| L3 | rising | 45.5698 | 45.7086 | 3.2494 / 3.2457 | 1.6395 / 1.6395 | 0.063 | 0.074 |
+| L3 | falling | 4.7598 | 4.7257 | 1.6401 / 1.6401 | -0.1995 / -0.1903 | 0.210 | 0.185 |
+| L4 | rising | 2.1323 | 2.1543 | 1.7162 / 1.7182 | 0.9432 / 0.9432 | 0.353 | 0.040 |
+| L4 | falling | 3.7819 | 3.6363 | 0.9541 / 0.9541 | 0.1921 / 0.2055 | 1.273 | 0.268 |
+| L5 | rising | 3.1309 | 3.1348 | 0.0807 / 0.0810 | 0.0434 / 0.0434 | 0.052 | 0.006 |
+| L5 | falling | 3.8130 | 3.1334 | 0.0436 / 0.0451 | 0.0066 / 0.0073 | 9.179 | 0.029 |
+| L6 | rising | 23.6946 | 23.8529 | 3.2994 / 3.2952 | 1.6607 / 1.6607 | 0.141 | 0.083 |
+| L6 | falling | 3.7163 | 3.6508 | 1.6613 / 1.6613 | -0.0805 / -0.0911 | 0.594 | 0.211 |
+
+The eighteen runs took 1346, 1339 and 1585 CPU s at tt_025C_3v30, ss_125C_3v00 and ff_n40C_3v60 (152 to 321 s a run), and one run peaked at 1.03 GiB (VmHWM).
+
+## 8. Settings of the reference runs
+
+gpiov2_strong was run on L1 to L6 at tt_025C_3v30 three times with the decks of commit ca1d8ae on the kit's model library, three runs at once: with the settings of config/line.toml (Gear, reltol 1e-5, 0.2 ns largest step), with reltol 1e-4, and with a 0.5 ns largest step. A cheaper setting may replace the present one only if no crossing and no peak of the transistor-level far end moves by more than a tenth of its bound. Each move is given below as a share of that tenth.
+
+| Setting | CPU s of the six runs | Largest crossing move | Largest peak move | Verdict |
+|---|---|---|---|---|
+| reltol 1e-5, 0.2 ns (present) | 1071 (137 to 199 a run) | | | |
+| reltol 1e-4 | 662 | 0.72 (8.1 ps later, L6 falling) | 0.73 (3.6 mV, the undershoot of L1 falling) | within the rule |
+| 0.5 ns largest step | 1041 | 0.011 (0.13 ps, L2 falling) | 0.032 (0.16 mV, L3 falling) | within the rule |
+
+Both settings are within the rule, and neither was adopted. The larger step saves 3 %. The looser reltol saves 38 %, about 2.5 minutes of the CI bench's wall time, but it used 0.73 of the allowance on the undershoot of L1 falling, where the written model's error already stands at 0.85 of its bound, and it moved every falling crossing later. The comparison covers one model at one corner, while the release runs the written models at nine.
+
+## 9. Load drawn at review
+
+A load drawn at random at review, not one of L1 to L6, found a miss of the written strong model at tt_025C_3v30: Z0 68.6 Ohm, Td 0.468 ns, Rs 31.1 Ohm and 130.3 Ohm to VDDIO at the far end. The two-pad run of gpiov2_strong into it (decks of commit ca1d8ae, present settings, 157 CPU s) gives the figures below, judged on the typ column of gpiov2_tt_025c.ibs and, in parentheses, of candidates/gpiov2.ibs.
+
+| Edge | Transistor crossing (ns) | Model crossing (ns) | Allowance (ps) | Crossing ratio | Peak ratio |
+|---|---|---|---|---|---|
+| rising | 1.6328 | 1.6687 (1.6663) | 38.6 | 0.93 (0.87) | 0.03 (0.002) |
+| falling | 3.4609 | 3.3506 (3.3486) | 97.5 | 1.13 (1.15) | 0.11 (0.14) |
+
+The falling far end crosses 110 ps early. The load does not join the locked rows' loads. It stands in tests/test_line_bench.py as a listed miss, whose case file holds the transistor-level reference, and on signoff/pending as plan:review_load. `python3 -m erpadcurves.line.bench tt_025C_3v30 --loads tests/cases/line/review_load.toml` runs it again.
+
