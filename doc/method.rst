@@ -405,12 +405,13 @@ ngspice run, the ramp and then the operating points, and the states run
 together as one-thread processes. A run holds about 0.55 GB, and four runs a
 bench ran the machine out of memory when the sign-off started the benches
 of several corners at once. For every model made from its configuration, and for
-every written column that holds the corner in every file, the read-back
-tables are summed and compared with both, over -Vcc to 2Vcc.
-``iv_pullup`` judges the enabled-high sweep against gpiov2_pullup and
-gpiov2_in_pullup, and the enabled-low sweep against gpiov2_pullup. The
-files judged are those whose three corners the build sweeps: gpiov2.ibs in
-CI, all four with ``--release``. Each bench prints:
+every built column that holds the corner, the read-back tables are summed
+and compared with both, over -Vcc to 2Vcc. ``iv_pullup`` judges the
+enabled-high sweep against gpiov2_pullup and gpiov2_in_pullup, and the
+enabled-low sweep against gpiov2_pullup. The files judged are those whose
+corners the build sweeps (gpiov2.ibs and gpiov2_tt_025c.ibs in CI, all
+five with ``--release``) and their candidates files, so that the tables of
+a model left out after a line miss stay judged. Each bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +713,8 @@ and one written waveform with a separate run at a 20 ps largest step.
 The benches ``vt_strong``, ``vt_slow`` and ``vt_pullup`` run the four
 edges of their configuration at each corner of the sign-off, under its model
 header and netlist, as four one-thread processes in parallel, and compare
-them with every written column that holds the corner. The figure
+them with every built column that holds the corner, in the written files
+and the candidates files. The figure
 ``vt_CONFIG.error_ratio`` is the worst of two ratios. The 20, 50 and 80 %
 crossings of the fresh run's swing count against max(2 ps, 5 % of their
 time from the OUT 50 % point), and every fresh sample after its 90 %
