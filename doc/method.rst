@@ -16,8 +16,9 @@ and ``iv_pullup`` judge them against fresh runs of the sign-off's own
 netlist.
 
 CI builds and signs off the three corners of gpiov2.ibs (tt_025C_3v30,
-ss_125C_3v00, ff_n40C_3v60), which span both temperature extremes. The
-release build sweeps all nine corners and writes all four files, and
+ss_125C_3v00, ff_n40C_3v60), which span both temperature extremes, and
+writes gpiov2.ibs and the single-corner file gpiov2_tt_025c.ibs. The
+release build sweeps all nine corners and writes all five files, and
 ``signoff/gpiov2_release.toml`` signs it off.
 
 The flow has six stages.
@@ -790,8 +791,8 @@ The checks of the solver are given in the next table.
      - 0.1 %
      - 1.3e-4 and 1.4e-5; the C_comp sign inverted gives 0.089 and C_comp
        doubled 0.045, each as a patch applied to a copy
-   * - Fixture replay of every written edge of gpiov2.ibs into its own two
-       fixtures
+   * - Fixture replay of every edge of gpiov2.ibs and its candidates file
+       into its own two fixtures
      - the vt bench's bounds
      - worst ratio 0.080
    * - Step halved on L1 to L6, strong typ, both edges

@@ -25,7 +25,7 @@ The Makefile also has the targets below.
 | `netlist` | writes build/netlist/sky130_fd_io__top_gpiov2.spice from the kit under $PDK_ROOT |
 | `sweeps` | runs the corner sessions of the CI sample into build/runs/CORNER/ |
 | `s2ibis` | writes the s2ibis-style hybrid of the CI sample to build/ibis/s2ibis/ from the stored sweeps |
-| `qa-gate` | runs the QA rules on gpiov2.ibs and fails on a finding that signoff/pending does not hold with its measured value |
+| `qa-gate` | runs the QA rules on the files of the CI sample and their candidates files and fails on a finding that signoff/pending does not hold with its measured value |
 | `release` | sweeps all nine corners, writes the four files and their hybrids, and runs the QA gate on the four files |
 | `signoff` | runs `signoff run signoff/gpiov2.toml` on the CI sample |
 | `signoff-release` | builds the release and runs `signoff run signoff/gpiov2_release.toml` |
@@ -107,17 +107,20 @@ Within the project, `erpadcurves.line.playback.run` plays one edge into one load
 
 ### 3.3 Left-out models
 
-A model is written into a file only when each of its columns met the locked line rows at that column's corner in the last run that measured it. A simulator reads NA as the typical value, so a model is never written with NA in a column. config/ibis.toml records the line runs and each miss as a `left_out` entry (model, corner, row, figure, load, edge and the commit of the run). A model with an entry is left out of every file that holds that corner, and a model that missed at every corner that was run is left out of every file. Each file's header names the models left out of it. Every left-out model is written in full to a file of the same name in build/ibis/candidates/, beside gpiov2_in_pullup as the line runs' receiver, where the iv and vt benches keep judging its tables. Each entry stands on signoff/pending as `plan:left_out:MODEL:CORNER`, and a test holds the two lists to each other. The entries today are listed below, all measured by the runs of commit 18a1be3.
+A model is written into a file only when each of its columns met the locked line rows at that column's corner in the last run that measured it. A simulator reads NA as the typical value, so a model is never written with NA in a column. config/ibis.toml records the line runs and each miss as a `left_out` entry (model, corner, row, figure, load, edge and the commit of the run). A model with an entry is left out of every file that holds that corner, and a model that missed at every corner that was run is left out of every file. Each file's header names the models left out of it. Every left-out model is written in full to a file of the same name in build/ibis/candidates/, beside gpiov2_in_pullup as the line runs' receiver, where the iv and vt benches keep judging its tables. Each entry stands on signoff/pending as `plan:left_out:MODEL:CORNER`, and a test holds the two lists to each other. The entries today are listed below, with the commit of the runs that measured them.
 
-| Model | Corner | Row | Figure | Load and edge | Left out of |
-|---|---|---|---|---|---|
-| gpiov2_strong | ss_125C_3v00 | bergeron_crossing_release | 3.92 | L3 falling | gpiov2.ibs, gpiov2_125c.ibs |
-| gpiov2_strong | ff_n40C_3v60 | bergeron_peak_release | 1.55 | L1 rising | gpiov2.ibs, gpiov2_n40c.ibs |
-| gpiov2_slow | tt_025C_3v30 | bergeron_crossing | 5.14 | L1 falling | every file |
-| gpiov2_slow | ss_125C_3v00 | bergeron_crossing_release | 7.80 | L4 falling | every file |
-| gpiov2_slow | ff_n40C_3v60 | bergeron_crossing_release | 9.41 | L4 falling | every file |
+| Model | Corner | Row | Figure | Load and edge | Run | Left out of |
+|---|---|---|---|---|---|---|
+| gpiov2_strong | ss_125C_3v00 | bergeron_crossing_release | 3.92 | L3 falling | 18a1be3 | gpiov2.ibs, gpiov2_125c.ibs |
+| gpiov2_strong | ff_n40C_3v60 | bergeron_peak_release | 1.55 | L1 rising | 18a1be3 | gpiov2.ibs, gpiov2_n40c.ibs |
+| gpiov2_slow | tt_025C_3v30 | bergeron_crossing | 5.14 | L1 falling | 18a1be3 | every file |
+| gpiov2_slow | ss_125C_3v00 | bergeron_crossing_release | 7.80 | L4 falling | 18a1be3 | every file |
+| gpiov2_slow | ff_n40C_3v60 | bergeron_crossing_release | 9.41 | L4 falling | 18a1be3 | every file |
+| gpiov2_pullup | tt_025C_3v30 | bergeron_crossing | 9.18 | L5 falling | ca1d8ae | every file |
+| gpiov2_pullup | ss_125C_3v00 | bergeron_crossing_release | 27.9 | L5 falling | ca1d8ae | every file |
+| gpiov2_pullup | ff_n40C_3v60 | bergeron_crossing_release | 5.22 | L5 falling | ca1d8ae | every file |
 
-So gpiov2.ibs holds gpiov2_pullup and gpiov2_in_pullup, and gpiov2_tt_025c.ibs holds gpiov2_strong beside them.
+So gpiov2.ibs holds gpiov2_in_pullup alone, and gpiov2_tt_025c.ibs holds gpiov2_strong beside it.
 
 ## 4. Accuracy
 
