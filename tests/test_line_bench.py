@@ -305,7 +305,12 @@ def test_shared_runs_are_made_once_and_remade_for_another_netlist(tmp_path, monk
     assert not simulated and len(made) == 1
     assert [case.name for case, _, _ in again] == [case.name for case in line_bench.cases(config, settings, judged)]
 
-    netlist.write_text("* other cells\n")
+    # The sign-off names each bench in a comment of its netlist wrapper
+    netlist.write_text("* the cells of bench playback\n")
+    _, _, simulated = line_bench.shared_runs(corner, environment, config, settings, judged)
+    assert not simulated and len(made) == 1
+
+    netlist.write_text("* cells\n.include other.spice\n")
     _, _, simulated = line_bench.shared_runs(corner, environment, config, settings, judged)
     assert simulated and len(made) == 2
 

@@ -373,8 +373,14 @@ def shared_runs(corner, environment, config, settings, judged):
     """
     folder = Path(environment["dir"]).resolve().parents[2] / "line" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
+
+    # The sign-off heads each bench's netlist wrapper with the bench's own
+    # name, so the key leaves out comment lines, which change no run
     key = hashlib.sha256()
-    for path in (environment["header"], environment["netlist"], __file__, DECK, pad.PAD_CONFIG):
+    for path in (environment["header"], environment["netlist"]):
+        text = Path(path).read_text(errors="replace")
+        key.update("\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode())
+    for path in (__file__, DECK, pad.PAD_CONFIG):
         key.update(Path(path).read_bytes())
     key.update(json.dumps([settings, sorted(judged)], sort_keys=True).encode())
     stamp = folder / "done.json"
