@@ -110,7 +110,7 @@ def judge(columns, corner, points):
             total = models.summed_tables(model, name, corner.vddio, volts[inside], state)
             ratio, index = iv.error_ratio(total, current[inside])
             if ratio > worst[0]:
-                worst = (ratio, f"{path.name} {model.name} {name} {state} {volts[inside][index]:.3f} V")
+                worst = (ratio, f"{models.shown(path)} {model.name} {name} {state} {volts[inside][index]:.3f} V")
     return worst
 
 
@@ -166,7 +166,7 @@ def run(configuration, release):
         for points in (ramp_points, dc_points):
             worst = max(worst, judge(columns, corner, {state: points[state] for state in wanted}),
                         key=lambda item: item[0])
-    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} written columns of "
+    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} built columns of "
           f"{', '.join(setting.name for setting in judged)}")
     print(f"error_ratio = {worst[0]:.6g}")
     print(f"ramp_displacement_ua = {displacement * 1e6:.6g}")
@@ -229,8 +229,8 @@ def run_vt(configuration, release):
             for run in vt.runs_of(config, [configuration]):
                 ratio, where = vt.error_ratio(written_waveform(model, column, run, corner.vddio), fresh[run.name])
                 if ratio > worst[0]:
-                    worst = (ratio, f"{path.name} {model.name} {column} {run.edge} into {run.fixture}, {where}")
-    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} written columns")
+                    worst = (ratio, f"{models.shown(path)} {model.name} {column} {run.edge} into {run.fixture}, {where}")
+    print(f"* {corner.name}: worst r {worst[0]:.4f} at {worst[1]}; {count} built columns")
     print(f"error_ratio = {worst[0]:.6g}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -19,6 +19,7 @@ IBIS_CONFIG = ROOT / "config" / "ibis.toml"
 SPLIT_LIMIT_A = 10e-6
 DISPLACEMENT_LIMIT_A = 10e-6
 COLUMNS = ("typ", "min", "max")
+CANDIDATES = "candidates"      # folder of the left-out models under build/ibis
 
 # Enabled sweeps and sums that each kind of model must reproduce
 MODEL_STATES = {"driver": ("enabled_low", "enabled_high", "three_stated"), "input": ("enabled_high",)}
@@ -69,6 +70,12 @@ def files_of(config, chosen):
     return entries
 
 
+def shown(path):
+    """A file's name, with its folder where it is a candidates file of the same name."""
+    path = Path(path)
+    return f"{CANDIDATES}/{path.name}" if path.parent.name == CANDIDATES else path.name
+
+
 def corners_of(entry):
     return {entry["typical"], *entry["others"]}
 
@@ -86,7 +93,6 @@ BERGERON_LIMITS = (ROOT / "signoff" / "gpiov2_bergeron.limits.toml",
 ENTRY_FIELDS = ("model", "corner", "row", "figure", "load", "edge", "commit")
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
 PENDING_PREFIX = "plan:left_out:"
-CANDIDATES = "candidates"
 
 
 class EntryError(ValueError):

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from .models import DISPLACEMENT_LIMIT_A, SPLIT_LIMIT_A
+from .models import DISPLACEMENT_LIMIT_A, SPLIT_LIMIT_A, shown
 
 
 def files_section(summary):
@@ -128,12 +128,6 @@ def figure_cell(result, scale):
     if result is None:
         return "none"
     return f"{result.value * scale:.3g} ({result.table})"
-
-
-def shown(file):
-    """A file's name, with its folder where it is a candidates file of the same name."""
-    file = Path(file)
-    return f"{file.parent.name}/{file.name}" if file.parent.name == "candidates" else file.name
 
 
 def write_qa(checked, path, unread=()):

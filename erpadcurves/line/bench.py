@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import ibis, netlist, ngspice, pad, signoffbench, sweep, vt
+from .. import ibis, models, netlist, ngspice, pad, signoffbench, sweep, vt
 from . import playback, solver
 
 LINE_CONFIG    = solver.LINE_CONFIG
@@ -428,7 +428,7 @@ def judged_runs(kind, corner, runs, settings, judged, folder, waveforms=None):
                 if waveforms is not None:
                     waveforms[(case.name, edge, path.name, column)] = (time, far)
                 judgement = judge(known, time, far, edge)
-                where = f"{path.name} {model.name} {column} {case.load} {edge}"
+                where = f"{models.shown(path)} {model.name} {column} {case.load} {edge}"
                 print(f"* {kind} {where}: crossing ratio {judgement.crossing:.3f}, peak ratio {judgement.peak:.3f}; "
                       f"{judgement.detail}")
                 judgements.append((where, judgement))
@@ -454,7 +454,7 @@ def run_line(kind, release):
     settings = line_config()
     judged = judged_columns(corner, config, release)
     for name, found in judged.items():
-        print(f"* {corner.name}: judging {name} of {', '.join(path.name for path, _, _ in found)}")
+        print(f"* {corner.name}: judging {name} of {', '.join(models.shown(path) for path, _, _ in found)}")
     runs, folder, simulated = shared_runs(corner, environment, config, settings, judged)
     transistor = sum(cpu for _, _, cpu in runs)
     if simulated:

@@ -202,3 +202,14 @@ A load drawn at random at review, not one of L1 to L6, found a miss of the writt
 
 The falling far end crosses 110 ps early. The load does not join the locked rows' loads. It stands in tests/test_line_bench.py as a listed miss, whose case file holds the transistor-level reference, and on signoff/pending as plan:review_load. `python3 -m erpadcurves.line.bench tt_025C_3v30 --loads tests/cases/line/review_load.toml` runs it again.
 
+## 10. CI bench
+
+The sign-off of every CI run judges the written strong model at tt_025C_3v30 with the benches bergeron and playback. In the CI run of commit 02b1304 they gave the figures below, on six two-pad runs under the sign-off's model header (875 CPU s). The worst edges are the same as those of the same model on the kit's model library in section 8.
+
+| Figure | Value | Where |
+|---|---|---|
+| bergeron.crossing_error_ratio | 0.546 | L6 falling |
+| bergeron.peak_error_ratio | 0.849 | L1 falling, the undershoot 42 mV deeper |
+| playback.crossing_error_ratio | 0.547 | L6 falling |
+| playback.peak_error_ratio | 0.849 | L1 falling |
+

@@ -141,3 +141,22 @@ The CI run of commit e324048, the same way with nothing else running, passed in 
 | tests (1217 and three listed misses; the solver, playback and line bench tests took about 37 s of them in the work tree) | 381 |
 | signoff (lock, spec 634 s, faults 232 s) | 868 |
 | total | 2416 |
+
+## 10. Line rows in CI
+
+The line rows bind in CI from commit 53348d0 on. The bench bergeron judges gpiov2_strong of gpiov2_tt_025c.ibs at tt_025C_3v30 on L1 to L6, six two-pad runs through a pool of three, and the bench playback judges the same runs. The CI run of commit 02b1304, `CI=true bash .ci/run` with an empty HOME in a clean clone with a read-only copy of the shared folder beside it and nothing else running, passed in the times below (SIGNOFF PASS, spec 12 of 12, faults 5 of 5, 1279 tests and six listed misses). The machine ran fast that day: its V-t runs took 4.2 to 5.0 CPU minutes, against 10.8 to 13.3 in the run of section 9.
+
+| Stage | Wall time (s) |
+|---|---|
+| install | 28 |
+| models | 408 |
+| qa | 1 |
+| tests | 191 |
+| signoff (lock, spec 549 s, faults 77 s) | 627 |
+| total | 1255 |
+
+The six transistor-level runs took 112 to 183 CPU s each and 875 CPU s together, and the solver and playback judgements about 2 CPU s. The used memory of the machine, sampled from /proc/meminfo every 2 s through the whole run, peaked at 16.0 GiB (17.2 GB) while 30 ngspice processes ran, against the 20 GB that the plan allows the sign-off.
+
+A first CI run of commit b9d75dc passed in 1568 s (sign-off 952 s, spec 877 s) with the same peak of 16.0 GiB, but both line benches made their own six runs: the sign-off heads each bench's netlist wrapper with a comment naming the bench, and the key of the shared runs hashed the whole text. The key now leaves out comment lines (commit 02b1304), and the second bench reads the first one's runs.
+
+Outside CI, gpiov2_pullup was run on L1 to L6 at the three CI corners (4271 CPU s for 18 runs, 152 to 321 s a run, 1.03 GiB peak a run) and gpiov2_strong at tt_025C_3v30 with three settings and one extra load (reports/bergeron.md, sections 7 to 9). None of these runs is in CI.
