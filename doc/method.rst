@@ -576,9 +576,20 @@ The tolerant reading keeps [Date], [Copyright], [Disclaimer], [Source] and
 [Notes] as text wherever they stand, reads several [Component]s with their
 [Package] and [Pin] tables (R_pin, L_pin and C_pin included) and any number
 of [Model Selector]s, and takes the unit letters after a scale factor as
-the specification does (1.5nS, 2.0pf, 50ohms). NA in the min or max column
-of a table, C_comp, [Ramp], a range or a reference takes the typ value, and
-NA in a typ column is an error. Waveform fixtures may carry C_fixture,
+the specification does (1.5nS, 2.0pf, 50ohms). A text line of [Notes],
+[Disclaimer], [Copyright] or [Source] may start with a bracket, and only a
+keyword of the specification ends the text. NA in the min or max column of
+C_comp, [Ramp], a range, a reference or a waveform takes the typ value.
+In an I-V table NA follows the specification's usage rules for [Pulldown],
+[Pullup], [GND Clamp] and [POWER Clamp] (I/O Buffer Information
+Specification, Section 6): data is required in the typical column, NA may
+stand for currents, and the first and last voltage points must be numbers.
+A min or max column of NA alone takes typ. An NA between numbers of its
+column, typ included, is interpolated in voltage from its neighbours in that
+column, and the report notes each such column with the voltages. An NA at a
+column's first or last row, or a typ column of NA alone, fails with its line
+number and the passage. A model whose min and max columns are NA in every
+I-V table is judged once, on typ, and the report says so. Waveform fixtures may carry C_fixture,
 L_fixture and the _dut values, and V_fixture_min and V_fixture_max default
 to V_fixture. A table written from its highest voltage down is reversed. A
 [Submodel], [Test Data] or [Test Load] scope runs to the next [Model],
@@ -627,6 +638,27 @@ current and resistance) apply to every table present.
      - not judged
      - not judged
 
+Each composite is formed over the union of its tables' spans within -Vcc
+to 2Vcc, so that the customary split of the clamps ([GND Clamp] up to Vcc,
+[POWER Clamp] from Vcc) is judged. Where a table stops short of the union
+it is extended in two ways, by its last row held and by a line through its
+last two rows, as simulators do. A composite whose verdict is the same
+under both is one ``monotonic`` result. Otherwise it is judged under each,
+as ``monotonic_held`` and ``monotonic_line``, and a finding says whether the
+fall appears under both rules or only one. The settled level of a waveform
+is found on the same union, under both extension rules where a table stops
+short, and the rule that gives the larger error is judged and named. A rule
+that has fewer than two points to judge (a composite of one point within
+-Vcc to 2Vcc, a table with no segment there) cannot be judged, is named, and
+exits 2, and is never a pass.
+
+Every range finding is kept. The report lists them after the other
+findings, those whose two extension rules differ most first, and groups
+apart those whose two rules give currents within 10 uA of each other at the
+missed bound, the least current that the rules resolve, since there the
+simulator's rule changes little. Each finding's figures share one SI
+prefix.
+
 The strength order is judged on models with both drivers, except the ECL
 types, whose drivers both source current from the upper rail. Of the timing
 data only [Ramp] is required of a driver from elsewhere, since the
@@ -636,7 +668,8 @@ open-drain or open-source driver lets go where the edge releases it. A
 waveform whose fixture gives a non-zero R_dut cannot be judged, because the
 package resistance moves the settled level. A model whose type lacks a
 required table, or a receiver without a clamp table, keeps the table rules
-that can still run and cannot be judged otherwise. Each of these is named in
+that can still run and cannot be judged otherwise, and a receiver whose
+tables sit in [Add Submodel] is named with its submodels. Each of these is named in
 the report and exits 2, and the other models of the file are still judged.
 
 10. V-t tables

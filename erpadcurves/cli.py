@@ -165,8 +165,14 @@ def command_qa(arguments):
         print(f"qa: {path}: {reading} reading, {len(results)} figures, {len(qa.findings(results))} broken")
 
     if arguments.gate is None:
-        for finding in found:
+        graded, agreeing = qa.graded(found)
+        for finding in graded:
             print(f"finding: {finding.line()}")
+        if agreeing:
+            print(f"range findings whose two extension rules agree within {qa.measure(qa.AGREE, 'A')}, "
+                  f"so the simulator's rule changes little there: {len(agreeing)}")
+            for finding in agreeing:
+                print(f"finding: {finding.line()}")
         failed = bool(found)
     else:
         unlisted, listed, stale = qa.gate(found, arguments.gate.read_text(), [Path(path).name for path in files])

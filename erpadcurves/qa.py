@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import combinations
 from pathlib import Path
 
@@ -12,7 +12,8 @@ import numpy as np
 from . import ibis
 from .iv import SHARES, TIE
 
-RULES = ("monotonic", "current", "resistance", "range_low", "range_high", "order", "settled", "waveforms")
+RULES = ("monotonic", "monotonic_held", "monotonic_line", "current", "resistance", "range_low", "range_high", "order",
+         "settled", "waveforms")
 
 NOISE          = 10e-6     # A, largest fall of a composite
 MAX_CURRENT    = 10.0      # A, largest current of a table
@@ -21,6 +22,13 @@ REACH          = 1e-3      # V, largest shortfall of a table end
 SPAN           = (-1, 2)   # table span in multiples of Vcc
 SETTLE_SHARE   = 0.02      # settled level, share of the fixture current
 SETTLE_FLOOR   = 100e-6    # A, settled level, least fixture current
+
+# Two extension rules whose currents at a missed bound differ by no more
+# than the least current the rules resolve are taken to agree
+AGREE = NOISE
+
+# Extension of a table past its last row, where a composite needs it
+EXTENSIONS = {"monotonic_held": "the last row held", "monotonic_line": "a line through the last two rows"}
 
 # A figure this close to its bound, relative, is taken as equal to it.
 # Decimal values of a file rarely land on the bound exactly in binary,
@@ -66,14 +74,18 @@ NOT_JUDGED = {"Series": "series models have no I-V tables of a buffer",
 RELEASED = {"Open_drain": "rising", "I/O_open_drain": "rising", "Open_sink": "rising", "I/O_open_sink": "rising",
             "Open_source": "falling", "I/O_open_source": "falling"}
 
-BOUNDS = {"monotonic": NOISE, "current": MAX_CURRENT, "resistance": MIN_RESISTANCE,
-          "range_low": REACH, "range_high": REACH, "order": 0.0, "waveforms": 0.0}
-UNITS  = {"monotonic": "A", "current": "A", "resistance": "Ohm", "range_low": "V", "range_high": "V",
-          "settled": "V"}
+BOUNDS = {"monotonic": NOISE, "monotonic_held": NOISE, "monotonic_line": NOISE, "current": MAX_CURRENT,
+          "resistance": MIN_RESISTANCE, "range_low": REACH, "range_high": REACH, "order": 0.0, "waveforms": 0.0}
+UNITS  = {"monotonic": "A", "monotonic_held": "A", "monotonic_line": "A", "current": "A", "resistance": "Ohm",
+          "range_low": "V", "range_high": "V", "settled": "V"}
 
 SERIES = "The diode or ESD device model lacks series resistance."
 ACTIONS = {
     "monotonic":  "Check the clamp split and the sweep convergence at those voltages.",
+    "monotonic_held": "Check the clamp split, and extend the tables that stop short, since the fall depends on "
+                      "the simulator's extension rule.",
+    "monotonic_line": "Check the clamp split, and extend the tables that stop short, since the fall depends on "
+                      "the simulator's extension rule.",
     "current":    SERIES,
     "resistance": SERIES,
     "range_low":  "The table stops short, and the simulator's extension rule will decide the curve there.",
@@ -111,6 +123,7 @@ class Result:
     measured: str
     limit: str
     extension: str = ""     # the two extension rules at a range bound a table misses
+    spread: float = math.nan    # A, the two extension rules' currents apart at that bound
 
     @property
     def key(self):
@@ -118,7 +131,9 @@ class Result:
 
     def line(self):
         corner = f" ({self.corner})" if self.corner else ""
-        place = f"{self.low:.4g} V" if self.low == self.high else f"{self.low:.4g} V to {self.high:.4g} V"
+        # Adding 0.0 turns a negative zero into a plain one
+        low, high = self.low + 0.0, self.high + 0.0
+        place = f"{low:.4g} V" if low == high else f"{low:.4g} V to {high:.4g} V"
         verdict = ACTIONS[self.rule] if self.broken else "Passes."
         extension = f" {self.extension}" if self.broken and self.extension else ""
         return (f"{self.file} {self.model} {self.column}{corner} {self.table} {self.rule} at {place}, "
@@ -139,6 +154,16 @@ def measure(value, unit):
     return f"{float(mantissa) * 10 ** shift:.{2 - shift}f} {PREFIXES[group]}{unit}"
 
 
+def measures(values, unit):
+    """Each value to three significant digits of the largest, all with the largest one's SI prefix."""
+    largest = max((abs(value) for value in values if math.isfinite(value)), default=0.0)
+    group = 3 * (int(f"{largest:.2e}".split("e")[1]) // 3) if largest > 0 else 0
+    if group not in PREFIXES:
+        return [f"{value:.2e} {unit}" for value in values]
+    digits = max(0, 2 - (int(f"{largest:.2e}".split("e")[1]) - group)) if largest > 0 else 2
+    return [f"{value / 10.0 ** group + 0.0:.{digits}f} {PREFIXES[group]}{unit}" for value in values]
+
+
 def limit_text(value, unit):
     # Bounds take the largest prefix that leaves at least 0.1, so that
     # 0.1 Ohm is not written as 100 mOhm
@@ -146,14 +171,14 @@ def limit_text(value, unit):
     return f"{value / 10.0 ** group:g} {PREFIXES[group]}{unit}"
 
 
-def judged(rule, place, low, high, value, extension=""):
+def judged(rule, place, low, high, value, extension="", spread=math.nan):
     bound = BOUNDS[rule]
     if rule == "resistance":
         broken = value < bound * (1 - ROUNDING)
     else:
         broken = value > bound * (1 + ROUNDING)
     return Result(rule, *place, float(low), float(high), float(value), bound, bool(broken),
-                  measure(value, UNITS[rule]), limit_text(bound, UNITS[rule]), extension)
+                  measure(value, UNITS[rule]), limit_text(bound, UNITS[rule]), extension, float(spread))
 
 
 # ----------------------------------------------------------------------
@@ -221,24 +246,27 @@ def supply(model, column):
 # ----------------------------------------------------------------------
 
 def extended(voltage, current, bound, end):
-    """Current at a span bound past the table, by a line through the last two rows and by the last row held."""
+    """(text, spread) of the current at a span bound past the table, by a line through the last two rows and
+    by the last row held, and how far apart the two are."""
     rows = slice(0, 2) if end == "low" else slice(-2, None)
     volts, amps = voltage[rows], current[rows]
     held = float(amps[0] if end == "low" else amps[-1])
     if volts.size < 2:
-        return (f"With one row both extension rules give {measure(held, 'A')} at {bound:.4g} V.")
+        return f"With one row both extension rules give {measure(held, 'A')} at {bound + 0.0:.4g} V.", 0.0
     line = float(amps[0] + (bound - volts[0]) * (amps[1] - amps[0]) / (volts[1] - volts[0]))
-    return (f"At {bound:.4g} V a line through the last two rows gives {measure(line, 'A')} and the last row "
-            f"held gives {measure(held, 'A')}, {measure(abs(line - held), 'A')} apart.")
+    by_line, by_held, apart = measures([line, held, abs(line - held)], "A")
+    return (f"At {bound + 0.0:.4g} V a line through the last two rows gives {by_line} and the last row held "
+            f"gives {by_held}, {apart} apart.", abs(line - held))
 
 
-def table_rules(table, column, vcc, place):
+def table_rules(table, column, vcc, place, notes=None):
+    """Results of the rules on one table column. What a rule cannot judge goes into notes, where given."""
     voltage, current = table.voltage, getattr(table, column)
     start, end = SPAN[0] * vcc, SPAN[1] * vcc
     found = [judged("range_low", place, *sorted((start, voltage[0])), voltage[0] - start,
-                    extended(voltage, current, start, "low")),
+                    *extended(voltage, current, start, "low")),
              judged("range_high", place, *sorted((voltage[-1], end)), end - voltage[-1],
-                    extended(voltage, current, end, "high"))]
+                    *extended(voltage, current, end, "high"))]
 
     # current at the rows and span ends inside the table
     points = np.unique(np.concatenate([voltage, [start, end]]))
@@ -256,6 +284,9 @@ def table_rules(table, column, vcc, place):
         worst = int(np.argmin(resistance))
         row = overlap[worst]
         found.append(judged("resistance", place, voltage[row], voltage[row + 1], resistance[worst]))
+    elif notes is not None:
+        notes.append(f"resistance: [{KEYWORDS[place[4]]}] not judged in the {column} column, because no segment "
+                     f"of its {voltage.size} row{'' if voltage.size == 1 else 's'} lies within -Vcc to 2Vcc")
     return found
 
 
@@ -263,36 +294,85 @@ def table_rules(table, column, vcc, place):
 # Composites
 # ----------------------------------------------------------------------
 
-def composite(model, state, column):
-    """Pad voltages and summed current, where every table of the composite is defined."""
+def beyond(voltage, current, points, rule):
+    """Table current at points, past its ends by the extension rule (the last row held, or the line)."""
+    found = np.interp(points, voltage, current)
+    if rule == "monotonic_line" and voltage.size > 1:
+        for side, outside in ((slice(0, 2), points < voltage[0]), (slice(-2, None), points > voltage[-1])):
+            volts, amps = voltage[side], current[side]
+            found[outside] = amps[0] + (points[outside] - volts[0]) * (amps[1] - amps[0]) / (volts[1] - volts[0])
+    return found
+
+
+def composite(model, state, column, rule="monotonic_held", union=True):
+    """(pad voltages, summed current, whether a table was extended) over the union of the tables' spans.
+
+    A table that stops short of the union is extended by the rule, the
+    last row held or a line through the last two rows. With union false,
+    only the span that every table covers is taken.
+    """
     pad, referenced, _ = SHARES[state]
     model_rails = rails(model, column)
     parts = [(getattr(model, name), *model_rails.references[name]) for name in pad + referenced
              if getattr(model, name) is not None]
     span = model_rails.high - model_rails.low
     start, end = model_rails.low - span, model_rails.high + span
-    breakpoints = [np.array([start, end])]
-    for table, reference, sense in parts:
-        voltage = reference + sense * (table.voltage if sense > 0 else table.voltage[::-1])
-        breakpoints.append(voltage)
-        start, end = max(start, voltage[0]), min(end, voltage[-1])
+    spans = [sorted(reference + sense * table.voltage[[0, -1]]) for table, reference, sense in parts]
 
+    # With no table, the composite is zero over the whole span
+    if not spans:
+        return np.array([start, end]), np.zeros(2), False
+    if union:
+        start, end = max(start, min(low for low, _ in spans)), min(end, max(high for _, high in spans))
+    else:
+        start, end = max(start, *(low for low, _ in spans)), min(end, *(high for _, high in spans))
+    extended_any = any(low > start + 1e-9 or high < end - 1e-9 for low, high in spans)
+
+    breakpoints = [np.array([start, end])] + [reference + sense * table.voltage for table, reference, sense in parts]
     points = np.unique(np.concatenate(breakpoints))
     points = points[(points >= start) & (points <= end)]
     total = np.zeros_like(points)
     for table, reference, sense in parts:
-        total += np.interp(sense * (points - reference), table.voltage, getattr(table, column))
-    return points, total
+        total += beyond(table.voltage, getattr(table, column), sense * (points - reference), rule)
+    return points, total, extended_any
 
 
-def monotonic(points, total, place):
+def monotonic(points, total, place, rule="monotonic", extension=""):
     peak = np.maximum.accumulate(total)
     fall = peak - total
     second = int(np.argmax(fall))
 
     # The fall starts at the last point of the peak, past any flat top
     first = second - int(np.argmax(total[second::-1]))
-    return judged("monotonic", place, points[first], points[second], fall[second])
+    return judged(rule, place, points[first], points[second], fall[second], extension)
+
+
+def composite_rules(model, state, column, place, notes):
+    """The monotonic rule on one composite, under each extension rule where a table stops short."""
+    points, total, partial = composite(model, state, column)
+    if points.size < 2:
+        notes.append(f"monotonic: {state} not judged in the {column} column, because its tables give "
+                     f"{points.size} point{'' if points.size == 1 else 's'} within -Vcc to 2Vcc")
+        return []
+    if not partial:
+        return [monotonic(points, total, place)]
+    found = {}
+    for rule in EXTENSIONS:
+        points, total, _ = composite(model, state, column, rule)
+        found[rule] = monotonic(points, total, place, rule)
+
+    # A verdict that both extension rules give alike does not depend on them
+    held, line = found.values()
+    if np.allclose([held.low, held.high, held.value], [line.low, line.high, line.value], rtol=1e-9, atol=1e-15):
+        return [replace(held, rule="monotonic", extension="The same under either extension rule.")]
+    broken = [rule for rule, result in found.items() if result.broken]
+    if len(broken) == 1:
+        other = next(rule for rule in EXTENSIONS if rule not in broken)
+        text = (f"The fall appears with {EXTENSIONS[broken[0]]} past a table's end and not with "
+                f"{EXTENSIONS[other]}.")
+    else:
+        text = "The fall appears under both extension rules."
+    return [replace(result, extension=text) if result.broken else result for result in found.values()]
 
 
 # ----------------------------------------------------------------------
@@ -365,11 +445,11 @@ def waveform_tables(model):
     return named
 
 
-def dc_level(model, state, column, fixture, resistance, where):
-    """Pad voltage where the composite meets the fixture's load line."""
-    points, total = composite(model, state, column)
-    if not points.size:
-        raise QAError(f"{where}: the I-V tables of {state} share no span")
+def dc_level(model, state, column, fixture, resistance, where, rule="monotonic_held"):
+    """(pad voltage where the composite meets the fixture's load line, whether a table was extended)."""
+    points, total, partial = composite(model, state, column, rule)
+    if points.size < 2:
+        raise QAError(f"{where}: the I-V tables of {state} give {points.size} point within -Vcc to 2Vcc")
 
     # the composite rises and the load line falls, both linear between points
     difference = total - (fixture - points) / resistance
@@ -379,10 +459,10 @@ def dc_level(model, state, column, fixture, resistance, where):
                       f"within {points[0]:.4g} V to {points[-1]:.4g} V")
     right = int(above[0])
     if difference[right] == 0:
-        return float(points[right])
+        return float(points[right]), partial
     left = right - 1
     share = -difference[left] / (difference[right] - difference[left])
-    return float(points[left] + share * (points[right] - points[left]))
+    return float(points[left] + share * (points[right] - points[left])), partial
 
 
 def settled(model, edge, waveform, column, place):
@@ -400,13 +480,27 @@ def settled(model, edge, waveform, column, place):
 
     # the pad is left to the clamps where the driver lets go
     state = "three_stated" if RELEASED.get(model.model_type) == edge else FINAL[edge]
-    level = dc_level(model, state, column, fixture, resistance, where)
+    level, partial = dc_level(model, state, column, fixture, resistance, where)
+    levels = {"monotonic_held": level}
+    if partial:
+        levels["monotonic_line"] = dc_level(model, state, column, fixture, resistance, where, "monotonic_line")[0]
 
-    current = (fixture - level) / resistance
-    bound = max(SETTLE_SHARE * abs(current), SETTLE_FLOOR) * resistance
-    value = abs(float(voltage[-1]) - level)
+    # Where a table stops short, the level under either extension rule must hold
+    found = []
+    for rule, level in levels.items():
+        current = (fixture - level) / resistance
+        bound = max(SETTLE_SHARE * abs(current), SETTLE_FLOOR) * resistance
+        found.append((abs(float(voltage[-1]) - level) / bound, abs(float(voltage[-1]) - level), bound, level, rule))
+    _, value, bound, level, rule = max(found)
+    extension = ""
+    if partial and abs(levels["monotonic_held"] - levels["monotonic_line"]) <= ROUNDING * max(1.0, abs(level)):
+        extension = "A table stops short, and either extension rule gives this level."
+    elif partial:
+        held, line = measures([levels["monotonic_held"], levels["monotonic_line"]], "V")
+        extension = (f"A table stops short, so the level is {held} with the last row held and {line} with a line "
+                     f"through the last two rows, and {EXTENSIONS[rule]} gives the larger error judged here.")
     return Result("settled", *place, level, level, value, bound, bool(value > bound * (1 + ROUNDING)),
-                  measure(value, "V"), limit_text(bound, "V"))
+                  measure(value, "V"), limit_text(bound, "V"), extension)
 
 
 def coverage(model, name, foreign=False):
@@ -450,7 +544,7 @@ def vt_results(model, name, foreign=False):
         if elements:
             unjudged.append(f"{table}: settled level not judged, because {', '.join(elements)} is not zero")
             continue
-        for column in COLUMNS:
+        for column in judged_columns(model):
             corner = getattr(model.corners, column) if model.corners else ""
             found.append(settled(model, edge, waveform, column, (name, model.name, column, corner, table)))
     return found, unjudged
@@ -468,7 +562,9 @@ def checkable(model, name):
             raise QAError(f"{name}: {model.model_type} model {model.name} has no [{KEYWORDS[table]}], "
                           f"so its composites cannot be formed")
     if TYPES[model.model_type] is CLAMPS_ONLY and model.gnd_clamp is None and model.power_clamp is None:
-        raise QAError(f"{name}: {model.model_type} model {model.name} has no clamp table to judge")
+        added = model.subparameters.get("Add Submodel")
+        where = f"; its tables sit in [Add Submodel] {', '.join(added)}, which is not judged" if added else ""
+        raise QAError(f"{name}: {model.model_type} model {model.name} has no clamp table to judge{where}")
     for column in COLUMNS:
         try:
             rails(model, column)
@@ -500,45 +596,51 @@ class Judgement:
     unjudged: list = field(default_factory=list)
 
 
+def judged_columns(model):
+    """The columns that hold data of their own; a min or max column of NA alone is typ again."""
+    return [column for column in COLUMNS if column not in model.absent_columns]
+
+
 def judge_model(model, name, foreign=False):
     checkable(model, name)
-    found, unjoined = [], {}
-    for column in COLUMNS:
+    found, passed_over, unjudged = [], [], []
+    if model.absent_columns:
+        passed_over.append(f"{' and '.join(model.absent_columns)}: judged as typ once, since every I-V table "
+                           f"gives {'them' if len(model.absent_columns) > 1 else 'it'} as NA")
+    for column in judged_columns(model):
         model_rails = rails(model, column)
         corner = getattr(model.corners, column) if model.corners else ""
         for table in TABLES:
             if getattr(model, table) is not None:
                 found += table_rules(getattr(model, table), column, model_rails.units[table],
-                                     (name, model.name, column, corner, table))
+                                     (name, model.name, column, corner, table), unjudged)
         for state in TYPES[model.model_type][1]:
-            points, total = composite(model, state, column)
-            if points.size:
-                found.append(monotonic(points, total, (name, model.name, column, corner, state)))
-            else:
-                unjoined.setdefault(state, []).append(column)
-    passed_over = [f"monotonic: {state} not judged in the {', '.join(columns)} column"
-                   f"{'' if len(columns) == 1 else 's'}, because its tables share no voltage span"
-                   for state, columns in unjoined.items()]
+            found += composite_rules(model, state, column, (name, model.name, column, corner, state), unjudged)
     if model.pulldown is not None and model.pullup is not None:
         if model.model_type in ECL:
             passed_over.append("order: not judged, since both ECL drivers source current from the upper rail")
         else:
             found += order(model, name)
-    timing, unjudged = vt_results(model, name, foreign)
-    return Judgement(model.name, model.model_type, sorted(found + timing, key=sort_key), passed_over, unjudged)
+    timing, unsettled = vt_results(model, name, foreign)
+    return Judgement(model.name, model.model_type, sorted(found + timing, key=sort_key), passed_over,
+                     unjudged + unsettled)
 
 
 def results(data, name):
+    """Results of the project's own file, where every rule must be judged."""
     found = []
     for model in data.models:
-        found += judge_model(model, name).results
+        judgement = judge_model(model, name)
+        if judgement.unjudged:
+            raise QAError(f"{name}: model {model.name}: {judgement.unjudged[0]}")
+        found += judgement.results
     return sorted(found, key=sort_key)
 
 
 def table_results(model, name):
     """The table rules alone, for a model whose composites cannot be formed."""
     found = []
-    for column in COLUMNS:
+    for column in judged_columns(model):
         try:
             model_rails = rails(model, column)
         except QAError:
@@ -580,8 +682,8 @@ def check(path):
 # Files from elsewhere
 # ----------------------------------------------------------------------
 
-RULE_GROUPS = (("range_low", "range_high", "current", "resistance"), ("monotonic",), ("order",), ("waveforms",),
-               ("settled",))
+RULE_GROUPS = (("range_low", "range_high", "current", "resistance"), ("monotonic",),
+               ("monotonic_held", "monotonic_line"), ("order",), ("waveforms",), ("settled",))
 
 
 def applied(judgement):
@@ -636,6 +738,19 @@ def check_foreign(path):
 
 def findings(results):
     return [result for result in results if result.broken]
+
+
+def graded(found):
+    """(findings in report order, range findings whose extension rules agree within AGREE).
+
+    The range findings come after the others, those whose two extension
+    rules differ most first.
+    """
+    ranges = [result for result in found if result.rule in ("range_low", "range_high")]
+    others = [result for result in found if result not in ranges]
+    apart = sorted((result for result in ranges if not result.spread <= AGREE), key=lambda result: -result.spread)
+    agreeing = [result for result in ranges if result.spread <= AGREE]
+    return others + apart, agreeing
 
 
 # ----------------------------------------------------------------------

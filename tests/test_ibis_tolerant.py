@@ -326,7 +326,10 @@ def test_strict_reading_still_refuses_a_file_from_elsewhere():
 
 # Exit of the qa command on each case: 0 no finding, 1 a finding, 2 a file or
 # part of one that cannot be read or judged
-EXITS = {"multi.ibs": 0, "garbled_row.ibs": 2, "not_ibis.ibs": 2, "fixtures.ibs": 2, "model_types.ibs": 2}
+EXITS = {"multi.ibs": 0, "garbled_row.ibs": 2, "not_ibis.ibs": 2, "fixtures.ibs": 2, "model_types.ibs": 2,
+         "na_endpoint.ibs": 2, "na_interior.ibs": 0, "clamp_split.ibs": 2, "na_min_column.ibs": 0,
+         "add_submodel.ibs": 2, "notes_bracket.ibs": 0}
+UNREADABLE = ("garbled_row.ibs", "not_ibis.ibs", "na_endpoint.ibs")
 
 
 def test_every_case_reads_or_names_its_line(capsys):
@@ -334,7 +337,7 @@ def test_every_case_reads_or_names_its_line(capsys):
         status = cli.main(["qa", str(path)])
         out = capsys.readouterr().out
         assert status == EXITS.get(path.name, 1), out
-        if path.name in ("garbled_row.ibs", "not_ibis.ibs"):
+        if path.name in UNREADABLE:
             assert f"{path.name}:" in out and "unreadable" in out
         else:
             assert f"{path.name}: IBIS " in out

@@ -430,8 +430,8 @@ def test_measured_text(value, unit, text):
 
 
 def test_limit_text():
-    assert [qa.limit_text(qa.BOUNDS[rule], qa.UNITS[rule]) for rule in qa.RULES[:5]] == [
-        "10 uA", "10 A", "0.1 Ohm", "1 mV", "1 mV"]
+    assert [qa.limit_text(qa.BOUNDS[rule], qa.UNITS[rule]) for rule in qa.RULES[:7]] == [
+        "10 uA", "10 uA", "10 uA", "10 A", "0.1 Ohm", "1 mV", "1 mV"]
 
 
 def test_key_and_line():
@@ -495,7 +495,7 @@ def test_composite_between_rows_of_both_axes():
     power = sloped([-3.6, -0.6, 0.0, 7.2], [-0.7, -4e-3, 0, 4e-6], [-0.6, -5e-3, 0, 5e-6], [-0.75, -6e-3, 0, 6e-6])
     model = ibis.Model("synthetic", "3-state", ibis.Triple(1e-12, 1e-12, 1e-12), ibis.Triple(3.3, vcc, 3.6),
                        ibis.Triple(25, 125, -40), pulldown, pulldown, gnd, power)
-    points, total = qa.composite(model, "enabled_low", "min")
+    points, total, _ = qa.composite(model, "enabled_low", "min")
 
     def hand(v):
         # [Pulldown] and [GND Clamp] at v, [POWER Clamp] at Vcc - v, each

@@ -97,7 +97,7 @@ def test_ecl_drivers_are_referenced_to_the_upper_rail():
 def test_ecl_composite_by_hand():
     # Vtable = 0 - Vpad for [Pulldown]: at a pad of -1.0 V the table is read at 1.0 V
     pulldown = same([-SPAN, 0.0, 1.0, 2 * SPAN], [-30e-3, -20e-3, -10e-3, 0.0])
-    points, total = qa.composite(model("Output_ECL", pulldown=pulldown), "enabled_low", "typ")
+    points, total, _ = qa.composite(model("Output_ECL", pulldown=pulldown), "enabled_low", "typ")
     assert np.interp(-1.0, points, total) == pytest.approx(-10e-3)
     assert np.interp(0.0, points, total) == pytest.approx(-20e-3)
 
@@ -274,7 +274,8 @@ def test_extension_at_the_high_end_uses_the_last_two_rows():
     # Rows 5.0 V (40 mA) and 6.0 V (50 mA): at 6.6 V the line gives 56 mA
     pulldown = same((-SPAN, 0.0, 5.0, 6.0), (0.0, 0.0, 40e-3, 50e-3))
     result = pick(judged(model("Output", pulldown=pulldown)), "range_high", "pulldown")
-    assert "gives 56.0 mA and the last row held gives 50.0 mA, 6.00 mA apart" in result.extension
+    assert "gives 56.0 mA and the last row held gives 50.0 mA, 6.0 mA apart" in result.extension
+    assert result.spread == pytest.approx(6e-3, rel=1e-9)
 
 
 def test_extension_of_a_one_row_table():

@@ -374,9 +374,21 @@ def test_no_root_in_the_span_fails(edge, fixture, table_name):
         check(model(**{edge: [waveform(fixture, 0.0)]}))
 
 
-def test_tables_without_a_common_span_fail():
-    made = model(rising=[waveform(0.0, 1.8)], gnd=table([7.0, 8.0], [0, 0], [0, 0], [0, 0]))
-    with pytest.raises(qa.QAError, match=r"vt\.ibs: model qa_vt waveform rising_gnd.*share no span"):
+def test_tables_without_a_common_span_are_extended_over_their_union():
+    # The clamp starts at 6 V, so both extension rules carry its zero
+    # current down to the level, and the level is the drivers' alone
+    made = model(rising=[waveform(0.0, 1.8)], gnd=table([6.0, 8.0], [0, 0], [0, 0], [0, 0]))
+    result = pick(check(made), "settled", "rising_gnd")
+    assert not result.broken and result.low == pytest.approx(1.8 + 0.0333333, abs=1e-4)
+    assert result.extension == "A table stops short, and either extension rule gives this level."
+
+
+def test_composite_of_tables_past_the_span_fails():
+    # Vcc - V of -8 V to -7 V puts the Vcc-referenced tables past 2Vcc as well
+    made = model(rising=[waveform(0.0, 1.8)], pulldown=table([7.0, 8.0], [0, 0], [0, 0], [0, 0]),
+                 pullup=table([-8.0, -7.0], [0, 0], [0, 0], [0, 0]), gnd=table([7.0, 8.0], [0, 0], [0, 0], [0, 0]),
+                 power=table([-8.0, -7.0], [0, 0], [0, 0], [0, 0]))
+    with pytest.raises(qa.QAError, match=r"vt\.ibs: model qa_vt waveform rising_gnd.*give 0 point"):
         check(made)
 
 

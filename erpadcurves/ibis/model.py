@@ -92,6 +92,7 @@ class Model:
     references: dict = field(default_factory=dict)     # rail keywords of a foreign file, by table attribute
     subparameters: dict = field(default_factory=dict)  # other [Model] subparameters of a foreign file, as text
     line: int = 0                                       # line of [Model] in a foreign file
+    absent_columns: tuple = ()      # min or max columns of a foreign file given as NA in every I-V table
 
 
 @dataclass

@@ -28,6 +28,7 @@ MODEL_TYPES = (
 # ----------------------------------------------------------------------
 
 HEADER_TEXT = ("Date", "Source", "Notes", "Disclaimer", "Copyright", "File Rev", "File Name", "IBIS Ver")
+FREE_TEXT   = ("Source", "Notes", "Disclaimer", "Copyright")
 COMPONENT   = ("Component", "Manufacturer", "Package", "Pin", "Model Selector")
 MODEL_DATA  = ("Model", "Temperature Range", "Voltage Range", "Pullup Reference", "Pulldown Reference",
                "POWER Clamp Reference", "GND Clamp Reference", "Pulldown", "Pullup", "GND Clamp",
@@ -143,6 +144,11 @@ FIXTURES = {normal(name): name for name in ("R_fixture", "V_fixture", "V_fixture
 RAMP_ROWS = {normal(name): name for name in ("dV/dt_r", "dV/dt_f", "R_load")}
 RESERVED_MODELS = ("POWER", "GND", "NC")
 
+# The rule on NA in I-V tables, quoted in a refusal
+NA_PASSAGE = ("I/O Buffer Information Specification, Section 6, [Pulldown], [Pullup], [GND Clamp] and "
+              "[POWER Clamp], Usage Rules: data is required in the typical column, NA may stand for currents, "
+              "but the first and last voltage points of any I-V table must be numbers")
+
 SCALE       = re.compile(r"([TGMkmunpf]?)[A-Za-z]*")
 FIRST_SCALE = re.compile(r"([Mkmunp]?)[A-Za-z]*")   # T, G and f came with version 2.0
 
@@ -225,6 +231,8 @@ class TolerantReader:
     def __init__(self, path):
         self.path = Path(path)
         self.version = ""
+        self.remarks = []
+        self.na_columns = {}     # (model, keyword): min or max columns of NA alone
 
     def fail(self, line, message):
         raise IbisError(f"{self.path}:{line}: {message}")
@@ -282,6 +290,11 @@ class TolerantReader:
                     found[-1].rows.append((number, stripped))
                 continue
 
+            # A free-text line may start with a bracket, and only a keyword of
+            # the specification ends the text
+            if keyword and KNOWN.get(normal(keyword.group(1))) is None and found \
+                    and found[-1].title in FREE_TEXT:
+                keyword = None
             if keyword:
                 title = KNOWN.get(normal(keyword.group(1)))
                 if title is None:
@@ -306,7 +319,7 @@ class TolerantReader:
     def read(self):
         blocks, last = self.blocks()
         self.version = blocks[0].args.strip()
-        header, components, models, selectors, skipped, remarks = {}, [], [], {}, [], []
+        header, components, models, selectors, skipped, remarks = {}, [], [], {}, [], self.remarks
         scope, index, ended = "header", 0, False
 
         # Each pass takes at least one block, so the walk ends within a
@@ -352,6 +365,8 @@ class TolerantReader:
                         self.fail(block.line, f"[{title}] outside a [Component]")
                 elif scope != "model":
                     self.fail(block.line, f"[{title}] outside a [Model]")
+                if title == "Add Submodel":
+                    models[-1]["added"] += [text.split()[0] for _, text in block.rows]
                 rows = [line for line, _ in block.rows]
                 skipped.append(Skipped(title, block.line, max([block.line] + rows), SKIPPED[title]))
                 index += 1
@@ -517,7 +532,7 @@ class TolerantReader:
     def model_start(self, block):
         name = block.args
         model = {"name": name, "line": block.line, "lines": {}, "subparameters": {}, "references": {},
-                 "Rising Waveform": [], "Falling Waveform": []}
+                 "Rising Waveform": [], "Falling Waveform": [], "added": []}
         types = {kind.lower(): kind for kind in MODEL_TYPES}
         for line, text in block.rows:
             words = labelled(text)
@@ -569,7 +584,7 @@ class TolerantReader:
         elif title == "Ramp":
             model[title] = self.ramp(name, block)
         else:
-            model[title] = self.table(block)
+            model[title] = self.table(name, block)
 
     def model_spec(self, name, block):
         if block.args:
@@ -585,7 +600,7 @@ class TolerantReader:
             rows[label] = self.triple(line, words[1:], label)
         return rows
 
-    def table(self, block):
+    def table(self, name, block):
         if block.args:
             self.fail(block.line, f"unexpected text after [{block.title}]")
         if not block.rows:
@@ -595,19 +610,53 @@ class TolerantReader:
             words = text.split()
             if len(words) != 4:
                 self.fail(line, f"[{block.title}] row needs 4 columns (voltage, typ, min, max), found {len(words)}")
-            voltage = self.number(line, words[0])
-            rows.append([voltage, *columns(self.triple(line, words[1:], f"[{block.title}] row"))])
+            rows.append([self.number(line, words[0]), *(self.number(line, word, allow_na=True) for word in words[1:])])
             lines.append(line)
 
         # A table may be written from its highest voltage down
         voltage = np.array([row[0] for row in rows])
         steps = np.diff(voltage)
         if steps.size and np.all(steps < 0):
-            rows = rows[::-1]
+            rows, lines = rows[::-1], lines[::-1]
         elif np.any(steps <= 0):
             first = int(np.flatnonzero(steps <= 0)[0]) + 1
             self.fail(lines[first], f"[{block.title}] voltage {block.rows[first][1].split()[0]} does not increase")
-        return IVTable(*zip(*rows))
+        return IVTable([row[0] for row in rows], *self.filled(name, block.title, rows, lines))
+
+    def filled(self, name, title, rows, lines):
+        """typ, min and max of an I-V table, with each NA settled by the specification's rules.
+
+        A min or max column of NA alone takes typ. An NA between numbers
+        of its column is interpolated in voltage from its neighbours in
+        that column, and a remark says so. Typical data, and a number at
+        both ends of a column that has any, are required.
+        """
+        voltage = np.array([row[0] for row in rows], dtype=float)
+        found, interpolated = [], []
+        for position, column in enumerate(("typ", "min", "max"), 1):
+            values = [row[position] for row in rows]
+            known = [index for index, entry in enumerate(values) if entry is not None]
+            if not known:
+                if column == "typ":
+                    self.fail(lines[0], f"[{title}] of {name} has no number in its typ column ({NA_PASSAGE})")
+                self.na_columns.setdefault((name, title), set()).add(column)
+                found.append(list(found[0]))
+                continue
+            for index in (0, len(values) - 1):
+                if values[index] is None:
+                    self.fail(lines[index], f"NA at the {'first' if index == 0 else 'last'} voltage point of the "
+                                            f"{column} column of [{title}] ({NA_PASSAGE})")
+            missing = [index for index, entry in enumerate(values) if entry is None]
+            if missing:
+                numbers = np.interp(voltage[missing], voltage[known], [values[index] for index in known])
+                for index, number in zip(missing, numbers):
+                    values[index] = float(number)
+                interpolated.append(f"{column} at {', '.join(f'{voltage[index]:g}' for index in missing)} V")
+            found.append(values)
+        if interpolated:
+            self.remarks.append(f"[{title}] of {name}: NA interpolated within its column from the neighbouring "
+                                f"rows, {'; '.join(interpolated)}")
+        return found
 
     def ramp(self, name, block):
         if block.args:
@@ -708,6 +757,9 @@ class TolerantReader:
             c_comp = Triple(*(sum(values) for values in zip(*parts)))
         enable = subparameters.get("Enable", "")
         vinl, vinh = subparameters.get("Vinl"), subparameters.get("Vinh")
+        tables = [title for title, _ in IV_TABLES if title in model]
+        absent = set.intersection(*(self.na_columns.get((name, title), set()) for title in tables)) \
+            if tables else set()
         as_triple = (lambda entry: entry if entry is None or isinstance(entry, Triple)
                      else Triple(entry, entry, entry))
         return Model(
@@ -726,8 +778,10 @@ class TolerantReader:
             references=references,
             subparameters={**{label: entry for label, entry in subparameters.items()
                               if label not in ("Enable", "Vinl", "Vinh")},
-                           **({"Model Spec": model["Model Spec"]} if "Model Spec" in model else {})},
+                           **({"Model Spec": model["Model Spec"]} if "Model Spec" in model else {}),
+                           **({"Add Submodel": model["added"]} if model["added"] else {})},
             line=model["line"],
+            absent_columns=tuple(column for column in ("min", "max") if column in absent),
         )
 
 

@@ -65,7 +65,7 @@ The build also writes a report of each configuration to build/reports/ and plots
 
 `python3 -m erpadcurves models --subtraction s2ibis` writes the same files with the driver tables made as the s2ibis route makes them (clamps subtracted below 0 V, the sweep as simulated up to Vcc, and a straight-line extension above it) to build/ibis/s2ibis/, and build/reports/s2ibis.md gives how far they depart from full subtraction. Only the full-subtraction files are signed off. The departure of the CI sample is given in reports/s2ibis.md.
 
-`python3 -m erpadcurves qa FILE.ibs...` applies the QA rules (composite monotonic, current sanity, table range and strength order) to IBIS files of any source, of IBIS versions 1.1 to 7.2. It reads each file with a tolerant reading, judges every model whose type has rules, and prints a report per file (components, models by type, the rules applied to each model, what was skipped and why) and every finding with the action it calls for. It exits 1 on a finding, and 2 on a file that cannot be read, whose error names the line, or on a model or waveform of a judged type that the rules cannot judge. `--strict` reads the files as the project writes them. The models command and the QA gate read the project's own files strictly, run the same rules on every written file and write build/reports/qa.md, without stopping on a finding. The worst figures of the CI sample and the findings of the test cases by model type are given in reports/qa.md. The method document, section 9.1, gives the rules by model type.
+`python3 -m erpadcurves qa FILE.ibs...` applies the QA rules (composite monotonic, current sanity, table range and strength order) to IBIS files of any source, of IBIS versions 1.1 to 7.2. It reads each file with a tolerant reading, judges every model whose type has rules, and prints a report per file (components, models by type, the rules applied to each model, what was skipped and why) and every finding with the action it calls for. It exits 1 on a finding, and 2 on a file that cannot be read, whose error names the line, or on a model, waveform or rule of a judged type that the rules cannot judge (a rule with fewer than two points to judge is never a pass). NA between numbers of an I-V table column is interpolated within that column and noted, and composites are formed over the union of their tables, judged with each table's last row held and with a line through its last two rows where one stops short. Range findings follow the others, graded by how far apart the two extension rules put the current, and those whose rules agree within 10 uA are grouped apart. `--strict` reads the files as the project writes them. The models command and the QA gate read the project's own files strictly, run the same rules on every written file and write build/reports/qa.md, without stopping on a finding. The worst figures of the CI sample and the findings of the test cases by model type are given in reports/qa.md. The method document, section 9.1, gives the rules by model type.
 
 ### 3.1 Playback in a board deck
 
