@@ -67,3 +67,23 @@ multi.ibs holds two components and four models whose tables reach -Vcc and 2Vcc 
 The min and max columns give the same four findings, 12 in all, and no other rule breaks.
 
 model_types.ibs holds one model of each of the 21 types of the specification, with short tables. The pass judges 15 of them and finds only range findings, 48 in all and two or four a model, all in the max column. Every table spans -3.3 V to 6.6 V, which covers the typ and min supplies of 3.3 V and 3.0 V but stops 0.3 V and 0.6 V short of -Vcc and 2Vcc of the max column's 3.6 V. It passes over Series and Series_switch, which have no I-V tables of a buffer. Input_diff, Output_diff, I/O_diff and 3-state_diff carry only an [External Model] and none of the I-V tables that their types need, so the pass names each as a model that it cannot judge and exits 2. fixtures.ibs exits 2 as well, because two of its waveforms give a non-zero R_dut.
+
+### 4.1 Constructs of public files
+
+Reading sixteen public IBIS files, which the project does not hold, found five false verdicts and two smaller faults. Each construct was retyped as a short case in tests/cases/ibis/foreign/, written for the tests from the specification's text, and tests/test_qa_foreign.py holds the verdicts below, each of which failed on the code before the change (all 19 tests of that file fail on commit 8b2e02a). The figures come from `python3 -m erpadcurves qa FILE` on each case at commit cd6efa5.
+
+| Case | Construct | Verdict before | Verdict now | Exit |
+|---|---|---|---|---|
+| na_interior.ibs | NA at 1.0 V and 2.0 V inside the typ column of an I/O_open_sink [Pulldown] | refused ("NA is not allowed here") | read, 10 mA and 20 mA interpolated within the column and noted; no finding | 0 |
+| na_endpoint.ibs | NA at the first row of a typ column | refused without the rule | refused at line 33, naming the usage rules of the I-V tables | 2 |
+| na_min_column.ibs | min column -0.10 A, NA, -0.20 A of a [GND Clamp] | NA took typ, a monotonic finding of 100 mA | -138.5 mA interpolated within the min column and noted; no finding | 0 |
+| clamp_split.ibs | [GND Clamp] up to Vcc, [POWER Clamp] from Vcc | the Input's composite judged on one point and passed, the I/O's settled level "cannot judge" | the Input's 20 mA fall found under both extension rules (20.0 mA held, 20.4 mA line, typ); the I/O judged and settled; a composite of one point named as not judged | 2 |
+| range_grading.ibs | clamps that stop at Vcc, with and without current at the stop | range findings in file order | 6 findings with the rules 66.0 mA and 33.0 mA apart first, then 6 whose rules agree within 10 uA, grouped apart | 1 |
+| add_submodel.ibs | a Terminator whose clamps sit in [Add Submodel] | "no clamp table to judge" | the same, naming [Add Submodel] tc_sub_clamps | 2 |
+| all_na.ibs | min and max NA in every I-V table | each finding three times | each rule judged once on typ, one range finding, and a note | 1 |
+| notes_bracket.ibs | [Notes] and [Disclaimer] lines that start with "[" | refused as unknown keywords | read as text | 0 |
+
+The earlier cases keep their verdicts at cd6efa5: multi.ibs has no finding, multi_findings.ibs the same 12 findings, fixtures.ibs exits 2 with 7 findings, and model_types.ibs exits 2 with its 48 range findings, of which 12 now stand in the group whose extension rules agree. Figures now print with one SI prefix a sentence and never as "-0 V".
+
+A known weakness remains: a misspelt keyword right after [Notes] or [Disclaimer] is read as their text, so the error falls on the next keyword (tests/test_qa_foreign.py holds the case).
+
