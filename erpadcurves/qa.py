@@ -304,12 +304,11 @@ def beyond(voltage, current, points, rule):
     return found
 
 
-def composite(model, state, column, rule="monotonic_held", union=True):
+def composite(model, state, column, rule="monotonic_held"):
     """(pad voltages, summed current, whether a table was extended) over the union of the tables' spans.
 
     A table that stops short of the union is extended by the rule, the
-    last row held or a line through the last two rows. With union false,
-    only the span that every table covers is taken.
+    last row held or a line through the last two rows.
     """
     pad, referenced, _ = SHARES[state]
     model_rails = rails(model, column)
@@ -322,10 +321,7 @@ def composite(model, state, column, rule="monotonic_held", union=True):
     # With no table, the composite is zero over the whole span
     if not spans:
         return np.array([start, end]), np.zeros(2), False
-    if union:
-        start, end = max(start, min(low for low, _ in spans)), min(end, max(high for _, high in spans))
-    else:
-        start, end = max(start, *(low for low, _ in spans)), min(end, *(high for _, high in spans))
+    start, end = max(start, min(low for low, _ in spans)), min(end, max(high for _, high in spans))
     extended_any = any(low > start + 1e-9 or high < end - 1e-9 for low, high in spans)
 
     breakpoints = [np.array([start, end])] + [reference + sense * table.voltage for table, reference, sense in parts]
