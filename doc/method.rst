@@ -384,7 +384,9 @@ per corner in the strong configuration as the charge into the pad over a
 voltage, over the swing. Every model of the corner takes the same figure,
 because OE_N = 1 turns every driver off whatever DM and SLOW are. The three
 configurations gave the same figure within 2e-6 at ss 125 C and ff -40 C.
-The netlist has no layout parasitics, so the figure is the devices' own.
+The kit netlist has no layout parasitics and gives its transistors no drain
+or source area or perimeter, so C_comp leaves out the pad's metal and wiring
+and the drain area and perimeter capacitance of the output drivers.
 
 The tests compare the written typ figure with two second simulations at
 tt 25 C. A transient with a 100 ns ramp must agree within 2 %. The average AC
@@ -908,10 +910,13 @@ misses the peak figure on L1 rising (an overshoot 78 mV too high, ratio
 11.5 Written files and left-out models
 --------------------------------------
 
-The line rows bind. A model is written into a file only when each of its
-columns met every locked line row at that column's corner in the last run
-that measured it, and it is never written with NA in a column, because a
-simulator reads NA as the typical value. ``config/ibis.toml`` records each
+The line rows bind. An output model is written into a file only when each
+of its columns met every locked line row at that column's corner in the last
+run that measured it, and it is never written with NA in a column, because a
+simulator reads NA as the typical value. The Input model gpiov2_in_pullup has
+no line rows of its own. On the line it met them only as the receiver of
+gpiov2_strong at tt_025C_3v30, and every file says so beside the list of
+left-out models. ``config/ibis.toml`` records each
 line run (corner, models and commit) and each miss as a ``left_out`` entry
 with the row, the worst figure, its load and edge, and the commit of the
 run. A model with an entry is left out of every file that holds the entry's

@@ -316,9 +316,20 @@ SUBTRACTION_NOTES = {
 }
 
 
+CCOMP_NOTES = ["C_comp is that of the kit netlist, which has no layout parasitics and no drain areas, so it leaves",
+               "out the pad's metal and wiring and the drivers' drain-junction area."]
+
+# Holds while the line runs of config/ibis.toml leave gpiov2_strong at
+# tt_025C_3v30 as the only output model and corner that met the rows
+RECEIVER_NOTES = ["The Input model gpiov2_in_pullup has no line rows of its own. On the line it met them only as the",
+                  "receiver of gpiov2_strong at tt_025C_3v30."]
+
+
 def file_notes(columns, reports, config, subtraction="full"):
     notes = [
-        "Die only, no package. Currents are positive into the pad.",
+        "Die only, no package.",
+        *CCOMP_NOTES,
+        "Currents are positive into the pad.",
         "Every value comes from ngspice runs of the kit netlist by erpadcurves.",
         *SUBTRACTION_NOTES[subtraction],
         "The [POWER Clamp] of an Input model holds the pull-up current of its enabled-high sweep.",
@@ -380,7 +391,7 @@ def write_file(entry, columns, reports, config, folder, subtraction="full", sett
     notes = file_notes([columns[rank][name] for name in order], reports, config, subtraction)
     data = ibis.IbisFile(
         file_name=entry["name"], file_rev=__version__, source="erpadcurves " + __version__,
-        notes=notes + left_out_notes(left or {}, candidate),
+        notes=notes + RECEIVER_NOTES + left_out_notes(left or {}, candidate),
         component=config["ibis"]["component"], manufacturer=config["ibis"]["manufacturer"],
         selector=config["ibis"]["selector"], models=models,
     )

@@ -266,6 +266,24 @@ def test_headers_say_what_was_left_out(ci_build):
     assert "gpiov2_slow: bergeron_crossing 5.14" in single and "gpiov2_strong: bergeron" not in single
 
 
+def test_every_file_says_what_c_comp_and_the_receiver_cover(ci_build):
+    build, _ = ci_build
+    for path in models.written_files(build):
+        notes = ibis.read(path).notes
+        start = notes.index("Die only, no package.")
+        assert notes[start + 1:start + 3] == models.CCOMP_NOTES, path
+        receiver = notes.index(models.RECEIVER_NOTES[0])
+        assert notes[receiver:receiver + 2] == models.RECEIVER_NOTES, path
+
+
+def test_receiver_note_names_the_only_model_and_corner_that_met_the_rows():
+    config = models.configured()
+    missed = {(entry.model, entry.corner) for entry in models.left_out_entries(config)}
+
+    assert set(models.line_runs(config)) - missed == {("gpiov2_strong", TT)}
+    assert [setting.name for setting in config["models"] if setting.tables == "input"] == ["gpiov2_in_pullup"]
+
+
 def test_readback_of_candidates_is_judged(ci_build):
     _, summary = ci_build
     by_file = {entry["file"]: entry for entry in summary["files"]}

@@ -1,6 +1,6 @@
 # erpadcurves
 
-erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table and waveform is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised into the four models listed below. A file holds a model only where the model met the line simulation rows at every corner of the file's columns (section 3.3). The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
+erpadcurves builds IBIS models of the sky130 GPIO pad sky130_fd_io__top_gpiov2 from the PDK's own transistor netlist. Every I-V table and waveform is reduced from ngspice runs made by the project, and nothing is copied from a shipped model. A run that fails stops the build. Three configurations of the pad are characterised into the four models listed below. A file holds an output model only where it met the line simulation rows at every corner of the file's columns (section 3.3). The Input model gpiov2_in_pullup has no line rows of its own. On the line it met them only as the receiver of gpiov2_strong at tt_025C_3v30. The rest of the plan is not built yet, and each missing or unmet part is listed in signoff/pending.
 
 | Model | Model_type | Configuration |
 |---|---|---|
@@ -47,7 +47,7 @@ The Python packages are installed by the Makefile. The tools in the next table c
 
 ## 3. Outputs
 
-The models are written to build/ibis/. Vcc of every table is the pad supply VDDIO of the corner. The files and the corners of their columns are listed below.
+The models are written to build/ibis/. Vcc of every table is the pad supply VDDIO of the corner. C_comp is that of the kit netlist, which has no layout parasitics and no drain areas, so it leaves out the pad's metal and wiring and the drivers' drain-junction area. The files and the corners of their columns are listed below.
 
 | File | Temperature | typ | min and max | Built by |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ Within the project, `erpadcurves.line.playback.run` plays one edge into one load
 
 ### 3.3 Left-out models
 
-A model is written into a file only when each of its columns met the locked line rows at that column's corner in the last run that measured it. A simulator reads NA as the typical value, so a model is never written with NA in a column. config/ibis.toml records the line runs and each miss as a `left_out` entry (model, corner, row, figure, load, edge and the commit of the run). A model with an entry is left out of every file that holds that corner, and a model that missed at every corner that was run is left out of every file. Each file's header names the models left out of it. Every left-out model is written in full to a file of the same name in build/ibis/candidates/, beside gpiov2_in_pullup as the line runs' receiver, where the iv and vt benches keep judging its tables. Each entry stands on signoff/pending as `plan:left_out:MODEL:CORNER`, and a test holds the two lists to each other. The entries today are listed below, with the commit of the runs that measured them.
+A file holds an output model only where it met the line simulation rows at every corner of the file's columns, each column judged at its own corner in the last run that measured it. The Input model gpiov2_in_pullup has no line rows of its own. On the line it met them only as the receiver of gpiov2_strong at tt_025C_3v30. A simulator reads NA as the typical value, so a model is never written with NA in a column. config/ibis.toml records the line runs and each miss as a `left_out` entry (model, corner, row, figure, load, edge and the commit of the run). A model with an entry is left out of every file that holds that corner, and a model that missed at every corner that was run is left out of every file. Each file's header names the models left out of it. Every left-out model is written in full to a file of the same name in build/ibis/candidates/, beside gpiov2_in_pullup as the line runs' receiver, where the iv and vt benches keep judging its tables. Each entry stands on signoff/pending as `plan:left_out:MODEL:CORNER`, and a test holds the two lists to each other. The entries today are listed below, with the commit of the runs that measured them.
 
 | Model | Corner | Row | Figure | Load and edge | Run | Left out of |
 |---|---|---|---|---|---|---|
